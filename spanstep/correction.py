@@ -1,0 +1,593 @@
+# ==============================================================================
+# correction.py   bridged-T values corrected for switches and parasitics
+# ==============================================================================
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from spanstep import measure, network, sizing
+
+DATA = Path(__file__).resolve().parent / "data"
+CENTRE_HZ = 2.45e9
+STEP_DB = measure.STEP_DB
+BITS = 5
+CODES = 2**BITS
+
+# cells along the chain from n0 to n5, by bit
+CHAIN_BITS = (0, 2, 4, 3, 1)
+# chain node of each bit's charge dummy
+DUMMY_NODES = {0: "n1", 1: "n5", 2: "n2", 3: "n4", 4: "n3"}
+SWITCH_NAMES = tuple(f"t{bit}" for bit in range(BITS)) + tuple(f"s{bit}" for bit in range(BITS))
+DUMMY_NAMES = tuple(f"d{bit}" for bit in range(BITS))
+STATES = ("on", "off")
+
+# res_generic_po as the kit computes it
+DESIGN_SHEET_OHM = 48.2
+POLY_DW_UM = 0.056
+POLY_TC1 = 8.916e-4
+POLY_TC2 = 8.443e-7
+TNOM_C = 27.0
+ARM_WIDTH_UM = 10.0
+BRIDGE_WIDTH_UM = 10.0
+SHUNT_WIDTH_UM = 2.0
+
+# fitting weights, per dB of step error and per unit of reflection
+# A weaker match weight lets the fit raise R1 far above its ideal value, which
+# trims the multi-bit errors but costs reference-state loss.
+BIT_WEIGHT = 10.0
+MATCH_WEIGHT = 1.0
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vddh: float
+    temperature: float
+    sheet_ohm: float
+    width_bias_um: float
+    mim_f_per_um2: float
+    mim_dw_um: float
+    xhigh_ratio: float
+    lbond: float = 1e-9
+
+
+# width bias is the kit's poly_dw plus four times its polycd
+CORNERS = {
+    "tt":      Corner("tt",      3.3,  27.0, 48.2, POLY_DW_UM,         2.00e-15, 0.150, 1.00),
+    "ss_hot":  Corner("ss_hot",  3.0,  85.0, 55.6, POLY_DW_UM + 0.022, 2.23e-15, 0.245, 1.15),
+    "ff_cold": Corner("ff_cold", 3.6, -40.0, 42.1, POLY_DW_UM - 0.022, 1.78e-15, 0.055, 0.85),
+}
+
+
+def poly_ohm(value, width_um, corner):
+    """Resistance of a res_generic_po drawn as l = value * w / 48.2."""
+    length = value * width_um / DESIGN_SHEET_OHM
+    delta = corner.temperature - TNOM_C
+    heat = 1.0 + POLY_TC1 * delta + POLY_TC2 * delta**2
+    return corner.sheet_ohm * length / (width_um - corner.width_bias_um) * heat
+
+
+def mim_farad(width_um, length_um, corner):
+    return corner.mim_f_per_um2 * (width_um + corner.mim_dw_um) * (length_um + corner.mim_dw_um)
+
+
+# ------------------------------------------------------------------------------
+# Switch data
+# ------------------------------------------------------------------------------
+def read_table(path, complex_names):
+    """Frequency and complex columns of a wrdata file, after any # lines at its top."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"missing file {path}")
+    lines = path.read_text(encoding="ascii", errors="strict").splitlines()
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    while numbered and numbered[0][1][0].startswith("#"):
+        numbered.pop(0)
+    if len(numbered) < 2:
+        raise ValueError(f"{path}: no data below the header")
+
+    header = [name.lower() for name in numbered[0][1]]
+    if header[0] != "frequency":
+        raise ValueError(f"{path}: first column is {header[0]!r}, not frequency")
+    rows = []
+    for number, fields in numbered[1:]:
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: garbled line {lines[number - 1].strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path}:{number}: NaN or infinity")
+        rows.append(values)
+    data = np.array(rows)
+
+    frequency = data[:, 0]
+    if np.any(frequency <= 0.0) or np.any(np.diff(frequency) <= 0.0):
+        raise ValueError(f"{path}: frequency is not positive and strictly ascending")
+    columns = {}
+    for name in complex_names:
+        where = [index for index, field in enumerate(header) if field == name]
+        if len(where) != 2 or where[1] != where[0] + 1:
+            raise ValueError(f"{path}: column {name} appears {len(where)} times, 2 expected")
+        columns[name] = data[:, where[0]] + 1j * data[:, where[1]]
+    return frequency, columns
+
+
+class SwitchSet:
+    """Switch two-ports and dummy one-ports of one corner, by name and state.
+
+    A two-port is given as (y11, y21, y12, y22), or as (y11, y21) for a
+    symmetric switch, each a scalar or one value per frequency.
+    """
+
+    def __init__(self, frequency, two_ports, dummies):
+        self.frequency = np.asarray(frequency, dtype=float)
+        shape = self.frequency.shape
+        self.two_ports = {}
+        self.dummies = {}
+        for name in SWITCH_NAMES:
+            for state in STATES:
+                if (name, state) not in two_ports:
+                    raise ValueError(f"no two-port for switch {name} {state}")
+                values = [np.broadcast_to(np.asarray(value, dtype=complex), shape)
+                          for value in two_ports[name, state]]
+                if len(values) == 2:
+                    values += values[::-1]
+                if len(values) != 4:
+                    raise ValueError(f"two-port of switch {name} {state} needs 2 or 4 parameters")
+                y11, y21, y12, y22 = values
+                self.two_ports[name, state] = np.stack(
+                    (np.stack((y11, y12), axis=-1), np.stack((y21, y22), axis=-1)), axis=-2
+                )
+        for name in DUMMY_NAMES:
+            for state in STATES:
+                if (name, state) not in dummies:
+                    raise ValueError(f"no admittance for dummy {name} {state}")
+                value = np.asarray(dummies[name, state], dtype=complex)
+                self.dummies[name, state] = np.broadcast_to(value, shape)
+
+    def index(self, hz):
+        """Index of a frequency that the data holds."""
+        where = np.nonzero(np.isclose(self.frequency, hz, rtol=1e-9, atol=0.0))[0]
+        if where.size != 1:
+            raise ValueError(f"switch data holds no point at {hz:g} Hz")
+        return int(where[0])
+
+
+def load_switches(folder):
+    folder = Path(folder)
+    frequency = None
+    two_ports, dummies = {}, {}
+
+    def checked(path, names):
+        nonlocal frequency
+        points, columns = read_table(path, names)
+        if frequency is None:
+            frequency = points
+        elif points.shape != frequency.shape or not np.allclose(points, frequency, rtol=1e-9, atol=0.0):
+            raise ValueError(f"{path}: frequency points differ from the other files")
+        return columns
+
+    for name in SWITCH_NAMES:
+        for state in STATES:
+            columns = checked(folder / f"switch_{name}_{state}.txt", ("y11", "y21", "y12", "y22"))
+            two_ports[name, state] = tuple(columns[key] for key in ("y11", "y21", "y12", "y22"))
+    for name in DUMMY_NAMES:
+        for state in STATES:
+            dummies[name, state] = checked(folder / f"dummy_{name}_{state}.txt", ("y11",))["y11"]
+    return SwitchSet(frequency, two_ports, dummies)
+
+
+# ------------------------------------------------------------------------------
+# Chain
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Chain:
+    """Core and port network at one corner; None leaves a part out, or shorts a DC block."""
+
+    switches: SwitchSet
+    corner: Corner
+    lbond: float = 1e-9
+    arm: float = 50.0
+    pad_f: float = network.PAD_F
+    plate_f: float = 120e-15
+    block_um: float | None = 100.0
+    middle_f: float = 15e-15
+    vag_blocks: int | None = 2
+    feed_ohm: float | None = 10e3
+    dummies: bool = True
+
+
+class Nodal:
+    """Admittance matrices over (codes, frequencies); node None is ground."""
+
+    def __init__(self, nodes, shape):
+        self.index = {name: number for number, name in enumerate(nodes)}
+        self.y = np.zeros(shape + (len(nodes), len(nodes)), dtype=complex)
+
+    def two_port(self, a, b, y, codes=None):
+        """Two-port y[..., 2, 2] from a (port 1) to b, only in the codes of the mask."""
+        head = (Ellipsis,) if codes is None else (codes, slice(None))
+        ends = [None if node is None else self.index[node] for node in (a, b)]
+        if ends == [None, None]:
+            raise ValueError("a two-port needs at least one node")
+        for row, i in enumerate(ends):
+            for column, j in enumerate(ends):
+                if i is not None and j is not None:
+                    self.y[head + (i, j)] += y[..., row, column]
+
+    def branch(self, a, b, admittance, codes=None):
+        admittance = np.asarray(admittance, dtype=complex)
+        y = np.empty(admittance.shape + (2, 2), dtype=complex)
+        y[..., 0, 0] = y[..., 1, 1] = admittance
+        y[..., 0, 1] = y[..., 1, 0] = -admittance
+        self.two_port(a, b, y, codes)
+
+    def ports(self, first, second):
+        """Two-port Y seen at two nodes with every other node left free."""
+        outer = [self.index[first], self.index[second]]
+        inner = [number for number in range(self.y.shape[-1]) if number not in outer]
+        y_oo = self.y[..., outer, :][..., :, outer]
+        y_oi = self.y[..., outer, :][..., :, inner]
+        y_io = self.y[..., inner, :][..., :, outer]
+        y_ii = self.y[..., inner, :][..., :, inner]
+        return y_oo - y_oi @ np.linalg.solve(y_ii, y_io)
+
+
+def _inserted(codes, bit):
+    return ((np.asarray(codes) >> bit) & 1).astype(bool)
+
+
+def _stamp_switch(nodal, a, b, switches, name, inserted_on, inserted, points):
+    """Switch on where inserted equals inserted_on, off elsewhere."""
+    for state, mask in (("on", inserted == inserted_on), ("off", inserted != inserted_on)):
+        if not np.any(mask):
+            continue
+        nodal.two_port(a, b, switches.two_ports[name, state][points], mask)
+
+
+def core_y(chain, r1, r4, codes, points):
+    """Y matrix at rf_in and rf_out of the core, shape (codes, points, 2, 2)."""
+    corner = chain.corner
+    frequency = chain.switches.frequency[points]
+    omega = 2.0 * np.pi * frequency
+    codes = np.asarray(codes)
+
+    vag = "vag" if chain.vag_blocks is not None else None
+    chain_nodes = [f"n{number}" for number in range(BITS + 1)]
+    nodes = ["rf_in", "rf_out"] + chain_nodes
+    nodes += [f"{kind}{bit}" for bit in CHAIN_BITS for kind in ("m", "x")]
+    if vag is not None:
+        nodes.append(vag)
+    nodal = Nodal(nodes, (codes.size, frequency.size))
+
+    # port sides, DC blocks and feeds
+    for port, inner in (("rf_in", "n0"), ("rf_out", "n5")):
+        nodal.branch(port, None, 1j * omega * chain.plate_f)
+        if chain.block_um is None:
+            nodal.branch(port, inner, np.full(frequency.shape, 1e6))
+        else:
+            block = mim_farad(chain.block_um, chain.block_um, corner)
+            nodal.branch(port, inner, 1j * omega * block)
+    if chain.feed_ohm is not None:
+        nodal.branch("n0", None, np.full(frequency.shape, 1.0 / (chain.feed_ohm * corner.xhigh_ratio)))
+        if vag is not None:
+            nodal.branch(vag, None, np.full(frequency.shape, 1.0 / (chain.feed_ohm * corner.xhigh_ratio)))
+    if vag is not None:
+        bank = chain.vag_blocks * mim_farad(100.0, 100.0, corner)
+        nodal.branch(vag, None, 1j * omega * bank)
+
+    # cells
+    for position, bit in enumerate(CHAIN_BITS):
+        a, b = chain_nodes[position], chain_nodes[position + 1]
+        middle, shunt = f"m{bit}", f"x{bit}"
+        inserted = _inserted(codes, bit)
+        arm = 1.0 / poly_ohm(chain.arm, ARM_WIDTH_UM, corner)
+        nodal.branch(a, middle, np.full(frequency.shape, arm))
+        nodal.branch(middle, b, np.full(frequency.shape, arm))
+        nodal.branch(a, b, np.full(frequency.shape, 1.0 / poly_ohm(r1[bit], BRIDGE_WIDTH_UM, corner)))
+        nodal.branch(middle, shunt, np.full(frequency.shape, 1.0 / poly_ohm(r4[bit], SHUNT_WIDTH_UM, corner)))
+        nodal.branch(middle, None, 1j * omega * chain.middle_f)
+        _stamp_switch(nodal, a, b, chain.switches, f"t{bit}", False, inserted, points)
+        _stamp_switch(nodal, shunt, vag, chain.switches, f"s{bit}", True, inserted, points)
+
+    # charge dummies, on while their cell is inserted
+    if chain.dummies:
+        for bit, node in DUMMY_NODES.items():
+            inserted = _inserted(codes, bit)
+            for state, mask in (("on", inserted), ("off", ~inserted)):
+                if np.any(mask):
+                    nodal.branch(node, None, chain.switches.dummies[f"d{bit}", state][points], mask)
+
+    return nodal.ports("rf_in", "rf_out")
+
+
+def chain_s(chain, r1, r4, codes=range(CODES), points=None):
+    """S-parameters of the codes with the ports, shape (codes, points, 2, 2)."""
+    if points is None:
+        points = np.arange(chain.switches.frequency.size)
+    points = np.atleast_1d(points)
+    frequency = chain.switches.frequency[points]
+    core = network.from_y(core_y(chain, r1, r4, np.arange(CODES)[list(codes)], points))
+    return network.to_s(network.with_ports(frequency, core, chain.lbond, chain.pad_f))
+
+
+def cell_match(chain, bit, r1, r4, point):
+    """|S11| and |S22| of one inserted cell alone between 50 ohm ports."""
+    corner = chain.corner
+    omega = 2.0 * np.pi * chain.switches.frequency[[point]]
+    vag = "vag" if chain.vag_blocks is not None else None
+    nodes = ["a", "b", "m", "x"] + ([vag] if vag else [])
+    nodal = Nodal(nodes, (1, 1))
+    arm = 1.0 / poly_ohm(chain.arm, ARM_WIDTH_UM, corner)
+    nodal.branch("a", "m", np.array([arm]))
+    nodal.branch("m", "b", np.array([arm]))
+    nodal.branch("a", "b", np.array([1.0 / poly_ohm(r1, BRIDGE_WIDTH_UM, corner)]))
+    nodal.branch("m", "x", np.array([1.0 / poly_ohm(r4, SHUNT_WIDTH_UM, corner)]))
+    nodal.branch("m", None, 1j * omega * chain.middle_f)
+    if vag is not None:
+        nodal.branch(vag, None, 1j * omega * chain.vag_blocks * mim_farad(100.0, 100.0, corner))
+    nodal.two_port("a", "b", chain.switches.two_ports[f"t{bit}", "off"][[point]])
+    nodal.two_port("x", vag, chain.switches.two_ports[f"s{bit}", "on"][[point]])
+    s = network.to_s(network.from_y(nodal.ports("a", "b")))[0, 0]
+    return abs(s[0, 0]), abs(s[1, 1])
+
+
+# ------------------------------------------------------------------------------
+# Correction
+# ------------------------------------------------------------------------------
+class CellValues(NamedTuple):
+    loss_db: float
+    ideal_r1: float
+    ideal_r4: float
+    r1: float
+    r4: float
+
+
+def ideal_values(arm=50.0):
+    r1 = np.array([sizing.bridged_t(loss, arm).r1 for loss in sizing.CELL_LOSSES_DB])
+    r4 = np.array([sizing.bridged_t(loss, arm).r4 for loss in sizing.CELL_LOSSES_DB])
+    return r1, r4
+
+
+def code_errors(chain, r1, r4, points):
+    """Attenuation of every code relative to code 0, minus 0.25 dB per step."""
+    return measure.attenuation_error_db(chain_s(chain, r1, r4, points=points))
+
+
+def correct(chain, hz=CENTRE_HZ, bit_weight=BIT_WEIGHT, match_weight=MATCH_WEIGHT):
+    """R1 and R4 values (netlist parameters) of the five cells, fitted at one frequency."""
+    point = chain.switches.index(hz)
+    ideal_r1, ideal_r4 = ideal_values(chain.arm)
+    weights = np.ones(CODES - 1)
+    weights[[2**bit - 1 for bit in range(BITS)]] = bit_weight
+
+    def residuals(logs):
+        r1, r4 = np.exp(logs[:BITS]), np.exp(logs[BITS:])
+        errors = code_errors(chain, r1, r4, [point])[1:, 0] * weights
+        match = [value for bit in range(BITS) for value in cell_match(chain, bit, r1[bit], r4[bit], point)]
+        return np.concatenate((errors, match_weight * np.array(match)))
+
+    start = np.log(np.concatenate((ideal_r1, ideal_r4)))
+    fit = least_squares(
+        residuals, start, jac="3-point", diff_step=1e-5, xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=2000
+    )
+    if not fit.success:
+        raise ValueError(f"the correction did not converge: {fit.message}")
+    r1, r4 = np.exp(fit.x[:BITS]), np.exp(fit.x[BITS:])
+    return [
+        CellValues(loss, ideal_r1[bit], ideal_r4[bit], r1[bit], r4[bit])
+        for bit, loss in enumerate(sizing.CELL_LOSSES_DB)
+    ]
+
+
+def centre_chain(folder=DATA):
+    corner = CORNERS["tt"]
+    return Chain(load_switches(Path(folder) / corner.name), corner, lbond=corner.lbond)
+
+
+# ------------------------------------------------------------------------------
+# Spread over corners and bond wire
+# ------------------------------------------------------------------------------
+class Condition(NamedTuple):
+    name: str
+    switches: str
+    passives: str
+    lbond: float
+
+
+SPREAD_CONDITIONS = (
+    Condition("tt",           "tt",      "tt",      1e-9),
+    Condition("ss_hot",       "ss_hot",  "ss_hot",  1e-9),
+    Condition("ff_cold",      "ff_cold", "ff_cold", 1e-9),
+    Condition("tt_lbond_0n5", "tt",      "tt",      0.5e-9),
+    Condition("tt_lbond_2n",  "tt",      "tt",      2e-9),
+)
+
+# each source of spread alone, against the centre
+BREAKDOWN = {
+    "corners":   SPREAD_CONDITIONS[:3],
+    "switches":  (SPREAD_CONDITIONS[0],
+                  Condition("ss_hot_switches", "ss_hot", "tt", 1e-9),
+                  Condition("ff_cold_switches", "ff_cold", "tt", 1e-9)),
+    "passives":  (SPREAD_CONDITIONS[0],
+                  Condition("ss_hot_passives", "tt", "ss_hot", 1e-9),
+                  Condition("ff_cold_passives", "tt", "ff_cold", 1e-9)),
+    "bond_wire": (SPREAD_CONDITIONS[0], *SPREAD_CONDITIONS[3:]),
+}
+
+
+def window_db(codes):
+    """Error limit of each code, the half-width of its window."""
+    codes = np.asarray(codes)
+    return measure.ERROR_LIMIT_DB + measure.ERROR_LIMIT_FRACTION * STEP_DB * codes
+
+
+def spread(r1, r4, folder=DATA, conditions=SPREAD_CONDITIONS):
+    """Errors of every code per condition over the band, shape (conditions, codes, points)."""
+    switches = {}
+    errors = []
+    for condition in conditions:
+        if condition.switches not in switches:
+            switches[condition.switches] = load_switches(Path(folder) / condition.switches)
+        chain = Chain(switches[condition.switches], CORNERS[condition.passives], lbond=condition.lbond)
+        errors.append(code_errors(chain, r1, r4, None))
+    frequency = switches[conditions[0].switches].frequency
+    for data in switches.values():
+        if data.frequency.shape != frequency.shape or not np.allclose(data.frequency, frequency):
+            raise ValueError("switch data of the corners cover different frequencies")
+    return frequency, np.array(errors)
+
+
+def spread_share(errors):
+    """Peak-to-peak error of each code over conditions and band, over its full window."""
+    codes = np.arange(errors.shape[1])
+    peak = errors.max(axis=(0, 2)) - errors.min(axis=(0, 2))
+    return peak, peak / (2.0 * window_db(codes))
+
+
+# ------------------------------------------------------------------------------
+# Core netlist values
+# ------------------------------------------------------------------------------
+INSTANCE = re.compile(r"^X([0-4])\s")
+VALUES = re.compile(r"^(\+\s+)r1=(\S+)(\s+)r4=(\S+)(\s.*)?$")
+
+
+def _value_lines(lines):
+    found = {}
+    for number, line in enumerate(lines):
+        match = INSTANCE.match(line)
+        if match and number + 1 < len(lines) and VALUES.match(lines[number + 1]):
+            bit = int(match.group(1))
+            if bit in found:
+                raise ValueError(f"cell X{bit} appears twice")
+            found[bit] = number + 1
+    missing = sorted(set(range(BITS)) - set(found))
+    if missing:
+        raise ValueError(f"no r1= r4= line for cell(s) {', '.join(f'X{bit}' for bit in missing)}")
+    return found
+
+
+def read_core_values(path):
+    """r1 and r4 of the five cell instances, by bit."""
+    lines = Path(path).read_text().splitlines()
+    values = {}
+    for bit, number in _value_lines(lines).items():
+        match = VALUES.match(lines[number])
+        values[bit] = (float(match.group(2)), float(match.group(4)))
+    return values
+
+
+def _format(value):
+    """Four significant digits, trailing zeros kept."""
+    decimals = max(0, 3 - math.floor(math.log10(abs(value))))
+    return f"{value:.{decimals}f}"
+
+
+def write_core_values(path, cells):
+    """Put the corrected values on the five r1= r4= lines, leaving the rest as it is."""
+    path = Path(path)
+    lines = path.read_text().splitlines(keepends=True)
+    bare = [line.rstrip("\r\n") for line in lines]
+    for bit, number in _value_lines(bare).items():
+        match = VALUES.match(bare[number])
+        ending = lines[number][len(bare[number]):]
+        r1 = f"r1={_format(cells[bit].r1)}"
+        r4 = f"r4={_format(cells[bit].r4)}"
+        lines[number] = f"{match.group(1)}{r1:<9}{r4:<9}{(match.group(5) or '').lstrip()}".rstrip() + ending
+    path.write_text("".join(lines))
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def print_table(cells):
+    print(f"{'cell':<6}{'loss_db':>9}{'ideal_r1':>11}{'ideal_r4':>11}{'r1_ohm':>11}{'r4_ohm':>11}")
+    for bit, cell in enumerate(cells):
+        print(
+            f"X{bit:<5}{cell.loss_db:>9.2f}{cell.ideal_r1:>11.4f}{cell.ideal_r4:>11.3f}"
+            f"{cell.r1:>11.4f}{cell.r4:>11.3f}"
+        )
+
+
+def print_spread(frequency, errors, conditions=SPREAD_CONDITIONS):
+    codes = np.arange(errors.shape[1])
+    centre = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
+    limit = window_db(codes)[np.newaxis, :, np.newaxis]
+    print()
+    print(f"{'condition':<14}{'worst_2g45_db':>15}{'worst_band_db':>15}{'margin_band_db':>16}")
+    for condition, error in zip(conditions, errors):
+        print(
+            f"{condition.name:<14}{np.max(np.abs(error[1:, centre])):>15.4f}"
+            f"{np.max(np.abs(error[1:])):>15.4f}{np.min(limit[0, 1:] - np.abs(error[1:])):>16.4f}"
+        )
+
+    peak, share = spread_share(errors)
+    print()
+    print("errors at 2.45 GHz in dB; spread over conditions and band, share = spread / (2 x limit)")
+    names = "".join(f"{condition.name:>14}" for condition in conditions)
+    print(f"{'code':<6}{'limit_db':>11}{names}{'spread_db':>11}{'share':>8}")
+    for code in codes[1:]:
+        row = "".join(f"{error[code, centre]:>14.4f}" for error in errors)
+        print(f"{code:<6}{window_db(code):>11.4f}{row}{peak[code]:>11.4f}{share[code]:>8.3f}")
+
+    print()
+    worst = int(np.argmax(share[1:])) + 1
+    print(f"worst error over conditions and band = {np.max(np.abs(errors[:, 1:])):.4f} dB")
+    print(f"largest share of a window            = {share[worst]:.3f} (code {worst})")
+
+
+def print_breakdown(shares):
+    codes = [2**bit for bit in range(BITS)] + [CODES - 1]
+    print()
+    print("share of the window by source of spread, each alone against tt")
+    print(f"{'code':<6}{'cells':<16}" + "".join(f"{group:>11}" for group in shares))
+    for code in codes:
+        cells = "+".join(f"X{bit}" for bit in range(BITS) if code >> bit & 1)
+        print(f"{code:<6}{cells:<16}" + "".join(f"{share[code]:>11.3f}" for share in shares.values()))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m spanstep.correction",
+        description="Correct the bridged-T cells for their switches and check the spread.",
+    )
+    parser.add_argument("--data", default=str(DATA), help="folder of switch data, one folder per corner")
+    parser.add_argument("--write", metavar="CORE", help="put the corrected values into this core netlist")
+    arguments = parser.parse_args(argv)
+
+    try:
+        cells = correct(centre_chain(arguments.data))
+        r1 = np.array([cell.r1 for cell in cells])
+        r4 = np.array([cell.r4 for cell in cells])
+        frequency, errors = spread(r1, r4, arguments.data)
+        shares = {
+            group: spread_share(spread(r1, r4, arguments.data, conditions)[1])[1]
+            for group, conditions in BREAKDOWN.items()
+        }
+        if arguments.write:
+            write_core_values(arguments.write, cells)
+    except (ValueError, OSError) as error:
+        print(f"correction: error: {error}", file=sys.stderr)
+        return 1
+
+    print("centre: tt, vddh 3.3 V, lbond 1 nH, 2.45 GHz, 27 C")
+    print_table(cells)
+    print_spread(frequency, errors)
+    print_breakdown(shares)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

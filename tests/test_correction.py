@@ -1,0 +1,283 @@
+# ==============================================================================
+# test_correction.py   cell correction, switch data and core values
+# ==============================================================================
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from spanstep import correction, sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "design" / "core.sp"
+BENCH = ROOT / "benches" / "switch.sp"
+FREQUENCY = np.array([2.40e9, 2.45e9, 2.50e9])
+
+# res_generic_po drawn at 48.2 ohm/sq, w = 2 plus w = 10, and cap_mim_m3_1
+# 100 x 100, from ngspice with the kit's models at each corner
+KIT_POLY_OHM = {"tt": 98.060, "ss_hot": 120.107, "ff_cold": 80.312}
+KIT_MIM_F = {"tt": 20.060e-12, "ss_hot": 22.409e-12, "ff_cold": 17.820e-12}
+
+IDEAL_CORNER = correction.Corner("ideal", 3.3, correction.TNOM_C, 48.2, 0.0, 2e-15, 0.0, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Synthetic switches and chains
+# ------------------------------------------------------------------------------
+def series_switch(ohm):
+    """Two-port of a bare series resistance, or an open switch for None."""
+    if ohm is None:
+        return (0.0, 0.0)
+    return (1.0 / ohm, -1.0 / ohm)
+
+
+def switch_set(through_on=1e-4, shunt_on=None):
+    shunt_on = shunt_on or {}
+    two_ports = {}
+    for bit in range(correction.BITS):
+        two_ports[f"t{bit}", "on"] = series_switch(through_on)
+        two_ports[f"t{bit}", "off"] = series_switch(None)
+        two_ports[f"s{bit}", "on"] = series_switch(shunt_on.get(bit, 1e-4))
+        two_ports[f"s{bit}", "off"] = series_switch(None)
+    dummies = {(name, state): 0.0 for name in correction.DUMMY_NAMES for state in correction.STATES}
+    return correction.SwitchSet(FREQUENCY, two_ports, dummies)
+
+
+def bare_chain(switches):
+    return correction.Chain(
+        switches, IDEAL_CORNER, lbond=0.0, pad_f=0.0, plate_f=0.0, block_um=None,
+        middle_f=0.0, vag_blocks=None, feed_ohm=None, dummies=False,
+    )
+
+
+def write_data(folder, corner="tt"):
+    source = correction.DATA / corner
+    target = folder / corner
+    shutil.copytree(source, target)
+    return target
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+def test_ideal_switches_give_ideal_values():
+    cells = correction.correct(bare_chain(switch_set()))
+    for cell, loss in zip(cells, sizing.CELL_LOSSES_DB):
+        ideal = sizing.bridged_t(loss)
+        assert cell.r1 == pytest.approx(ideal.r1, rel=1e-3)
+        assert cell.r4 == pytest.approx(ideal.r4, rel=1e-3)
+
+
+def test_ideal_chain_steps_a_quarter_db():
+    r1, r4 = correction.ideal_values()
+    errors = correction.code_errors(bare_chain(switch_set()), r1, r4, None)
+    assert np.max(np.abs(errors)) < 1e-4
+
+
+def test_shunt_on_resistance_comes_off_r4():
+    # unequal values per cell, so a cell taken for another shows
+    ron = {0: 40.0, 1: 25.0, 2: 12.0, 3: 7.0, 4: 3.0}
+    cells = correction.correct(bare_chain(switch_set(shunt_on=ron)))
+    for bit, (cell, loss) in enumerate(zip(cells, sizing.CELL_LOSSES_DB)):
+        ideal = sizing.bridged_t(loss)
+        assert cell.r4 == pytest.approx(ideal.r4 - ron[bit], rel=1e-3)
+        assert cell.r1 == pytest.approx(ideal.r1, rel=1e-3)
+
+
+def test_poly_and_mim_follow_the_kit():
+    for name, corner in correction.CORNERS.items():
+        total = correction.poly_ohm(48.2, 2.0, corner) + correction.poly_ohm(48.2, 10.0, corner)
+        assert total == pytest.approx(KIT_POLY_OHM[name], rel=2e-4)
+        assert correction.mim_farad(100.0, 100.0, corner) == pytest.approx(KIT_MIM_F[name], rel=2e-4)
+
+
+def test_two_port_keeps_its_orientation():
+    y = np.array([[[0.02 + 0.001j, -0.015 - 0.002j], [-0.012 + 0.0j, 0.03 - 0.001j]]])
+    forward = correction.Nodal(["a", "b", "c"], (1,))
+    forward.two_port("a", "b", y)
+    forward.branch("b", "c", np.array([0.01]))
+    forward.branch("c", None, np.array([0.05]))
+    seen = forward.ports("a", "b")[0]
+    # c hangs on b alone, so a sees the two-port unchanged
+    assert seen[0, 0] == pytest.approx(y[0, 0, 0])
+    assert seen[0, 1] == pytest.approx(y[0, 0, 1])
+    assert seen[1, 0] == pytest.approx(y[0, 1, 0])
+    assert seen[1, 1] == pytest.approx(y[0, 1, 1] + 0.01 * 0.05 / 0.06)
+
+    backward = correction.Nodal(["a", "b"], (1,))
+    backward.two_port("b", "a", y)
+    assert backward.ports("a", "b")[0] == pytest.approx(y[0, ::-1, ::-1])
+
+
+def test_window_and_share():
+    assert correction.window_db(0) == pytest.approx(0.2)
+    assert correction.window_db(31) == pytest.approx(0.5875)
+    errors = np.zeros((2, 32, 1))
+    errors[0, 31, 0] = 0.3
+    errors[1, 31, 0] = -0.2
+    errors[0, 4, 0] = -0.1
+    for order in (errors, errors[::-1]):
+        peak, share = correction.spread_share(order)
+        assert peak[31] == pytest.approx(0.5)
+        assert share[31] == pytest.approx(0.5 / 1.175)
+        assert peak[4] == pytest.approx(0.1)
+        assert share[4] == pytest.approx(0.1 / 0.5)
+        assert peak[1] == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Switch data
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_generated_data_is_complete(corner):
+    folder = correction.DATA / corner
+    files = sorted(path.name for path in folder.iterdir())
+    expected = sorted(
+        [f"switch_{name}_{state}.txt" for name in correction.SWITCH_NAMES for state in correction.STATES]
+        + [f"dummy_{name}_{state}.txt" for name in correction.DUMMY_NAMES for state in correction.STATES]
+    )
+    assert files == expected
+    for name in files:
+        first = (folder / name).read_text().splitlines()[0]
+        assert first == f"# generated by make switch-data from benches/switch.sp at {corner}"
+    switches = correction.load_switches(folder)
+    assert switches.index(2.45e9) == 5
+
+
+def test_reader_takes_the_comment_line(tmp_path):
+    path = tmp_path / "switch.txt"
+    path.write_text(
+        "# generated by make switch-data from benches/switch.sp at tt\n"
+        " frequency y11 y11 y21 y21\n"
+        " 2.4e9 0.1 0.002 -0.1 -0.001\n"
+        " 2.5e9 0.1 0.003 -0.1 -0.002\n"
+    )
+    frequency, columns = correction.read_table(path, ("y11", "y21"))
+    assert frequency == pytest.approx([2.4e9, 2.5e9])
+    assert columns["y11"] == pytest.approx([0.1 + 0.002j, 0.1 + 0.003j])
+    assert columns["y21"] == pytest.approx([-0.1 - 0.001j, -0.1 - 0.002j])
+
+
+@pytest.mark.parametrize("body, message", [
+    (" frequency y11 y11\n 2.4e9 0.1 zero\n", "garbled"),
+    (" frequency y11 y11\n 2.4e9 0.1\n", "fields"),
+    (" frequency y11 y11\n 2.4e9 0.1 nan\n", "NaN"),
+    (" frequency y11\n 2.4e9 0.1\n", "column y11"),
+    (" frequency y11 y11\n", "no data"),
+    (" frequency y11 y11\n 2.5e9 0.1 0.0\n 2.4e9 0.1 0.0\n", "ascending"),
+    (" time y11 y11\n 2.4e9 0.1 0.0\n", "frequency"),
+])
+def test_reader_rejects_bad_files(tmp_path, body, message):
+    path = tmp_path / "switch.txt"
+    path.write_text(body)
+    with pytest.raises(ValueError, match=message):
+        correction.read_table(path, ("y11",))
+
+
+def test_missing_switch_file_fails(tmp_path):
+    folder = write_data(tmp_path)
+    (folder / "switch_s3_off.txt").unlink()
+    with pytest.raises(ValueError, match="switch_s3_off"):
+        correction.load_switches(folder)
+    assert correction.main(["--data", str(tmp_path)]) == 1
+
+
+def test_garbled_switch_file_fails(tmp_path, capsys):
+    folder = write_data(tmp_path)
+    path = folder / "switch_t4_on.txt"
+    lines = path.read_text().splitlines()
+    lines[4] = lines[4].replace("e-01", "e-O1", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert correction.main(["--data", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "switch_t4_on.txt:5: garbled" in captured.err
+
+
+def test_dummy_file_on_other_frequencies_fails(tmp_path):
+    folder = write_data(tmp_path)
+    path = folder / "dummy_d2_on.txt"
+    path.write_text(path.read_text().replace("2.4000000000e+09", "2.3900000000e+09"))
+    with pytest.raises(ValueError, match="frequency points differ"):
+        correction.load_switches(folder)
+
+
+# ------------------------------------------------------------------------------
+# Core netlist
+# ------------------------------------------------------------------------------
+def instance_parameters(text, name):
+    """Parameters of one instance line and its continuation lines."""
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        if line.split()[:1] == [name]:
+            words = line.split()
+            for more in lines[number + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            return words, dict(word.split("=", 1) for word in words if "=" in word)
+    raise AssertionError(f"no instance {name}")
+
+
+def test_core_carries_corrected_values():
+    cells = correction.correct(correction.centre_chain())
+    values = correction.read_core_values(CORE)
+    for bit, cell in enumerate(cells):
+        r1, r4 = values[bit]
+        assert r1 == pytest.approx(cell.r1, rel=5e-3)
+        assert r4 == pytest.approx(cell.r4, rel=5e-3)
+
+
+def test_core_chain_matches_the_model():
+    text = CORE.read_text()
+    for position, bit in enumerate(correction.CHAIN_BITS):
+        words, _ = instance_parameters(text, f"X{bit}")
+        assert words[1:3] == [f"n{position}", f"n{position + 1}"]
+        assert words[3:5] == [f"gt{bit}", f"gs{bit}"]
+    for bit, node in correction.DUMMY_NODES.items():
+        words, _ = instance_parameters(text, f"Xdum{bit}")
+        assert words[1:3] == [node, f"gs{bit}"]
+
+
+def test_bench_sizes_match_the_core():
+    core = CORE.read_text()
+    bench = BENCH.read_text()
+    for bit in range(correction.BITS):
+        _, cell = instance_parameters(core, f"X{bit}")
+        _, through = instance_parameters(bench, f"Xt{bit}")
+        _, shunt = instance_parameters(bench, f"Xs{bit}")
+        assert (through["w"], through["nf"], through["rgate"]) == (cell["wt"], cell["nft"], cell["rgt"])
+        assert (shunt["w"], shunt["nf"], shunt["rgate"]) == (cell["ws"], cell["nfs"], cell["rgs"])
+        _, dummy = instance_parameters(core, f"Xdum{bit}")
+        _, copy = instance_parameters(bench, f"Xd{bit}")
+        assert (copy["w"], copy["nf"]) == (dummy["w"], dummy["nf"])
+
+
+def test_write_changes_only_the_values(tmp_path):
+    path = tmp_path / "core.sp"
+    shutil.copy(CORE, path)
+    cells = [
+        correction.CellValues(loss, 0.0, 0.0, 1.5 + bit, 700.0 - 100.0 * bit)
+        for bit, loss in enumerate(sizing.CELL_LOSSES_DB)
+    ]
+    correction.write_core_values(path, cells)
+    assert correction.read_core_values(path) == {bit: (1.5 + bit, 700.0 - 100.0 * bit) for bit in range(5)}
+
+    before = CORE.read_text().splitlines()
+    after = path.read_text().splitlines()
+    assert len(before) == len(after)
+    changed = [number for number, (old, new) in enumerate(zip(before, after)) if old != new]
+    assert len(changed) == 5
+    value = re.compile(r"r[14]=\S+\s*")
+    for number in changed:
+        assert value.sub("", before[number]).split() == value.sub("", after[number]).split()
+
+
+def test_core_without_a_cell_fails(tmp_path):
+    path = tmp_path / "core.sp"
+    text = CORE.read_text()
+    path.write_text(re.sub(r"(?m)^X3 .*\n\+.*\n", "", text))
+    with pytest.raises(ValueError, match="X3"):
+        correction.read_core_values(path)
