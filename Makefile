@@ -23,15 +23,19 @@ $(BUILD)/rtl/spanstep_seq.vvp: $(RTL_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s spanstep_seq_cosim -o $@ $(RTL_SOURCES)
 
 # ------------------------------------------------------------------------------
-# Carrier bursts of the sequence bench
+# Carrier bursts of the powerdown and sequence benches
 # ------------------------------------------------------------------------------
-# Bursts at every settled window and chain sample, and 2600 periods through
-# the 1 us after the 15 to 16 request (see benches/sequence.sp).
+# powerdown: 60 periods at the end of every 0.5 us, eight corners a period.
+# sequence: bursts at every settled window and chain sample, and 2600 periods
+# through the 1 us after the 15 to 16 request (see benches/sequence.sp).
 SEQUENCE_BURSTS := 0.045e-6:12 1.100e-6:12 1.250e-6:12 2.300e-6:12 \
                    2.390e-6:150 3.090e-6:150 3.790e-6:150 4.490e-6:150 \
                    5.190e-6:150 5.880e-6:150 5.950e-6:12 5.995e-6:2600 7.790e-6:150
 
-carriers: benches/carrier_sequence.sp
+carriers: benches/carrier_burst.sp benches/carrier_sequence.sp
+
+benches/carrier_burst.sp: benches/carrier.py Makefile
+	$(PYTHON) benches/carrier.py --points 8 --repeat 0.5e-6 carrier_burst $@ 0.44e-6:60
 
 benches/carrier_sequence.sp: benches/carrier.py Makefile
 	$(PYTHON) benches/carrier.py carrier_sequence $@ $(SEQUENCE_BURSTS)
@@ -86,4 +90,4 @@ sizing: venv
 # Cleaning
 # ------------------------------------------------------------------------------
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/venv benches/carrier_sequence.sp
+	rm -rf $(BUILD)/rtl $(BUILD)/venv benches/carrier_burst.sp benches/carrier_sequence.sp

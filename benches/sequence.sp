@@ -11,6 +11,10 @@ sequence: whole macro at 2.45 GHz under the sequencer
 .include sequencer.sp
 .include carrier_sequence.sp
 
+* Gear, because the trapezoidal rule rings on the supply and well nodes when
+* the gate lines switch and can run a p-well away by volts.
+.options method=gear
+
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
@@ -49,7 +53,9 @@ Vcode4  seq_code4  0  pwl(0 0 6.005u 0 6.006u {vdd})
 * ------------------------------------------------------------------------------
 .control
 save v(src) v(outer_out) v(xdut.xcore.n2)
-tran 25p 7.86u
+* The step limit must not divide the 50 ns clock period, or ngspice lands a
+* rounding error short of a clock breakpoint and stops.
+tran 25p 7.86u 0 1.97n
 
 set wr_singlescale
 set wr_vecnames
@@ -68,10 +74,11 @@ echo settled 16 6.90e-6 7.00e-6 >> segments.txt
 echo settled 31 7.80e-6 7.85e-6 >> segments.txt
 echo dip 15 16  6.005e-6 7.005e-6 >> segments.txt
 
-* chain level 1 us after each change against its level just before
-echo shift pd_release 0.05e-6  1.105e-6 >> segments.txt
-echo shift code_31_0  1.255e-6 2.305e-6 >> segments.txt
-echo shift code_15_16 5.955e-6 7.005e-6 >> segments.txt
+* chain level 1 us after each change against its level just before, each
+* sample 1 ns into a carrier burst
+echo shift pd_release 0.046e-6 1.101e-6 >> segments.txt
+echo shift code_31_0  1.251e-6 2.301e-6 >> segments.txt
+echo shift code_15_16 5.951e-6 7.005e-6 >> segments.txt
 .endc
 
 .end

@@ -48,6 +48,70 @@ at all. All 20 mismatch samples at tt then gave sane operating points.
 
 signoff's netlist reader took ``.param`` lines inside ``spanstep_switch`` as
 formal parameters and the run failed on a parameter count mismatch. The
+
+1.4 Late detection of a missing vdd18
+-------------------------------------
+
+A 120 Mohm res_xhigh_po pull-up on the vdd18 detector carries about 0.25 pF,
+so the loss of vdd18 was seen tens of microseconds late. The load is now a
+PMOS mirror fed from a static 133 Mohm reference branch, which detects the
+loss in 0.5 to 0.8 us (clamp_block at every corner).
+
+1.5 Detector trip moving with temperature
+-----------------------------------------
+
+A degenerated NMOS with a resistor load let the trip fall about 0.15 V from
+cold to hot. With the mirrored current, which rises with temperature, the
+trip stays within 0.95 to 1.33 V over all corners and crossings.
+
+1.6 Hold toggling on a slow vdd18 fall
+--------------------------------------
+
+At ss_cold the plain inverter after the sense node sat at its threshold on a
+slow fall of vdd18, and hold toggled three times within 60 ns. A Schmitt
+trigger now drives the valid signal, and clamp_block checks hold over a slow
+ramp in both directions.
+
+1.7 Input inverter leakage
+--------------------------
+
+Thin-oxide input inverters at L = 0.15 um leaked 38 nA per driver at ff_hot.
+At L = 0.5 um they leak under 1.1 nA.
+
+1.8 Trapezoidal ringing in the transient benches
+------------------------------------------------
+
+With the trapezoidal rule and long steps the supply current rang by about
+8 uA, and at ff_hot the wells and vbias were driven to -19.5 V when hold
+asserted. The idle, driver, clamp and sequence benches use Gear integration,
+and powerdown caps its step at 0.5 ns.
+
+1.9 Clock breakpoint missed by a rounding error
+-----------------------------------------------
+
+seq_logic stopped with "timestep too small" at a clock edge when the step
+limit divided the 50 ns clock period. The step limits of the benches with the
+sequencer do not divide it (0.97 ns and 1.97 ns).
+
+1.10 A measure that found the wrong crossing
+--------------------------------------------
+
+A ``meas ... find ... when ... td=`` on a fast edge returned an earlier
+crossing. The clamp bench now finds the crossing time first and reads vdd18
+at that time.
+
+1.11 Sequence bench run time
+----------------------------
+
+A continuous carrier through the whole 8.5 us of the sequence bench ran at
+about 1.9 s of CPU per simulated ns, about 4.5 hours a corner, because the
+bench's step limit stayed at 1/40 of a carrier period everywhere and
+res_xhigh_po needs about 14 Newton iterations per time point. The carrier is
+now a PWL burst pattern (benches/carrier.py) that is continuous only through
+the 1 us window after the 15 to 16 request, and the step limit outside the
+bursts is 1.97 ns. The same approach, with bursts every 0.5 us, keeps
+powerdown near 6.5 minutes a corner.
+
 geometry expressions are now written inline on each device.
 
 2. Switch figures

@@ -1,0 +1,89 @@
+# spanstep
+
+spanstep is a 5-bit digital step attenuator macro on SKY130 (sky130A) for the
+receive chain of a 2.4 GHz radio. It gives 0.25 dB steps over 7.75 dB from 2.4
+to 2.5 GHz. Five bridged-T cells of res_generic_po are switched by
+nfet_g5v0d10v5 devices in deep n-well, each with its gate, p-well and deep
+n-well fed through high-value poly so that the switch floats at RF. A
+cross-coupled level shifter per bit drives the gates from the 1.8 V control
+pins to the 3.3 V rail, and a power-down clamp on the 3.3 V rail forces the
+maximum attenuation while PD is high or the 1.8 V rail is absent. Its PD level
+shifter is preset to the hold state while vdd18 is missing and is released only
+once vdd18 is valid, so the macro wakes in a defined state. A rise-before-fall
+sequencer in SystemVerilog applies the bits that raise attenuation before the
+ones that lower it.
+
+## 1. Block diagram
+
+The macro and its blocks are shown below.
+
+```
+            vddh (3.0 to 3.6 V, always present)
+              |
+   pd ----> spanstep_clamp ---- hold, hold_b ----+
+   vdd18 -->   (PD shifter with preset,          |
+               vdd18 detector)                   v
+   d0..d4 ---------------------------------> spanstep_driver x5 -- gt0..4, gs0..4 --+
+                                                                                    |
+              spanstep_bias -- vbias (1.2 V), vwell (0.6 V) --+                     |
+                                                              v                     v
+   rf_in --| 20 pF |-- 0.25 dB -- 1 dB -- 4 dB -- 2 dB -- 0.5 dB --| 20 pF |-- rf_out
+                         (bridged-T cells, spanstep_core, vag bank)
+```
+
+The sequencer (rtl/spanstep_seq.sv) sits in the 1.8 V domain ahead of d0..d4.
+
+## 2. Ports
+
+The macro's ports are listed below.
+
+| Port | Domain | Description |
+|---|---|---|
+| rf_in, rf_out | RF | 50 ohm ports, AC coupled inside the core |
+| d0 to d4 | vdd18 | attenuation bits, d0 = 0.25 dB, 1 inserts the cell |
+| pd | vdd18 | power-down, high forces the maximum state |
+| vdd18 | 1.62 to 1.98 V | control supply, may be absent |
+| vddh | 3.0 to 3.6 V | switch, clamp and bias supply, always present |
+| vss | ground | substrate and RF ground |
+
+## 3. Results
+
+RESULTS_TABLE
+
+## 4. Set-up
+
+Two commands do all the set-up on a fresh machine. The first builds the
+sequencer image, the Python environment and the bench sources, and prints the
+typical whole-circuit S-parameters of every code as a table. The second runs
+the tests.
+
+```
+make sparam
+make test
+```
+
+`make signoff` runs the whole sign-off, which CI runs on every landing
+(`.ci/run`). The project needs these tools on the machine: `signoff` (the
+project's sign-off command), ngspice 45 with its XSPICE d_cosim bridge,
+Icarus Verilog, GNU make and Python 3.11 with venv. The Python packages are
+numpy, scipy, scikit-rf and pytest, installed into build/venv from PyPI.
+klayout and cocotb are not used yet, because the layout and the logic bench
+are still to come.
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failing item stands in signoff/pending with its reason,
+and the macro is not signed off.
+
+## 5. Files
+
+The repository is laid out as below.
+
+| Path | Contents |
+|---|---|
+| design/ | one SPICE subcircuit per block, and the top level spanstep.sp |
+| rtl/ | the sequencer and its d_cosim wrapper |
+| benches/ | ngspice testbenches and the bench carrier generator |
+| spanstep/ | sizing function and correction, cascade, measurements |
+| tests/ | pytest tests, with inputs in tests/cases |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | design review record and design notes |
