@@ -9,6 +9,8 @@ from typing import NamedTuple
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from .arguments import positive_number, real_number
+
 CARRIER_HZ = 2.45e9
 REFERENCE_HZ = 2.5e9
 STEP_DB = 0.25
@@ -47,24 +49,6 @@ def _real(values, name, minimum_size=1):
     return array
 
 
-def _scalar(value, name):
-    if value is None:
-        raise ValueError(f"{name} is missing")
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a number, got {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError(f"{name} must be finite, got {value!r}")
-    return value
-
-
-def _positive(value, name):
-    value = _scalar(value, name)
-    if value <= 0.0:
-        raise ValueError(f"{name} must be positive, got {value!r}")
-    return value
-
-
 def _count(value, name, minimum):
     if isinstance(value, bool) or not isinstance(value, numbers.Integral):
         raise ValueError(f"{name} must be an integer, got {value!r}")
@@ -89,8 +73,8 @@ def _trace(time, *signals):
 
 
 def _window(time, start, stop, slack, label="window"):
-    start = _scalar(start, f"{label} start")
-    stop = _scalar(stop, f"{label} stop")
+    start = real_number(start, f"{label} start")
+    stop = real_number(stop, f"{label} stop")
     if stop <= start:
         raise ValueError(f"{label} {start:g} to {stop:g} is empty")
     if start < time[0] - slack or stop > time[-1] + slack:
@@ -140,7 +124,7 @@ def _reference_index(frequency, s, reference_hz):
         raise ValueError(f"{frequency.size} frequencies for {s.shape[1]} S-parameter points")
     if np.any(np.diff(frequency) <= 0.0):
         raise ValueError("frequency is not strictly ascending")
-    reference_hz = _positive(reference_hz, "reference frequency")
+    reference_hz = positive_number(reference_hz, "reference frequency")
     if not frequency[0] * (1 - 1e-9) <= reference_hz <= frequency[-1] * (1 + 1e-9):
         raise ValueError(f"{reference_hz:g} Hz is outside the sweep")
     return int(np.argmin(np.abs(frequency - reference_hz)))
@@ -168,7 +152,7 @@ def attenuation_error_db(s, step_db=STEP_DB):
 
 def _code_errors(s, step_db):
     s = _s_set(s, minimum_codes=2)
-    step_db = _positive(step_db, "step_db")
+    step_db = positive_number(step_db, "step_db")
     error = attenuation_error_db(s, step_db)[1:]
     codes = np.arange(1, s.shape[0])[:, np.newaxis]
     return codes, error, step_db
@@ -257,7 +241,7 @@ def _resample(time, signal, grid, period):
 
 
 def _period_starts(time, carrier_hz, start, stop, minimum, label):
-    carrier_hz = _positive(carrier_hz, "carrier")
+    carrier_hz = positive_number(carrier_hz, "carrier")
     period = 1.0 / carrier_hz
     start, stop = _window(time, start, stop, PERIOD_SLACK * period, label)
     count = int(math.floor((stop - start) * carrier_hz + PERIOD_SLACK))
@@ -308,9 +292,9 @@ def period_gain_db(time, vsrc, vout, carrier_hz, start, stop, label="window"):
 def period_mean(time, signal, carrier_hz, start, label="period"):
     """Mean of a signal over the one carrier period from start."""
     time, (signal,) = _trace(time, ("signal", signal))
-    carrier_hz = _positive(carrier_hz, "carrier")
+    carrier_hz = positive_number(carrier_hz, "carrier")
     period = 1.0 / carrier_hz
-    start = _scalar(start, f"{label} start")
+    start = real_number(start, f"{label} start")
     starts, _ = _period_starts(time, carrier_hz, start, start + period, 1, label)
     (integral,) = _period_integrals(time, [signal], starts, period, 0.0)
     return float(integral[0].real)
@@ -341,7 +325,7 @@ def load_power_dbm(vout_amplitude):
 def compression_sweep(time, vsrc, vout, carrier_hz, periods_per_step, settle_periods):
     """Pin and gain in dB of each whole step of a power sweep starting at t = 0."""
     time, (vsrc, vout) = _trace(time, ("vsrc", vsrc), ("vout", vout))
-    carrier_hz = _positive(carrier_hz, "carrier")
+    carrier_hz = positive_number(carrier_hz, "carrier")
     periods_per_step = _count(periods_per_step, "periods per step", 1)
     settle_periods = _count(settle_periods, "settle periods", 0)
     if periods_per_step - settle_periods < 2:
@@ -423,7 +407,7 @@ def powerdown_figures(time, vsrc, vout, windows, carrier_hz=CARRIER_HZ):
 def sequence_figures(time, vsrc, vout, vchain, settled, dips, shifts, carrier_hz=CARRIER_HZ, step_db=STEP_DB):
     """settled holds (code, start, stop), dips (from, to, start, stop), shifts (name, before, after)."""
     settled, dips, shifts = list(settled), list(dips), list(shifts)
-    step_db = _positive(step_db, "step_db")
+    step_db = positive_number(step_db, "step_db")
     codes = [_count(code, "settled code", 0) for code, _, _ in settled]
     if len(set(codes)) != len(codes):
         raise ValueError("a code has two settled windows")

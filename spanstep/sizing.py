@@ -2,10 +2,10 @@
 # sizing.py   ideal bridged-T resistor values
 # ==============================================================================
 import argparse
-import math
-import numbers
 import sys
 from typing import NamedTuple
+
+from .arguments import positive_number
 
 Z0_OHM = 50.0
 CELL_LOSSES_DB = (0.25, 0.5, 1.0, 2.0, 4.0)
@@ -17,28 +17,12 @@ class BridgedT(NamedTuple):
 
 
 # ------------------------------------------------------------------------------
-# Argument checks
-# ------------------------------------------------------------------------------
-def _positive_number(value, name):
-    if value is None:
-        raise ValueError(f"{name} is missing")
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a number, got {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError(f"{name} must be finite, got {value!r}")
-    if value <= 0.0:
-        raise ValueError(f"{name} must be positive, got {value!r}")
-    return value
-
-
-# ------------------------------------------------------------------------------
-# Sizing
+# Cell values
 # ------------------------------------------------------------------------------
 def bridged_t(loss_db, z0=Z0_OHM):
     """Bridge R1 and shunt R4 of a matched bridged-T cell of loss_db."""
-    loss_db = _positive_number(loss_db, "loss_db")
-    z0 = _positive_number(z0, "z0")
+    loss_db = positive_number(loss_db, "loss_db")
+    z0 = positive_number(z0, "z0")
     k = 10.0 ** (loss_db / 20.0)
     return BridgedT(r1=z0 * (k - 1.0), r4=z0 / (k - 1.0))
 

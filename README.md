@@ -48,7 +48,33 @@ The macro's ports are listed below.
 
 ## 3. Results
 
-RESULTS_TABLE
+The table below gives the worst figure of each row of the specification over
+the five corners (tt; ss at -40 and 85 C with 1.62 V, 3.0 V and passives
+high; ff at -40 and 85 C with 1.98 V, 3.6 V and passives low) and, where the
+row says so, both bond wires (0.5 and 2 nH). Every figure comes from the whole
+run `signoff run signoff/spanstep.toml` and is simulated from the schematic
+(transistors with junction areas and estimated wire loads). No layout is drawn
+yet, so no figure is from an extracted core, and there is no model yet.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Reference-state insertion loss, 2.5 GHz | at most 3.5 dB | 2.97 dB | ss_hot, 0.5 nH | met on the schematic |
+| Attenuation error margin, 2.4 to 2.5 GHz | at least 0 dB | -0.71 dB | ff_cold, 2 nH | open (0.21 dB at tt) |
+| Error margin, 20 mismatch samples at tt | at least 0 dB | 0.21 dB | tt | met on the schematic |
+| Input return loss | at least 10 dB | 9.45 dB | ss_hot, 0.5 nH | open |
+| Output return loss | at least 10 dB | 9.39 dB | ss_hot, 0.5 nH | open |
+| Input P1dB, reference state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every corner | met, lower bound (sweep top) |
+| Input P1dB, maximum state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every corner | met, lower bound (sweep top) |
+| Static current, both rails, tt 27 C | at most 400 nA | 161.8 nA | code 16 | met |
+| Attenuation with PD high or vdd18 absent | at least 7.0 dB | 7.09 dB | ss_hot | met |
+| Settled function, whole circuit, tt | at least 0 dB margin | 0.207 dB | tt | met |
+| Settled function, whole circuit, corners | at least 0 dB margin | see signoff/pending | ss_hot, ff_cold | open |
+| Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.041 dB at tt | tt | met at tt |
+| Worst error (stretch) | within 0.25 dB | 0.023 dB at tt | tt | stretch |
+| Insertion-phase spread (stretch) | under 5 deg | 5.9 deg at tt | tt | stretch |
+| Chain DC shift 1 us after a change | target 20 mV | 6.2 mV | tt, 15 to 16 | design target |
+
+The open rows and every part not built yet stand in signoff/pending.
 
 ## 4. Set-up
 
