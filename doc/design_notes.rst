@@ -152,3 +152,94 @@ corner, on the schematic.
 
 Every size lies within 1.5% of these values. Ron moves by a factor of 2.2
 between ss_hot and ff_cold, close to the 2.5 assumed for DR4.
+
+3. Cell sizing
+==============
+
+``make sizing`` prints the ideal values of each cell and the values corrected
+at the centre (tt, vddh 3.3 V, lbond 1 nH, 2.45 GHz, 27 C) with the port
+network, the DC blocks, the vag bank and the switch two-ports of the switch
+bench in the cascade. The corrected values are those that design/core.sp
+carries, and tests/test_correction.py holds the two equal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell (dB)
+     - Ideal R1 (ohm)
+     - Ideal R4 (ohm)
+     - Corrected R1 (ohm)
+     - Corrected R4 (ohm)
+   * - 0.25
+     - 1.460
+     - 1712.3
+     - 2.389
+     - 618.8
+   * - 0.5
+     - 2.963
+     - 843.8
+     - 5.667
+     - 344.7
+   * - 1
+     - 6.101
+     - 409.8
+     - 9.815
+     - 269.0
+   * - 2
+     - 12.95
+     - 193.1
+     - 17.24
+     - 137.1
+   * - 4
+     - 29.24
+     - 85.49
+     - 34.77
+     - 61.69
+
+The cascade agrees with a plain ngspice run of the core within 0.025 dB over
+all 32 codes at tt, ss_hot and ff_cold. The worst error at 2.45 GHz in the
+cascade is 0.020 dB at the centre, 0.645 dB at ss_hot and 0.704 dB at ff_cold
+(code 31 in both), 0.228 dB with lbond 0.5 nH and 0.465 dB with 2 nH. The
+spread over corners uses more than half of the window from code 2 upward, and
+the switches alone use 0.49 to 0.73 of it in the 1, 2 and 4 dB cells, so the
+series FET of DR4 is needed there. The bond wire alone uses 0.61 of the window
+at code 31, because the capacitance between the cells (about 240 fF of charge
+dummies, 175 fF of through-switch shunt capacitance and 75 fF of poly and
+wiring) is well over the 0.45 pF of the plan.
+
+4. Bench run time
+=================
+
+The CPU time of each bench at tt on one thread is given below, from
+``signoff sim signoff/spanstep.toml BENCH --corner tt`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a whole sign-off
+     - CPU time of one run at tt
+   * - sparam
+     - 35 (5 corners with 3 bond wires, 20 mismatch samples)
+     - 9 s
+   * - compression
+     - 5
+     - 48 s
+   * - idle
+     - 1
+     - 18 s
+   * - powerdown
+     - 5
+     - 393 s
+   * - sequence
+     - 5
+     - about 21 min
+   * - switch, driver_block, clamp_block, bias_block, seq_logic
+     - not run by the sign-off (no row)
+     - 1.3 s, 1.5 s, 6 s, 1.2 s, 7.4 s
+
+The sequence bench dominates. About 70% of the CPU time of the transient
+benches goes into the res_xhigh_po model, whose voltage-dependent body needs
+about 14 Newton iterations per time point against 3.5 with plain resistors.
+The core has no layout yet, so the 1 us slice of powerdown on both netlists
+(DR7) has not been timed.

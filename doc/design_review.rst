@@ -39,7 +39,7 @@ The findings from the first review are listed in the table below.
      - a charge dummy per bit on the complementary gate line, chain and vag
        fed through 10 kohm from a decoupled vbias
      - sequence bench prints chain_shift_mv 1 us after 31 to 0, 15 to 16 and
-       PD release, at tt (corners still to come)
+       PD release at every corner (at most 7.4 mV, ff_hot)
    * - DR3
      - with 6 pF DC blocks and 0.4 pF per port, return loss at lbond 0.5 nH
        is about 9 dB
@@ -82,7 +82,7 @@ The findings from the first review are listed in the table below.
      - CI time was counted per bench, not per run
      - medium
      - runs counted per corner, bond wire and sample
-     - CPU time of each bench at tt in design_notes.rst section 5
+     - CPU time of each bench at tt in design_notes.rst section 4
    * - DR9
      - near +20 dBm at ff_hot a sweep that stops at +18 dBm finds no 1 dB
        point and the failed measure voids a sound run
