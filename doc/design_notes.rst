@@ -112,6 +112,14 @@ the 1 us window after the 15 to 16 request, and the step limit outside the
 bursts is 1.97 ns. The same approach, with bursts every 0.5 us, keeps
 powerdown near 6.5 minutes a corner.
 
+
+1.12 Chain samples outside the carrier bursts
+---------------------------------------------
+
+The first sequence run read the chain level at the end of each 12-period
+burst, where the samples are too sparse for a carrier period, and its post
+script failed. Each chain sample now starts 1 ns into its burst.
+
 geometry expressions are now written inline on each device.
 
 2. Switch figures
@@ -238,7 +246,8 @@ The CPU time of each bench at tt on one thread is given below, from
      - not run by the sign-off (no row)
      - 1.3 s, 1.5 s, 6 s, 1.2 s, 7.4 s
 
-The sequence bench dominates. About 70% of the CPU time of the transient
+A whole ``signoff run`` took 25 minutes on 8 cores, 1500 s of it in the
+specification check. The sequence bench dominates. About 70% of the CPU time of the transient
 benches goes into the res_xhigh_po model, whose voltage-dependent body needs
 about 14 Newton iterations per time point against 3.5 with plain resistors.
 The core has no layout yet, so the 1 us slice of powerdown on both netlists
