@@ -246,7 +246,7 @@ The CPU time of each bench at tt on one thread is given below, from
      - not run by the sign-off (no row)
      - 1.3 s, 1.5 s, 6 s, 1.2 s, 7.4 s
 
-A whole ``signoff run`` took 25 minutes on 8 cores, 1500 s of it in the
+The whole CI run took about 40 minutes on 8 cores, 1500 s of it in the
 specification check. The sequence bench dominates. About 70% of the CPU time of the transient
 benches goes into the res_xhigh_po model, whose voltage-dependent body needs
 about 14 Newton iterations per time point against 3.5 with plain resistors.
