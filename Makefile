@@ -61,6 +61,7 @@ sparam: all
 	$(BUILD)/venv/bin/python -m spanstep.table $(BUILD)/signoff/spanstep.sim.sparam/spec/sparam/tt
 
 signoff: all
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/spanstep.toml
 
 # ------------------------------------------------------------------------------
