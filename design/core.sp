@@ -13,33 +13,61 @@ Xm     d gate s pwell sky130_fd_pr__nfet_g5v0d10v5 w={w} l=0.5 nf={nf}
 +      ad={w*0.35} pd={nf*0.7} as={(w+2*w/nf)*0.35} ps={nf*0.7+1.4+2*w/nf}
 * gate feed, R from rsh 2 kohm/sq on 0.63 um of width
 Xrg    g gate vss  sky130_fd_pr__res_xhigh_po w=0.69 l={rgate*0.317e-3+0.06}
-* 300 kohm well feeds, far above the junction reactance at 2.4 GHz
-Xrw    vwell pwell vss sky130_fd_pr__res_xhigh_po w=0.35 l=44
-Xrd    vddh dnwell vss sky130_fd_pr__res_xhigh_po w=0.35 l=44
-* Well junctions, p-well (nf*1.2+2.7) x (w/nf+3) um, deep n-well 1.5 um
-* beyond. The kit diodes take area and perimeter in m and m2 here, because
-* their series resistance of 900p/area gives ngspice a singular matrix with
-* areas in um2. Their depletion capacitance is added beside them from the
-* kit's cj at 2.6 V (p-well) and 3.3 V (deep n-well) of reverse bias.
-Xpw    pwell dnwell sky130_fd_pr__model__parasitic__diode_pw2dn
-+      area={(nf*1.2+2.7)*(w/nf+3)*1e-12} perim={2*(nf*1.2+w/nf+5.7)*1e-6}
-Xdn    vss dnwell   sky130_fd_pr__model__parasitic__diode_ps2dn
-+      area={(nf*1.2+5.7)*(w/nf+6)*1e-12} perim={2*(nf*1.2+w/nf+11.7)*1e-6}
-Cpw    pwell dnwell {((nf*1.2+2.7)*(w/nf+3)*0.214+2*(nf*1.2+w/nf+5.7)*0.247)*sw_func_pw_dnw_cj*1e-15}
-Cdn    dnwell vss   {((nf*1.2+5.7)*(w/nf+6)*0.0295+2*(nf*1.2+w/nf+11.7)*0.550)*sw_func_dnw_sub_cj*1e-15}
+Xwell  pwell vwell vddh vss spanstep_wells fingers={nf} finger={w/nf}
 .ends spanstep_switch
+
+* ------------------------------------------------------------------------------
+* Through switch with its Ron-tracking device
+* ------------------------------------------------------------------------------
+* The tracking device is always on, in series with the bridge resistor from
+* k to b, with the through switch's finger width and orientation in the same
+* p-well. Its Ron moves with the through switch's over corners, so the
+* inserted loss follows Ron as the reference loss does.
+.subckt spanstep_tracked a b k g vwell vddh vss w=100 nf=10 nfk=4 rgate=20k
+Xm     a gate b pwell sky130_fd_pr__nfet_g5v0d10v5 w={w} l=0.5 nf={nf}
++      ad={w*0.35} pd={nf*0.7} as={(w+2*w/nf)*0.35} ps={nf*0.7+1.4+2*w/nf}
+Xk     k gatek b pwell sky130_fd_pr__nfet_g5v0d10v5 w={nfk*w/nf} l=0.5 nf={nfk}
++      ad={nfk*w/nf*0.35} pd={nfk*0.7} as={(nfk+2)*w/nf*0.35} ps={nfk*0.7+1.4+2*w/nf}
+Xrg    g gate vss     sky130_fd_pr__res_xhigh_po w=0.69 l={rgate*0.317e-3+0.06}
+* gate held at vddh through the same feed, so it floats at RF like the switch
+Xrk    vddh gatek vss sky130_fd_pr__res_xhigh_po w=0.69 l={rgate*0.317e-3+0.06}
+Xwell  pwell vwell vddh vss spanstep_wells fingers={nf+nfk} finger={w/nf}
+.ends spanstep_tracked
+
+* ------------------------------------------------------------------------------
+* Isolated p-well in its deep n-well
+* ------------------------------------------------------------------------------
+* P-well (fingers*1.2+2.7) x (finger+3) um, deep n-well 1.5 um beyond. The
+* capacitors carry the wells as Magic extracts them, 0.12 fF/um2 of area from
+* p-well to deep n-well and from deep n-well to substrate, so that the
+* schematic and the extracted core count the wells alike. The kit diodes keep
+* the junction leakage. They take area and perimeter in m2 and m, because
+* their series resistance of 900p/area gives ngspice a singular matrix with
+* areas in um2.
+.subckt spanstep_wells pwell vwell vddh vss fingers=10 finger=10
+* 300 kohm well feeds, far above the well reactance at 2.4 GHz
+Xrw    vwell pwell  vss sky130_fd_pr__res_xhigh_po w=0.35 l=44
+Xrd    vddh  dnwell vss sky130_fd_pr__res_xhigh_po w=0.35 l=44
+Xpw    pwell dnwell sky130_fd_pr__model__parasitic__diode_pw2dn
++      area={(fingers*1.2+2.7)*(finger+3)*1e-12} perim={2*(fingers*1.2+finger+5.7)*1e-6}
+Xdn    vss dnwell   sky130_fd_pr__model__parasitic__diode_ps2dn
++      area={(fingers*1.2+5.7)*(finger+6)*1e-12} perim={2*(fingers*1.2+finger+11.7)*1e-6}
+Cpw    pwell dnwell {(fingers*1.2+2.7)*(finger+3)*0.12e-15}
+Cdn    dnwell vss   {(fingers*1.2+5.7)*(finger+6)*0.12e-15}
+.ends spanstep_wells
 
 * ------------------------------------------------------------------------------
 * Charge dummy
 * ------------------------------------------------------------------------------
-* MOS capacitor on the chain with its gate on the complementary line, so a
-* bit change puts back the charge that its switches take from the chain.
+* MOS capacitor on vag with its gate on the complementary line. A bit change
+* then puts into the vag feed the charge that its switches move through the
+* chain feed, and vbias stays put. On vag it loads no RF node.
 .subckt spanstep_dummy n g vwell vddh vss w=100 nf=10
 Xd     n n g vwell vddh vss spanstep_switch w={w} nf={nf} rgate=60k
 .ends spanstep_dummy
 
 * ------------------------------------------------------------------------------
-* Bridged-T cell
+* Bridged-T cells
 * ------------------------------------------------------------------------------
 * Arms z0 from a and b to the middle node m, bridge r1 across a-b with the
 * through switch, shunt r4 from m to vag through the shunt switch. Poly is
@@ -55,6 +83,19 @@ Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
 * poly and wiring to substrate, estimated
 Cm     m vss 15f
 .ends spanstep_cell
+
+* As spanstep_cell, with the bridge through the tracking device of nfk fingers.
+.subckt spanstep_cell_tracked a b gt gs vag vwell vddh vss
++ z0=50 r1=10 r4=100 wt=100 nft=10 nfk=4 ws=20 nfs=2 rgt=20k rgs=60k
+Xra    a m     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
+Xrb    m b     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
+Xr1    a k     sky130_fd_pr__res_generic_po w=10 l={r1*10/48.2}
+Xr4    m x     sky130_fd_pr__res_generic_po w=2  l={r4*2/48.2}
+Xthru  a b k gt vwell vddh vss spanstep_tracked w={wt} nf={nft} nfk={nfk} rgate={rgt}
+Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
+* poly and wiring to substrate, estimated
+Cm     m vss 15f
+.ends spanstep_cell_tracked
 
 * ------------------------------------------------------------------------------
 * Core
@@ -80,21 +121,21 @@ Xvag2    vag vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * cells, largest step in the middle of the chain
 X0 n0 n1 gt0 gs0 vag vwell vddh vss spanstep_cell
-+  r1=2.389 r4=618.8 wt=50  nft=4  ws=10  nfs=2 rgt=100k rgs=200k
-X2 n1 n2 gt2 gs2 vag vwell vddh vss spanstep_cell
-+  r1=9.815 r4=269.0 wt=400 nft=40 ws=50  nfs=4 rgt=30k  rgs=100k
-X4 n2 n3 gt4 gs4 vag vwell vddh vss spanstep_cell
-+  r1=34.77 r4=61.69 wt=800 nft=80 ws=200 nfs=20 rgt=15k rgs=60k
-X3 n3 n4 gt3 gs3 vag vwell vddh vss spanstep_cell
-+  r1=17.24 r4=137.1 wt=600 nft=60 ws=100 nfs=10 rgt=20k rgs=100k
++  r1=2.389 r4=618.8 wt=50  nft=4  ws=40  nfs=4  rgt=100k rgs=100k
+X2 n1 n2 gt2 gs2 vag vwell vddh vss spanstep_cell_tracked
++  r1=4.000 r4=269.0 wt=400 nft=40 nfk=40 ws=50  nfs=4  rgt=30k  rgs=100k
+X4 n2 n3 gt4 gs4 vag vwell vddh vss spanstep_cell_tracked
++  r1=24.00 r4=61.69 wt=800 nft=80 nfk=28 ws=200 nfs=20 rgt=15k  rgs=60k
+X3 n3 n4 gt3 gs3 vag vwell vddh vss spanstep_cell_tracked
++  r1=10.00 r4=137.1 wt=600 nft=60 nfk=40 ws=100 nfs=10 rgt=20k  rgs=100k
 X1 n4 n5 gt1 gs1 vag vwell vddh vss spanstep_cell
-+  r1=5.667 r4=344.7 wt=100 nft=10 ws=20  nfs=2 rgt=60k  rgs=200k
++  r1=5.667 r4=344.7 wt=100 nft=10 ws=80  nfs=8  rgt=60k  rgs=100k
 
-* charge dummies on the complementary lines
-Xdum0 n1 gs0 vwell vddh vss spanstep_dummy w=40  nf=4
-Xdum1 n5 gs1 vwell vddh vss spanstep_dummy w=80  nf=8
-Xdum2 n2 gs2 vwell vddh vss spanstep_dummy w=360 nf=36
-Xdum3 n4 gs3 vwell vddh vss spanstep_dummy w=540 nf=54
-Xdum4 n3 gs4 vwell vddh vss spanstep_dummy w=700 nf=70
+* charge dummies on vag, gates on the complementary lines
+Xdum0 vag gs0 vwell vddh vss spanstep_dummy w=10  nf=2
+Xdum1 vag gs1 vwell vddh vss spanstep_dummy w=20  nf=2
+Xdum2 vag gs2 vwell vddh vss spanstep_dummy w=350 nf=35
+Xdum3 vag gs3 vwell vddh vss spanstep_dummy w=500 nf=50
+Xdum4 vag gs4 vwell vddh vss spanstep_dummy w=600 nf=60
 
 .ends spanstep_core
