@@ -2,11 +2,12 @@ switch block bench
 * ==============================================================================
 * switch.sp   two-ports of every switch size, charge dummy admittances
 * ==============================================================================
-* Each switch sits between two ideal AC ports at vbias with its own feeds, as
-* in the core. Port 1 (drain) is driven and port 2 shorted, so y11 = -i(vd)
-* and y21 = -i(vs), then the other way round for y12 and y22. Each charge
-* dummy is a one-port, y11 = -i(vn). The port and well levels are copied from
-* an unloaded bias block at the corner's vddh.
+* Each switch sits between ideal AC ports at vbias with its own feeds, as in
+* the core. One port at a time is driven and the others shorted, so column j
+* of Y is the current into each port with port j driven. A tracked through
+* switch is a three-port (a, b, k). Each charge dummy is a one-port,
+* y11 = -i(vn). The port and well levels are copied from an unloaded bias
+* block at the corner's vddh.
 
 .include ../design/core.sp
 .include ../design/bias.sp
@@ -23,48 +24,51 @@ Vwell  vwell 0 {0.6 + 0}
 * ------------------------------------------------------------------------------
 Vd_t0 d_t0 vbx dc 0 ac 1
 Vs_t0 s_t0 vbx dc 0 ac 0
-Xt0   d_t0 s_t0 g vwell vddh vss spanstep_switch w=50 nf=4 rgate=100k
+Xt0   d_t0 s_t0 g vwell vddh vss spanstep_switch w=10 nf=2 rgate=200k
 Vd_t1 d_t1 vbx dc 0 ac 1
 Vs_t1 s_t1 vbx dc 0 ac 0
-Xt1   d_t1 s_t1 g vwell vddh vss spanstep_switch w=100 nf=10 rgate=60k
+Xt1   d_t1 s_t1 g vwell vddh vss spanstep_switch w=20 nf=2 rgate=200k
 Vd_t2 d_t2 vbx dc 0 ac 1
 Vs_t2 s_t2 vbx dc 0 ac 0
-Xt2   d_t2 s_t2 g vwell vddh vss spanstep_switch w=400 nf=40 rgate=30k
+Vk_t2 k_t2 vbx dc 0 ac 0
+Xt2   d_t2 s_t2 k_t2 g vwell vddh vss spanstep_tracked w=500 nf=50 nfk=40 rgate=30k
 Vd_t3 d_t3 vbx dc 0 ac 1
 Vs_t3 s_t3 vbx dc 0 ac 0
-Xt3   d_t3 s_t3 g vwell vddh vss spanstep_switch w=600 nf=60 rgate=20k
+Vk_t3 k_t3 vbx dc 0 ac 0
+Xt3   d_t3 s_t3 k_t3 g vwell vddh vss spanstep_tracked w=600 nf=60 nfk=30 rgate=20k
 Vd_t4 d_t4 vbx dc 0 ac 1
 Vs_t4 s_t4 vbx dc 0 ac 0
-Xt4   d_t4 s_t4 g vwell vddh vss spanstep_switch w=800 nf=80 rgate=15k
+Vk_t4 k_t4 vbx dc 0 ac 0
+Xt4   d_t4 s_t4 k_t4 g vwell vddh vss spanstep_tracked w=600 nf=60 nfk=15 rgate=20k
 Vd_s0 d_s0 vbx dc 0 ac 1
 Vs_s0 s_s0 vbx dc 0 ac 0
-Xs0   d_s0 s_s0 g vwell vddh vss spanstep_switch w=10 nf=2 rgate=200k
+Xs0   d_s0 s_s0 g vwell vddh vss spanstep_switch w=16 nf=2 rgate=200k
 Vd_s1 d_s1 vbx dc 0 ac 1
 Vs_s1 s_s1 vbx dc 0 ac 0
-Xs1   d_s1 s_s1 g vwell vddh vss spanstep_switch w=20 nf=2 rgate=200k
+Xs1   d_s1 s_s1 g vwell vddh vss spanstep_switch w=32 nf=4 rgate=200k
 Vd_s2 d_s2 vbx dc 0 ac 1
 Vs_s2 s_s2 vbx dc 0 ac 0
-Xs2   d_s2 s_s2 g vwell vddh vss spanstep_switch w=50 nf=4 rgate=100k
+Xs2   d_s2 s_s2 g vwell vddh vss spanstep_switch w=30 nf=3 rgate=100k
 Vd_s3 d_s3 vbx dc 0 ac 1
 Vs_s3 s_s3 vbx dc 0 ac 0
-Xs3   d_s3 s_s3 g vwell vddh vss spanstep_switch w=100 nf=10 rgate=100k
+Xs3   d_s3 s_s3 g vwell vddh vss spanstep_switch w=60 nf=6 rgate=100k
 Vd_s4 d_s4 vbx dc 0 ac 1
 Vs_s4 s_s4 vbx dc 0 ac 0
-Xs4   d_s4 s_s4 g vwell vddh vss spanstep_switch w=200 nf=20 rgate=60k
+Xs4   d_s4 s_s4 g vwell vddh vss spanstep_switch w=90 nf=9 rgate=60k
 
 * ------------------------------------------------------------------------------
 * Charge dummies of the core, gate line shared with the switches
 * ------------------------------------------------------------------------------
 Vn_d0 n_d0 vbx dc 0 ac 1
-Xd0   n_d0 g vwell vddh vss spanstep_dummy w=40 nf=4
+Xd0   n_d0 g vwell vddh vss spanstep_dummy w=6 nf=1
 Vn_d1 n_d1 vbx dc 0 ac 1
-Xd1   n_d1 g vwell vddh vss spanstep_dummy w=80 nf=8
+Xd1   n_d1 g vwell vddh vss spanstep_dummy w=12 nf=1
 Vn_d2 n_d2 vbx dc 0 ac 1
-Xd2   n_d2 g vwell vddh vss spanstep_dummy w=360 nf=36
+Xd2   n_d2 g vwell vddh vss spanstep_dummy w=470 nf=47
 Vn_d3 n_d3 vbx dc 0 ac 1
 Xd3   n_d3 g vwell vddh vss spanstep_dummy w=540 nf=54
 Vn_d4 n_d4 vbx dc 0 ac 1
-Xd4   n_d4 g vwell vddh vss spanstep_dummy w=700 nf=70
+Xd4   n_d4 g vwell vddh vss spanstep_dummy w=510 nf=51
 
 .control
 set wr_singlescale
@@ -78,16 +82,20 @@ alter vbx dc = $&vb
 alter vwell dc = $&vw
 
 setplot const
-let w_t0 = 50
-let w_t1 = 100
-let w_t2 = 400
+let w_t0 = 10
+let w_t1 = 20
+let w_t2 = 500
 let w_t3 = 600
-let w_t4 = 800
-let w_s0 = 10
-let w_s1 = 20
-let w_s2 = 50
-let w_s3 = 100
-let w_s4 = 200
+let w_t4 = 600
+let wk_t2 = 400
+let wk_t3 = 300
+let wk_t4 = 150
+let w_s0 = 16
+let w_s1 = 32
+let w_s2 = 30
+let w_s3 = 60
+let w_s4 = 90
+let omega = 2*pi*2.45e9
 foreach gate 1 0
   if $gate = 0
     alter vg dc = 0
@@ -95,18 +103,19 @@ foreach gate 1 0
   else
     set state = on
   end
+
+  * drain ports driven
   ac lin 11 2.4e9 2.5e9
-  set forward = $curplot
-  let omega = 2*pi*2.45e9
+  set first = $curplot
   foreach name t0 t1 t2 t3 t4 s0 s1 s2 s3 s4
     let y11 = -i(vd_$name)
     let y21 = -i(vs_$name)
     let y11_{$name} = y11
     let y21_{$name} = y21
     let z = -1/y21
-    let ron_w = real(z[5])*w_$name/1000
-    let cser = -imag(y21[5])/omega*1e15
-    let cshunt = imag(y11[5]+y21[5])/omega*1e15
+    let ron_w = real(z[5])*const.w_$name/1000
+    let cser = -imag(y21[5])/const.omega*1e15
+    let cshunt = imag(y11[5]+y21[5])/const.omega*1e15
     if $gate = 1
       echo "{$name}_ron_w_kohm_um = $&ron_w"
     else
@@ -116,25 +125,57 @@ foreach gate 1 0
     alter vd_$name ac = 0
     alter vs_$name ac = 1
   end
+  foreach name t2 t3 t4
+    let y31_{$name} = -i(vk_$name)
+  end
   foreach name d0 d1 d2 d3 d4
     let y11 = -i(vn_$name)
-    let cdummy = imag(y11[5])/omega*1e15
+    let cdummy = imag(y11[5])/const.omega*1e15
     echo "{$name}_{$state}_c_ff = $&cdummy"
     wrdata dummy_{$name}_{$state}.txt y11
   end
 
-  * the channel charge makes y12 differ from y21, so drive the source too
+  * source ports driven; the channel charge makes y12 differ from y21
   ac lin 11 2.4e9 2.5e9
-  foreach name t0 t1 t2 t3 t4 s0 s1 s2 s3 s4
-    let y11 = {$forward}.y11_{$name}
-    let y21 = {$forward}.y21_{$name}
+  set second = $curplot
+  foreach name t0 t1 s0 s1 s2 s3 s4
+    let y11 = {$first}.y11_{$name}
+    let y21 = {$first}.y21_{$name}
     let y12 = -i(vd_$name)
     let y22 = -i(vs_$name)
     wrdata switch_{$name}_{$state}.txt y11 y21 y12 y22
     alter vd_$name ac = 1
     alter vs_$name ac = 0
   end
-  destroy $forward
+  foreach name t2 t3 t4
+    let y12_{$name} = -i(vd_$name)
+    let y22_{$name} = -i(vs_$name)
+    let y32_{$name} = -i(vk_$name)
+    alter vs_$name ac = 0
+    alter vk_$name ac = 1
+  end
+
+  * tracking ports driven
+  ac lin 11 2.4e9 2.5e9
+  foreach name t2 t3 t4
+    let y11 = {$first}.y11_{$name}
+    let y21 = {$first}.y21_{$name}
+    let y31 = {$first}.y31_{$name}
+    let y12 = {$second}.y12_{$name}
+    let y22 = {$second}.y22_{$name}
+    let y32 = {$second}.y32_{$name}
+    let y13 = -i(vd_$name)
+    let y23 = -i(vs_$name)
+    let y33 = -i(vk_$name)
+    let zk = -1/y23
+    let ron_k = real(zk[5])*const.wk_$name/1000
+    echo "{$name}_{$state}_tracking_ron_w_kohm_um = $&ron_k"
+    wrdata switch_{$name}_{$state}.txt y11 y21 y31 y12 y22 y32 y13 y23 y33
+    alter vk_$name ac = 0
+    alter vd_$name ac = 1
+  end
+  destroy $first
+  destroy $second
 end
 .endc
 .end

@@ -121,21 +121,22 @@ Xvag2    vag vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * cells, largest step in the middle of the chain
 X0 n0 n1 gt0 gs0 vag vwell vddh vss spanstep_cell
-+  r1=2.389 r4=618.8 wt=50  nft=4  ws=40  nfs=4  rgt=100k rgs=100k
++  r1=2.000 r4=857.8 wt=10 nft=2 ws=16 nfs=2  rgt=200k  rgs=200k
 X2 n1 n2 gt2 gs2 vag vwell vddh vss spanstep_cell_tracked
-+  r1=4.000 r4=269.0 wt=400 nft=40 nfk=40 ws=50  nfs=4  rgt=30k  rgs=100k
++  r1=2.717 r4=335.2 wt=500 nft=50 nfk=40 ws=30 nfs=3  rgt=30k   rgs=100k
 X4 n2 n3 gt4 gs4 vag vwell vddh vss spanstep_cell_tracked
-+  r1=24.00 r4=61.69 wt=800 nft=80 nfk=28 ws=200 nfs=20 rgt=15k  rgs=60k
++  r1=16.09 r4=55.44 wt=600 nft=60 nfk=15 ws=90 nfs=9  rgt=20k   rgs=60k
 X3 n3 n4 gt3 gs3 vag vwell vddh vss spanstep_cell_tracked
-+  r1=10.00 r4=137.1 wt=600 nft=60 nfk=40 ws=100 nfs=10 rgt=20k  rgs=100k
++  r1=8.414 r4=158.1 wt=600 nft=60 nfk=30 ws=60 nfs=6  rgt=20k   rgs=100k
 X1 n4 n5 gt1 gs1 vag vwell vddh vss spanstep_cell
-+  r1=5.667 r4=344.7 wt=100 nft=10 ws=80  nfs=8  rgt=60k  rgs=100k
++  r1=2.000 r4=428.9 wt=20 nft=2 ws=32 nfs=4  rgt=200k  rgs=200k
 
-* charge dummies on vag, gates on the complementary lines
-Xdum0 vag gs0 vwell vddh vss spanstep_dummy w=10  nf=2
-Xdum1 vag gs1 vwell vddh vss spanstep_dummy w=20  nf=2
-Xdum2 vag gs2 vwell vddh vss spanstep_dummy w=350 nf=35
-Xdum3 vag gs3 vwell vddh vss spanstep_dummy w=500 nf=50
-Xdum4 vag gs4 vwell vddh vss spanstep_dummy w=600 nf=60
+* charge dummies on vag, each the width of its through switch less that of
+* its shunt switch, gate on the line of the smaller one
+Xdum0 vag gt0 vwell vddh vss spanstep_dummy w=6   nf=1
+Xdum1 vag gt1 vwell vddh vss spanstep_dummy w=12  nf=1
+Xdum2 vag gs2 vwell vddh vss spanstep_dummy w=470 nf=47
+Xdum3 vag gs3 vwell vddh vss spanstep_dummy w=540 nf=54
+Xdum4 vag gs4 vwell vddh vss spanstep_dummy w=510 nf=51
 
 .ends spanstep_core

@@ -22,8 +22,10 @@ CODES = 2**BITS
 
 # cells along the chain from n0 to n5, by bit
 CHAIN_BITS = (0, 2, 4, 3, 1)
-# chain node of each bit's charge dummy
-DUMMY_NODES = {0: "n1", 1: "n5", 2: "n2", 3: "n4", 4: "n3"}
+# cells whose through switch carries a Ron-tracking device (a three-port)
+TRACKED_BITS = (2, 3, 4)
+# gate line of each charge dummy; a dummy on gs is on while its cell is inserted
+DUMMY_LINES = {0: "gt", 1: "gt", 2: "gs", 3: "gs", 4: "gs"}
 SWITCH_NAMES = tuple(f"t{bit}" for bit in range(BITS)) + tuple(f"s{bit}" for bit in range(BITS))
 DUMMY_NAMES = tuple(f"d{bit}" for bit in range(BITS))
 STATES = ("on", "off")
@@ -43,6 +45,14 @@ SHUNT_WIDTH_UM = 2.0
 # trims the multi-bit errors but costs reference-state loss.
 BIT_WEIGHT = 10.0
 MATCH_WEIGHT = 1.0
+
+# minimax fit: error over its window raised to this power approaches the worst
+# case; return loss below the target and loss above it are penalised
+MINIMAX_POWER = 8
+TARGET_RL_DB = 12.5
+TARGET_IL_DB = 2.9
+# shortest bridge that a 10 um wide res_generic_po with full contact rows gives
+BRIDGE_MIN_OHM = 2.0
 
 
 # ------------------------------------------------------------------------------
@@ -124,11 +134,21 @@ def read_table(path, complex_names):
     return frequency, columns
 
 
-class SwitchSet:
-    """Switch two-ports and dummy one-ports of one corner, by name and state.
+def _matrix(values):
+    """Square Y matrix from its entries in column order (y11, y21, y12, y22, ...)."""
+    size = math.isqrt(len(values))
+    if size * size != len(values) or size < 2:
+        raise ValueError(f"{len(values)} parameters make no square Y matrix")
+    rows = [[values[column * size + row] for column in range(size)] for row in range(size)]
+    return np.stack([np.stack(row, axis=-1) for row in rows], axis=-2)
 
-    A two-port is given as (y11, y21, y12, y22), or as (y11, y21) for a
-    symmetric switch, each a scalar or one value per frequency.
+
+class SwitchSet:
+    """Switch n-ports and dummy one-ports of one corner, by name and state.
+
+    An n-port is given by its Y entries in column order: (y11, y21, y12, y22)
+    for a switch, nine for a tracked through switch (a, b, k), or (y11, y21)
+    for a symmetric switch, each a scalar or one value per frequency.
     """
 
     def __init__(self, frequency, two_ports, dummies):
@@ -144,18 +164,20 @@ class SwitchSet:
                           for value in two_ports[name, state]]
                 if len(values) == 2:
                     values += values[::-1]
-                if len(values) != 4:
-                    raise ValueError(f"two-port of switch {name} {state} needs 2 or 4 parameters")
-                y11, y21, y12, y22 = values
-                self.two_ports[name, state] = np.stack(
-                    (np.stack((y11, y12), axis=-1), np.stack((y21, y22), axis=-1)), axis=-2
-                )
+                if len(values) not in (4, 9):
+                    raise ValueError(f"switch {name} {state} needs 2, 4 or 9 parameters")
+                self.two_ports[name, state] = _matrix(values)
+            if self.two_ports[name, "on"].shape != self.two_ports[name, "off"].shape:
+                raise ValueError(f"switch {name} has different port counts on and off")
         for name in DUMMY_NAMES:
             for state in STATES:
                 if (name, state) not in dummies:
                     raise ValueError(f"no admittance for dummy {name} {state}")
                 value = np.asarray(dummies[name, state], dtype=complex)
                 self.dummies[name, state] = np.broadcast_to(value, shape)
+
+    def tracked(self, bit):
+        return self.two_ports[f"t{bit}", "on"].shape[-1] == 3
 
     def index(self, hz):
         """Index of a frequency that the data holds."""
@@ -180,9 +202,11 @@ def load_switches(folder):
         return columns
 
     for name in SWITCH_NAMES:
+        ports = 3 if name in tuple(f"t{bit}" for bit in TRACKED_BITS) else 2
+        keys = tuple(f"y{row}{column}" for column in range(1, ports + 1) for row in range(1, ports + 1))
         for state in STATES:
-            columns = checked(folder / f"switch_{name}_{state}.txt", ("y11", "y21", "y12", "y22"))
-            two_ports[name, state] = tuple(columns[key] for key in ("y11", "y21", "y12", "y22"))
+            columns = checked(folder / f"switch_{name}_{state}.txt", keys)
+            two_ports[name, state] = tuple(columns[key] for key in keys)
     for name in DUMMY_NAMES:
         for state in STATES:
             dummies[name, state] = checked(folder / f"dummy_{name}_{state}.txt", ("y11",))["y11"]
@@ -218,10 +242,16 @@ class Nodal:
 
     def two_port(self, a, b, y, codes=None):
         """Two-port y[..., 2, 2] from a (port 1) to b, only in the codes of the mask."""
+        self.n_port((a, b), y, codes)
+
+    def n_port(self, nodes, y, codes=None):
+        """N-port y[..., n, n] on the nodes in port order, only in the codes of the mask."""
         head = (Ellipsis,) if codes is None else (codes, slice(None))
-        ends = [None if node is None else self.index[node] for node in (a, b)]
-        if ends == [None, None]:
-            raise ValueError("a two-port needs at least one node")
+        if y.shape[-1] != len(nodes):
+            raise ValueError(f"a {y.shape[-1]}-port placed on {len(nodes)} nodes")
+        ends = [None if node is None else self.index[node] for node in nodes]
+        if all(end is None for end in ends):
+            raise ValueError("an n-port needs at least one node")
         for row, i in enumerate(ends):
             for column, j in enumerate(ends):
                 if i is not None and j is not None:
@@ -249,12 +279,12 @@ def _inserted(codes, bit):
     return ((np.asarray(codes) >> bit) & 1).astype(bool)
 
 
-def _stamp_switch(nodal, a, b, switches, name, inserted_on, inserted, points):
+def _stamp_switch(nodal, nodes, switches, name, inserted_on, inserted, points):
     """Switch on where inserted equals inserted_on, off elsewhere."""
     for state, mask in (("on", inserted == inserted_on), ("off", inserted != inserted_on)):
         if not np.any(mask):
             continue
-        nodal.two_port(a, b, switches.two_ports[name, state][points], mask)
+        nodal.n_port(nodes, switches.two_ports[name, state][points], mask)
 
 
 def core_y(chain, r1, r4, codes, points):
@@ -268,6 +298,7 @@ def core_y(chain, r1, r4, codes, points):
     chain_nodes = [f"n{number}" for number in range(BITS + 1)]
     nodes = ["rf_in", "rf_out"] + chain_nodes
     nodes += [f"{kind}{bit}" for bit in CHAIN_BITS for kind in ("m", "x")]
+    nodes += [f"k{bit}" for bit in CHAIN_BITS if chain.switches.tracked(bit)]
     if vag is not None:
         nodes.append(vag)
     nodal = Nodal(nodes, (codes.size, frequency.size))
@@ -296,19 +327,20 @@ def core_y(chain, r1, r4, codes, points):
         arm = 1.0 / poly_ohm(chain.arm, ARM_WIDTH_UM, corner)
         nodal.branch(a, middle, np.full(frequency.shape, arm))
         nodal.branch(middle, b, np.full(frequency.shape, arm))
-        nodal.branch(a, b, np.full(frequency.shape, 1.0 / poly_ohm(r1[bit], BRIDGE_WIDTH_UM, corner)))
+        through = (a, b, f"k{bit}") if chain.switches.tracked(bit) else (a, b)
+        nodal.branch(a, through[-1], np.full(frequency.shape, 1.0 / poly_ohm(r1[bit], BRIDGE_WIDTH_UM, corner)))
         nodal.branch(middle, shunt, np.full(frequency.shape, 1.0 / poly_ohm(r4[bit], SHUNT_WIDTH_UM, corner)))
         nodal.branch(middle, None, 1j * omega * chain.middle_f)
-        _stamp_switch(nodal, a, b, chain.switches, f"t{bit}", False, inserted, points)
-        _stamp_switch(nodal, shunt, vag, chain.switches, f"s{bit}", True, inserted, points)
+        _stamp_switch(nodal, through, chain.switches, f"t{bit}", False, inserted, points)
+        _stamp_switch(nodal, (shunt, vag), chain.switches, f"s{bit}", True, inserted, points)
 
-    # charge dummies, on while their cell is inserted
-    if chain.dummies:
-        for bit, node in DUMMY_NODES.items():
-            inserted = _inserted(codes, bit)
+    # charge dummies on vag
+    if chain.dummies and vag is not None:
+        for bit, line in DUMMY_LINES.items():
+            inserted = _inserted(codes, bit) == (line == "gs")
             for state, mask in (("on", inserted), ("off", ~inserted)):
                 if np.any(mask):
-                    nodal.branch(node, None, chain.switches.dummies[f"d{bit}", state][points], mask)
+                    nodal.branch(vag, None, chain.switches.dummies[f"d{bit}", state][points], mask)
 
     return nodal.ports("rf_in", "rf_out")
 
@@ -328,17 +360,18 @@ def cell_match(chain, bit, r1, r4, point):
     corner = chain.corner
     omega = 2.0 * np.pi * chain.switches.frequency[[point]]
     vag = "vag" if chain.vag_blocks is not None else None
-    nodes = ["a", "b", "m", "x"] + ([vag] if vag else [])
+    through = ("a", "b", "k") if chain.switches.tracked(bit) else ("a", "b")
+    nodes = ["a", "b", "m", "x"] + list(through[2:]) + ([vag] if vag else [])
     nodal = Nodal(nodes, (1, 1))
     arm = 1.0 / poly_ohm(chain.arm, ARM_WIDTH_UM, corner)
     nodal.branch("a", "m", np.array([arm]))
     nodal.branch("m", "b", np.array([arm]))
-    nodal.branch("a", "b", np.array([1.0 / poly_ohm(r1, BRIDGE_WIDTH_UM, corner)]))
+    nodal.branch("a", through[-1], np.array([1.0 / poly_ohm(r1, BRIDGE_WIDTH_UM, corner)]))
     nodal.branch("m", "x", np.array([1.0 / poly_ohm(r4, SHUNT_WIDTH_UM, corner)]))
     nodal.branch("m", None, 1j * omega * chain.middle_f)
     if vag is not None:
         nodal.branch(vag, None, 1j * omega * chain.vag_blocks * mim_farad(100.0, 100.0, corner))
-    nodal.two_port("a", "b", chain.switches.two_ports[f"t{bit}", "off"][[point]])
+    nodal.n_port(through, chain.switches.two_ports[f"t{bit}", "off"][[point]])
     nodal.two_port("x", vag, chain.switches.two_ports[f"s{bit}", "on"][[point]])
     s = network.to_s(network.from_y(nodal.ports("a", "b")))[0, 0]
     return abs(s[0, 0]), abs(s[1, 1])
@@ -392,6 +425,70 @@ def correct(chain, hz=CENTRE_HZ, bit_weight=BIT_WEIGHT, match_weight=MATCH_WEIGH
     ]
 
 
+def condition_chains(folder=DATA, conditions=None):
+    conditions = MINIMAX_CONDITIONS if conditions is None else conditions
+    switches = {}
+    chains = []
+    for condition in conditions:
+        if condition.switches not in switches:
+            switches[condition.switches] = load_switches(Path(folder) / condition.switches)
+        chains.append(Chain(switches[condition.switches], CORNERS[condition.passives], lbond=condition.lbond))
+    return chains
+
+
+def margins(chains, r1, r4):
+    """Error margin, worst return loss and reference loss at 2.5 GHz of each chain."""
+    rows = []
+    limit = window_db(np.arange(1, CODES))[:, np.newaxis]
+    for chain in chains:
+        s = chain_s(chain, r1, r4)
+        error = measure.attenuation_error_db(s)[1:]
+        reflection = np.maximum(np.abs(s[..., 0, 0]), np.abs(s[..., 1, 1]))
+        rows.append((
+            float(np.min(limit - np.abs(error))),
+            float(-20.0 * np.log10(np.max(reflection))),
+            float(-20.0 * np.log10(np.abs(s[0, -1, 1, 0]))),
+        ))
+    return np.array(rows)
+
+
+def correct_minimax(chains, start_r1, start_r4, power=MINIMAX_POWER):
+    """R1 and R4 that minimise the power-norm of error over window across the chains.
+
+    A high power makes the fit approach the minimax of every code's error in
+    its window over the chains and the band, while return loss under
+    TARGET_RL_DB and reference loss over TARGET_IL_DB are penalised.
+    """
+    limit = window_db(np.arange(1, CODES))[:, np.newaxis]
+
+    def residuals(logs):
+        r1, r4 = np.exp(logs[:BITS]), np.exp(logs[BITS:])
+        parts = []
+        for chain in chains:
+            s = chain_s(chain, r1, r4)
+            error = measure.attenuation_error_db(s)[1:]
+            parts.append(((np.abs(error) / limit) ** (power / 2)).ravel())
+            reflection = np.maximum(np.abs(s[..., 0, 0]), np.abs(s[..., 1, 1]))
+            parts.append(np.maximum(0.0, TARGET_RL_DB + 20.0 * np.log10(reflection)).ravel())
+            parts.append(np.atleast_1d(np.maximum(0.0, -20.0 * np.log10(np.abs(s[0, -1, 1, 0])) - TARGET_IL_DB)))
+        return np.concatenate(parts)
+
+    lower = np.log(np.concatenate((np.full(BITS, BRIDGE_MIN_OHM), np.full(BITS, 1.0))))
+    upper = np.full(2 * BITS, np.log(1e4))
+    start = np.clip(np.log(np.concatenate((start_r1, start_r4))), lower + 1e-9, upper - 1e-9)
+    fit = least_squares(
+        residuals, start, bounds=(lower, upper), diff_step=1e-4, xtol=1e-8, ftol=1e-8, max_nfev=300
+    )
+    if fit.status <= 0:
+        raise ValueError(f"the minimax correction did not converge: {fit.message}")
+    ideal_r1, ideal_r4 = ideal_values(chains[0].arm)
+    r1, r4 = np.exp(fit.x[:BITS]), np.exp(fit.x[BITS:])
+    return [
+        CellValues(loss, ideal_r1[bit], ideal_r4[bit], r1[bit], r4[bit])
+        for bit, loss in enumerate(sizing.CELL_LOSSES_DB)
+    ]
+
+
 def centre_chain(folder=DATA):
     corner = CORNERS["tt"]
     return Chain(load_switches(Path(folder) / corner.name), corner, lbond=corner.lbond)
@@ -413,6 +510,13 @@ SPREAD_CONDITIONS = (
     Condition("ff_cold",      "ff_cold", "ff_cold", 1e-9),
     Condition("tt_lbond_0n5", "tt",      "tt",      0.5e-9),
     Condition("tt_lbond_2n",  "tt",      "tt",      2e-9),
+)
+
+# every corner of the Ron spread at both ends of the bond wire range
+MINIMAX_CONDITIONS = tuple(
+    Condition(f"{corner}_lbond_{label}", corner, corner, lbond)
+    for corner in ("tt", "ss_hot", "ff_cold")
+    for label, lbond in (("0n5", 0.5e-9), ("1n", 1e-9), ("2n", 2e-9))
 )
 
 # each source of spread alone, against the centre
