@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 SIGNOFF  ?= signoff
 BUILD    := build
 
-.PHONY: all rtl venv carriers test sparam signoff switch-data sizing clean
+.PHONY: all rtl venv carriers test sparam signoff switch-data sizing crossings mismatch-corners clean
 
 all: rtl venv carriers
 
@@ -86,6 +86,39 @@ switch-data:
 
 sizing: venv
 	$(BUILD)/venv/bin/python -m spanstep.correction
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossing corners, mismatch at the corners
+# ------------------------------------------------------------------------------
+CROSSING_BENCHES := switch driver_block clamp_block bias_block seq_logic
+CROSSING_CORNERS := tt ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high \
+                    ff_hot_supply_low ss_cold_supply_high
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(BUILD)/crossings/$(bench).$(corner)))
+
+MISMATCH_CORNERS ?= ss_hot ff_cold
+MISMATCH_SAMPLES ?= 20
+MISMATCH_RUNS    := $(foreach corner,$(MISMATCH_CORNERS),$(BUILD)/mismatch/$(corner))
+
+.PHONY: $(CROSSING_RUNS) $(MISMATCH_RUNS)
+
+# signoff sim exits with 1 when a row misses, which the tables record, and with
+# 2 when it can't run. One corner a run, because signoff refuses a vdd sweep on
+# a bench without a 1.8 V rail.
+crossings: all
+	$(MAKE) -j 2 $(CROSSING_RUNS)
+	$(BUILD)/venv/bin/python -m spanstep.notes crossings doc/design_notes.rst $(BUILD)/crossings $(CROSSING_CORNERS)
+
+$(CROSSING_RUNS):
+	$(SIGNOFF) sim benches/crossings.toml $(firstword $(subst ., ,$(notdir $@))) \
+	  --corner $(lastword $(subst ., ,$(notdir $@))) -j 1 --out $@ || [ $$? -eq 1 ]
+
+mismatch-corners: all
+	$(MAKE) $(MISMATCH_RUNS)
+	$(BUILD)/venv/bin/python -m spanstep.notes mismatch-corners doc/design_notes.rst $(MISMATCH_RUNS)
+
+$(MISMATCH_RUNS):
+	$(SIGNOFF) sim signoff/spanstep.toml sparam --corner $(notdir $@) \
+	  --samples $(MISMATCH_SAMPLES) -j 2 --out $@ || [ $$? -eq 1 ]
 
 # ------------------------------------------------------------------------------
 # Cleaning

@@ -7,6 +7,13 @@ clamp block bench
 
 .param ramp = {10u*vdd/1.62}
 
+* The slow ramps pass 0.9 V, the least trip of the detector, and 1.62 V, the
+* least valid vdd18, at these times.
+.csparam slow_fall_low   = {52u + 1000u*(1 - 0.9/vdd)}
+.csparam slow_rise_low   = {1052u + 1000u*0.9/vdd}
+.csparam slow_fall_valid = {52u + 1000u*(1 - 1.62/vdd)}
+.csparam slow_rise_valid = {1052u + 1000u*1.62/vdd}
+
 * ------------------------------------------------------------------------------
 * Supplies and stimulus
 * ------------------------------------------------------------------------------
@@ -43,39 +50,74 @@ Choldb hold_b 0  90f
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
+* Each crossing time starts at -1 and is used only once found, because a
+* measure that finds no crossing keeps the value that the vector had before.
+* The hold figures are extremes over fixed windows and always have a value.
+* compose reads "1 -1" as a subtraction, so each value is in parentheses.
 .control
 run
 let railh  = v(vddh)[0]
 let half   = railh/2
 let idd    = -(i(vdd18) + i(vddh))
 
+* hold and hold_b as one level, 1 when asserted and -1 when released
+let state = (v(hold) - v(hold_b))/railh
+
+* asserted: vdd18 under 0.9 V, PD high, vdd18 lost with PD following it
+meas tran asserted_off  min state from=0     to=10.5u
+meas tran asserted_pd   min state from=25.1u to=30u
+meas tran asserted_lost min state from=34u   to=50u
+meas tran asserted_slow min state from=$&slow_fall_low to=$&slow_rise_low
+compose asserted values ($&asserted_off) ($&asserted_pd) ($&asserted_lost) ($&asserted_slow)
+let hold_asserted_least = vecmin(asserted)
+
+* released: vdd18 at 1.62 V or above, PD low
+meas tran released_ramp max state from=18u   to=25u
+meas tran released_pd   max state from=30.5u to=32u
+meas tran released_fall max state from=50.5u to=$&slow_fall_valid
+meas tran released_rise max state from=$&slow_rise_valid to=2055u
+compose released values ($&released_ramp) ($&released_pd) ($&released_fall) ($&released_rise)
+let hold_released_least = -vecmax(released)
+
 * trip of the detector on the slow ramps, PD low
-meas tran trip_fall_v     find v(vdd18) when v(xdut.ok)=$&half fall=1 td=52u
-meas tran trip_rise_v     find v(vdd18) when v(xdut.ok)=$&half rise=1 td=1052u
-meas tran t_release_slow when v(hold)=$&half fall=1 td=1052u
-meas tran release_slow_v  find v(vdd18) at=$&t_release_slow
-let hysteresis_mv = (trip_rise_v - trip_fall_v)*1e3
+let trip_fall_v = -1
+let trip_rise_v = -1
+meas tran trip_fall_v find v(vdd18) when v(xdut.ok)=$&half fall=1 td=52u
+meas tran trip_rise_v find v(vdd18) when v(xdut.ok)=$&half rise=1 td=1052u
+if trip_fall_v > 0 and trip_rise_v > 0
+  let hysteresis_mv = (trip_rise_v - trip_fall_v)*1e3
+  print hysteresis_mv
+end
 
 * hold must not chatter once it has switched on a slow ramp
-meas tran t_assert_slow when v(hold)=$&half rise=1 td=52u
-let after_assert  = t_assert_slow + 1u
-let after_release = t_release_slow + 1u
-meas tran hold_min_slow_v  min v(hold) from=$&after_assert to=1052u
-meas tran hold_max_slow_v max v(hold) from=$&after_release to=2055u
+let t_assert_slow = -1
+let t_release_slow = -1
+meas tran t_assert_slow  when v(hold)=$&half rise=1 td=52u
+meas tran t_release_slow when v(hold)=$&half fall=1 td=1052u
+if t_assert_slow > 0
+  let after_assert = t_assert_slow + 1u
+  meas tran hold_min_slow_v min v(hold) from=$&after_assert to=1052u
+end
+if t_release_slow > 0
+  let after_release = t_release_slow + 1u
+  meas tran release_slow_v  find v(vdd18) at=$&t_release_slow
+  meas tran hold_max_slow_v max v(hold) from=$&after_release to=2055u
+end
 
-* hold through the 10 us ramps, PD low, then PD following the rail
+* release on the 10 us ramp, PD low
+let t_release_ramp = -1
 meas tran t_release_ramp when v(hold)=$&half fall=1 td=5u
-meas tran release_ramp_v  find v(vdd18) at=$&t_release_ramp
-meas tran hold_min_ramp_pd_v min v(hold) from=35u to=50u
-meas tran hold_pd_high_v  find v(hold) at=29u
-meas tran hold_pd_low_v   find v(hold) at=24u
-meas tran hold_b_pd_low_v find v(hold_b) at=24u
-meas tran hold_off_v      find v(hold) at=4u
-meas tran hold_b_off_v    find v(hold_b) at=4u
+if t_release_ramp > 0
+  meas tran release_ramp_v find v(vdd18) at=$&t_release_ramp
+end
 
 * assertion delay when vdd18 is lost
-meas tran t_loss          trig v(vdd18) val=0.9 fall=1 td=32u targ v(hold) val=$&half rise=1 td=32u
-let detect_delay_ns = t_loss*1e9
+let t_loss = -1
+meas tran t_loss trig v(vdd18) val=0.9 fall=1 td=32u targ v(hold) val=$&half rise=1 td=32u
+if t_loss > 0
+  let detect_delay_ns = t_loss*1e9
+  print detect_delay_ns
+end
 
 * static current, vdd18 on, PD high, vdd18 at 0 V
 meas tran i_on  avg idd from=22u to=25u
@@ -85,7 +127,8 @@ let idd_vdd18_on_na  = i_on*1e9
 let idd_pd_high_na   = i_pd*1e9
 let idd_vdd18_off_na = i_off*1e9
 
-print hysteresis_mv detect_delay_ns idd_vdd18_on_na idd_pd_high_na idd_vdd18_off_na
+print hold_asserted_least hold_released_least
+print idd_vdd18_on_na idd_pd_high_na idd_vdd18_off_na
 .endc
 
 .end

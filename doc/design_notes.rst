@@ -242,9 +242,12 @@ The CPU time of each bench at tt on one thread is given below, from
    * - sequence
      - 5
      - about 21 min
-   * - switch, driver_block, clamp_block, bias_block, seq_logic
+   * - clamp_block
+     - 10 (5 corners, 5 more with the planted fault)
+     - 6 s
+   * - switch, driver_block, bias_block, seq_logic
      - not run by the sign-off (no row)
-     - 1.3 s, 1.5 s, 6 s, 1.2 s, 7.4 s
+     - 1.3 s, 1.5 s, 1.2 s, 7.4 s
 
 The whole CI run took about 40 minutes on 8 cores, 1500 s of it in the
 specification check. The sequence bench dominates. About 70% of the CPU time of the transient
@@ -252,3 +255,277 @@ benches goes into the res_xhigh_po model, whose voltage-dependent body needs
 about 14 Newton iterations per time point against 3.5 with plain resistors.
 The core has no layout yet, so the 1 us slice of powerdown on both netlists
 (DR7) has not been timed.
+
+5. Crossing corners
+===================
+
+The block benches were run once, outside CI, at typical and at six corners
+that cross the ranges of the specification. Slow transistors meet
+low-resistance passives and fast transistors meet high-resistance ones at both
+temperatures, fast hot transistors meet the low supplies, and slow cold ones
+meet the high supplies. The crossing corners are defined in
+``benches/crossings.toml`` as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature (C)
+     - vdd18 (V)
+     - vddh (V)
+     - Passives
+   * - ss_cold_rc_low
+     - ss
+     - -40
+     - 1.62
+     - 3.0
+     - low
+   * - ss_hot_rc_low
+     - ss
+     - 85
+     - 1.62
+     - 3.0
+     - low
+   * - ff_cold_rc_high
+     - ff
+     - -40
+     - 1.98
+     - 3.6
+     - high
+   * - ff_hot_rc_high
+     - ff
+     - 85
+     - 1.98
+     - 3.6
+     - high
+   * - ff_hot_supply_low
+     - ff
+     - 85
+     - 1.62
+     - 3.0
+     - low
+   * - ss_cold_supply_high
+     - ss
+     - -40
+     - 1.98
+     - 3.6
+     - high
+
+``make crossings`` runs ``signoff sim benches/crossings.toml BENCH --corner
+CORNER`` once for each bench and corner, on the schematic, and rewrites the
+table below. The hold levels are those of the clamp rows of
+``signoff/spanstep.toml``, (hold - hold_b)/vddh over the windows in which hold
+must be asserted or released.
+
+.. begin make crossings
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Target
+     - tt
+     - ss_cold_rc_low
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+     - ff_hot_rc_high
+     - ff_hot_supply_low
+     - ss_cold_supply_high
+   * - switch
+     - Ron·W, 800 um through switch (kohm·um)
+     - none
+     - 3.407
+     - 3.274
+     - 5.037
+     - 2.265
+     - 3.499
+     - 4.288
+     - 2.565
+   * - driver_block
+     - gs, bit inserted (V)
+     - vddh
+     - 3.3
+     - 3
+     - 3
+     - 3.6
+     - 3.6
+     - 3
+     - 3.6
+   * - driver_block
+     - gt, bit inserted (V)
+     - 0
+     - 3.597e-09
+     - 2.91e-09
+     - 5.066e-09
+     - 2.837e-09
+     - 1.279e-08
+     - 9.314e-09
+     - 3.098e-09
+   * - driver_block
+     - gt far end within 10% (ns)
+     - none
+     - 121.4
+     - 90.49
+     - 95.06
+     - 153
+     - 156.2
+     - 93.29
+     - 154
+   * - driver_block
+     - current, vdd18 ramp (nA)
+     - none
+     - 17.94
+     - 19.67
+     - 13.67
+     - 25.4
+     - 16.98
+     - 13.04
+     - 26.3
+   * - clamp_block
+     - trip, vdd18 falling (V)
+     - 0.9 to 1.4
+     - 1.098
+     - 1.151
+     - 0.9902
+     - 1.219
+     - 1.056
+     - 0.9478
+     - 1.26
+   * - clamp_block
+     - trip, vdd18 rising (V)
+     - 0.9 to 1.4
+     - 1.165
+     - 1.206
+     - 1.048
+     - 1.294
+     - 1.134
+     - 1.006
+     - 1.334
+   * - clamp_block
+     - release on the 10 us ramp (V)
+     - under 1.62
+     - 1.356
+     - 1.397
+     - 1.243
+     - 1.472
+     - 1.324
+     - 1.194
+     - 1.512
+   * - clamp_block
+     - assertion after vdd18 loss (ns)
+     - none
+     - 663
+     - 632.4
+     - 718.6
+     - 723.9
+     - 723.9
+     - 718.5
+     - 777.8
+   * - clamp_block
+     - hold asserted level
+     - at least 0.9
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - clamp_block
+     - hold released level
+     - at least 0.9
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - clamp_block
+     - current, vdd18 on (nA)
+     - 60 at tt
+     - 36.39
+     - 34.18
+     - 38.24
+     - 34.98
+     - 40.93
+     - 40.85
+     - 33.77
+   * - bias_block
+     - vbias (V)
+     - 1.0 to 1.4
+     - 1.201
+     - 1.092
+     - 1.092
+     - 1.31
+     - 1.31
+     - 1.092
+     - 1.31
+   * - bias_block
+     - vwell (V)
+     - 0.45 to 0.75
+     - 0.6007
+     - 0.5461
+     - 0.5461
+     - 0.6554
+     - 0.6554
+     - 0.5461
+     - 0.6554
+   * - bias_block
+     - ladder current (nA)
+     - 150 at tt
+     - 120.1
+     - 128.5
+     - 128.5
+     - 114
+     - 114
+     - 128.5
+     - 114
+   * - seq_logic
+     - wrong settled codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - seq_logic
+     - rise ahead of fall, 15 to 16 (ns)
+     - above 0
+     - 400.1
+     - 400.2
+     - 400.1
+     - 400.1
+     - 400.1
+     - 400.1
+     - 400.1
+
+.. end make crossings
+
+No block stopped working at the crossings. The lowest detector trip, 0.948 V
+on a falling vdd18 at ff_hot_supply_low, is 48 mV above the 0.9 V that the
+clamp row takes as the least trip, and the latest release on the 10 us ramp
+is at 1.51 V at ss_cold_supply_high. vbias and vwell follow vddh alone,
+because the ladder is a ratio of one resistor type and ngspice drops the
+temperature coefficient of res_xhigh_po. Ron·W at ff_hot_supply_low lies
+between the ss_hot and ff_cold values of section 2. The sparam and other
+whole-macro benches were not run at the crossings.
+
+6. Mismatch at the corners
+==========================
+
+The mismatch row of the specification is held at typical only.
+``make mismatch-corners`` runs the same 20 fixed-seed samples of the sparam
+bench at ss_hot and ff_cold (``signoff sim signoff/spanstep.toml sparam
+--corner CORNER --samples 20``), on the schematic, and writes the worst error
+margin of each corner in the table below.
+
+.. begin make mismatch-corners
+
+``make mismatch-corners`` has not been run for the record yet.
+
+.. end make mismatch-corners

@@ -89,12 +89,15 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, which CI runs on every landing
-(`.ci/run`). The project needs these tools on the machine: `signoff` (the
-project's sign-off command), ngspice 45 with its XSPICE d_cosim bridge,
-Icarus Verilog, GNU make and Python 3.11 with venv. The Python packages are
-numpy, scipy, scikit-rf and pytest, installed into build/venv from PyPI.
-klayout and cocotb are not used yet, because the layout and the logic bench
-are still to come.
+(`.ci/run`). Two longer records stay outside CI and rewrite their tables in
+doc/design_notes.rst: `make crossings` runs the block benches at the crossing
+corners of benches/crossings.toml, and `make mismatch-corners` runs the 20
+mismatch samples of the sparam bench at ss_hot and ff_cold. The project needs
+these tools on the machine: `signoff` (the project's sign-off command),
+ngspice 45 with its XSPICE d_cosim bridge, Icarus Verilog, GNU make and Python
+3.11 with venv. The Python packages are numpy, scipy, scikit-rf and pytest,
+installed into build/venv from PyPI. klayout and cocotb are not used yet,
+because the layout and the logic bench are still to come.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item stands in signoff/pending with its reason,
