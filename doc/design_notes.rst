@@ -48,6 +48,7 @@ at all. All 20 mismatch samples at tt then gave sane operating points.
 
 signoff's netlist reader took ``.param`` lines inside ``spanstep_switch`` as
 formal parameters and the run failed on a parameter count mismatch. The
+geometry expressions are now written inline on each device.
 
 1.4 Late detection of a missing vdd18
 -------------------------------------
@@ -120,7 +121,73 @@ The first sequence run read the chain level at the end of each 12-period
 burst, where the samples are too sparse for a carrier period, and its post
 script failed. Each chain sample now starts 1 ns into its burst.
 
-geometry expressions are now written inline on each device.
+1.13 Error spread over corners and bond wires
+---------------------------------------------
+
+The first netlist, centred at tt with 1 nH, missed the error window at the
+corners (margin -0.707 dB at ff_cold with 2 nH). Two causes added up. Ron
+moved every step by the same fraction (DR13), and the bond wire did too,
+because the capacitance between the cells (about 0.49 pF) made the chain's
+input admittance in code 0 differ from that in code 31 (DR14). Return loss at
+0.5 nH was 9.39 dB for the same reason.
+
+The fix has three parts. The 1, 2 and 4 dB cells carry an always-on tracking
+device in series with R1, inside the through switch's p-well, so the
+inserted loss follows Ron as the reference loss does. The charge dummies moved
+from the chain nodes to vag, which is an RF ground, and their charge now
+returns to vbias through the vag feed while the switches' charge returns
+through the chain feed, so they no longer load the chain (240 fF less). The
+well capacitors follow Magic's area rule of 0.12 fF/um2, which is what the
+extracted core will carry (DR18). The cell values are then fitted minimax over
+tt, ss_hot and ff_cold with lbond 0.5, 1 and 2 nH (``make sizing``).
+
+Three attempts at the widths were recorded, each followed by the minimax fit
+of R1 and R4 on the switch bench's data and by the whole-macro sparam bench at
+five corners and three bond wires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Widths (through, tracking, shunt)
+     - Worst error margin
+     - Worst return loss
+   * - 1
+     - tracking of 320, 210 and 110 um and shunts of 12, 20, 30, 50 and
+       100 um, from a cascade with width-scaled switch data
+     - -0.037 dB (ss_hot, 0.5 nH), cascade, with R1 of the 0.25 and 0.5 dB
+       cells fitted down to zero
+     - 11.67 dB, cascade
+   * - 2
+     - tracking of 1500, 800 and 340 um from the same cascade with R1 held at
+       2 ohm or more
+     - -0.041 dB (ss_hot, 0.5 nH), cascade
+     - 10.18 dB, cascade
+   * - 3
+     - three candidates run through the switch bench: the first netlist's
+       switch widths with small tracking devices (-0.042 dB), narrower
+       through switches (-0.027 dB, 10.20 dB of return loss), and the one
+       kept, with through switches of 10, 20, 500, 600 and 600 um, tracking
+       of 400, 300 and 150 um and shunts of 16, 32, 30, 60 and 90 um
+     - -0.027 dB (ss_hot, 0.5 nH) and -0.008 dB (ff_cold, 2 nH), sparam
+       bench
+     - 11.21 dB (ss_hot, 0.5 nH), sparam bench
+
+Attempt 2 shows that the width-scaled cascade left out the wells that a wider
+tracking device brings, so its widths were too large.
+The figures of attempt 3 come from ``signoff sim signoff/spanstep.toml sparam
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lbond=0.5e-9,1e-9,2e-9`` on
+the schematic. Moving all arms from 50 to 35 ohm and reordering the cells
+moved the worst margin by under 0.01 dB in the cascade.
+
+What is left is code 3, the 0.25 and 0.5 dB cells together (-0.267 dB at
+ss_hot with 0.5 nH, +0.253 dB at ff_cold with 2 nH, against a 0.2375 dB
+window). A bridge of 1.5 to 3 ohm cannot be switched by a switch that loads
+the chain lightly, so both cells act as switched shunts. Their step then
+moves to first order with the poly corner (R4) and with the real part of the
+impedance at their node, which the bond wire and pad set. The tracked cells,
+whose series and shunt terms cancel, move to second order only. The row
+stays on signoff/pending with these figures.
 
 2. Switch figures
 =================
@@ -136,7 +203,7 @@ corner, on the schematic.
    * - Corner
      - vbias (V)
      - vwell (V)
-     - Ron·W, 800 um through switch (kohm·um)
+     - Ron·W, 600 um through switch (kohm·um)
    * - tt
      - 1.201
      - 0.601
@@ -158,17 +225,22 @@ corner, on the schematic.
      - 0.655
      - 3.50
 
-Every size lies within 1.5% of these values. Ron moves by a factor of 2.2
-between ss_hot and ff_cold, close to the 2.5 assumed for DR4.
+Every size and every tracking device lies within 1.5% of these values
+(``make switch-data``, which writes spanstep/data). Ron moves by a factor of
+2.2 between ss_hot and ff_cold, close to the 2.5 assumed for DR4.
 
 3. Cell sizing
 ==============
 
-``make sizing`` prints the ideal values of each cell and the values corrected
-at the centre (tt, vddh 3.3 V, lbond 1 nH, 2.45 GHz, 27 C) with the port
-network, the DC blocks, the vag bank and the switch two-ports of the switch
-bench in the cascade. The corrected values are those that design/core.sp
-carries, and tests/test_correction.py holds the two equal.
+``make sizing`` fits R1 and R4 of the five cells minimax over tt, ss_hot and
+ff_cold with lbond 0.5, 1 and 2 nH from 2.4 to 2.5 GHz, in a cascade of the
+port network, the DC blocks, the vag bank, the poly at each corner and the
+switch n-ports of the switch bench. The fit minimises the 8-norm of each
+code's error over its window and penalises return loss under 12.5 dB and
+reference loss over 2.9 dB. R1 is held at 2 ohm or more, the shortest bridge
+that a 10 um wide res_generic_po with full contact rows gives. The values
+below are those of design/core.sp, written by ``python -m spanstep.correction
+--write``.
 
 .. list-table::
    :header-rows: 1
@@ -176,44 +248,99 @@ carries, and tests/test_correction.py holds the two equal.
    * - Cell (dB)
      - Ideal R1 (ohm)
      - Ideal R4 (ohm)
-     - Corrected R1 (ohm)
-     - Corrected R4 (ohm)
+     - Fitted R1 (ohm)
+     - Fitted R4 (ohm)
+     - Tracking device (um)
    * - 0.25
      - 1.460
      - 1712.3
-     - 2.389
-     - 618.8
+     - 2.000
+     - 857.8
+     - none
    * - 0.5
      - 2.963
      - 843.8
-     - 5.667
-     - 344.7
+     - 2.000
+     - 428.9
+     - none
    * - 1
      - 6.101
      - 409.8
-     - 9.815
-     - 269.0
+     - 2.717
+     - 335.2
+     - 400
    * - 2
      - 12.95
      - 193.1
-     - 17.24
-     - 137.1
+     - 8.415
+     - 158.1
+     - 300
    * - 4
      - 29.24
      - 85.49
-     - 34.77
-     - 61.69
+     - 16.09
+     - 55.44
+     - 150
 
-The cascade agrees with a plain ngspice run of the core within 0.025 dB over
-all 32 codes at tt, ss_hot and ff_cold. The worst error at 2.45 GHz in the
-cascade is 0.020 dB at the centre, 0.645 dB at ss_hot and 0.704 dB at ff_cold
-(code 31 in both), 0.228 dB with lbond 0.5 nH and 0.465 dB with 2 nH. The
-spread over corners uses more than half of the window from code 2 upward, and
-the switches alone use 0.49 to 0.73 of it in the 1, 2 and 4 dB cells, so the
-series FET of DR4 is needed there. The bond wire alone uses 0.61 of the window
-at code 31, because the capacitance between the cells (about 240 fF of charge
-dummies, 175 fF of through-switch shunt capacitance and 75 fF of poly and
-wiring) is well over the 0.45 pF of the plan.
+The cascade agrees with the sparam bench within 0.003 dB of margin at every
+condition. The step change of each cell for 10% more Ron at tt, 1 nH and
+2.45 GHz is listed below, with the tracking devices moving with Ron and with
+them held as fixed resistors. In the first netlist every step moved by about
+-1.4% for 10% of Ron (DR13).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell (dB)
+     - Tracking held (dB)
+     - Tracking moving (dB)
+   * - 0.25
+     - -0.0030
+     - -0.0028
+   * - 0.5
+     - -0.0056
+     - -0.0051
+   * - 1
+     - -0.0287
+     - +0.0117
+   * - 2
+     - -0.0458
+     - +0.0070
+   * - 4
+     - -0.0945
+     - -0.0080
+
+The capacitance to ground of each chain node in code 0 at tt, with every
+other node moving with it, is printed by ``make sizing`` as listed below. rf_in
+and rf_out carry the DC blocks' bottom plates (120 fF each, estimated at
+12 aF/um2), n1 to n4 carry the wells of the through switches and tracking
+devices through their drain and source junctions, and every middle node
+carries 15 fF of estimated poly and wiring, which enters the chain nodes
+through the arms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - rf_in
+     - n0
+     - n1
+     - n2
+     - n3
+     - n4
+     - n5
+     - rf_out
+   * - Capacitance (fF)
+     - 120.0
+     - 2.2
+     - 26.9
+     - 73.3
+     - 66.1
+     - 47.2
+     - 3.9
+     - 120.0
+
+The inner nodes n1 to n4 hold 214 fF, against 0.49 pF in the first netlist.
 
 4. Bench run time
 =================
@@ -526,6 +653,20 @@ margin of each corner in the table below.
 
 .. begin make mismatch-corners
 
-``make mismatch-corners`` has not been run for the record yet.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Worst error margin (dB)
+     - Where
+   * - ss_hot
+     - 20
+     - -0.024
+     - ss_hot sample 13
+   * - ff_cold
+     - 20
+     - -0.135
+     - ff_cold sample 13
 
 .. end make mismatch-corners

@@ -36,8 +36,9 @@ The findings from the first review are listed in the table below.
      - a change from 31 to 0 puts 5 to 20 pC of gate charge on the chain,
        which on a 5 Mohm feed shifts it by up to 0.6 V for about 0.2 ms
      - high
-     - a charge dummy per bit on the complementary gate line, chain and vag
-       fed through 10 kohm from a decoupled vbias
+     - a charge dummy per bit on vag, gated by the line of the smaller of
+       its cell's two switches, chain and vag fed through 10 kohm from a
+       decoupled vbias
      - sequence bench prints chain_shift_mv 1 us after 31 to 0, 15 to 16 and
        PD release at every corner (at most 7.4 mV, ff_hot)
    * - DR3
@@ -54,9 +55,9 @@ The findings from the first review are listed in the table below.
      - high
      - every cell corrected at one centre (tt, 3.3 V, 1 nH, 2.45 GHz) with
        the port network and switch two-ports in the cascade
-     - ``make sizing`` prints the spread at ss_hot, ff_cold and both bond
-       wires; sparam error rows at every corner. The series FET in the 1, 2
-       and 4 dB bridges is not built yet, and the spread is still open
+     - ``make sizing`` prints the margin at tt, ss_hot and ff_cold with
+       0.5, 1 and 2 nH and each cell's step change for 10% more Ron;
+       sparam error rows at every corner and both bond wires (see DR13)
    * - DR5
      - the insertion-loss split was about 0.6 dB light at ss_hot, lbond
        0.5 nH
@@ -128,7 +129,118 @@ the table below.
      - the capacitance budget misses 10 dB return loss at lbond 0.5 nH once
        DC blocks and real cells are in the cascade
      - high
-     - not fixed yet; total shunt capacitance must come down to about
-       0.9 pF with the pads
-     - sparam.rl_in_db and rl_out_db at lbond 0.5 nH (10.0 dB at tt on the
-       schematic, on the pending list)
+     - charge dummies moved to vag and the inner capacitance cut to 214 fF
+       (see DR14)
+     - sparam.rl_in_db and rl_out_db at lbond 0.5 and 2 nH, at least
+       11.21 dB (ss_hot, 0.5 nH) on the schematic
+
+4. Review of the first whole-macro netlist
+==========================================
+
+The first whole netlist was read and its sign-off rerun. The findings are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - the corner spread is Ron alone; code 31 reads -0.64 dB at ss_hot and
+       +0.70 dB at ff_cold with 1 nH, every cell off by the same fraction
+     - high
+     - always-on tracking devices in series with R1 of the 1, 2 and 4 dB
+       cells inside the through switch's p-well; values fitted minimax over
+       corners and bond wires
+     - ``make sizing`` prints each cell's step change for 10% more Ron
+       (4 dB cell -0.0945 dB held, -0.0080 dB tracked); sparam.error_margin_db
+       at every corner, worst -0.027 dB (ss_hot, 0.5 nH), on the pending list
+       with three recorded attempts
+   * - DR14
+     - the bond wire moves every step by a fixed fraction, -0.23 dB at
+       0.5 nH and +0.47 dB at 2 nH for code 31 at tt, from 0.49 pF between
+       the cells
+     - high
+     - charge dummies moved to vag, wells at Magic's area rule, ports and
+       inner nodes fitted together minimax over 0.5 to 2 nH; inner nodes now
+       hold 214 fF
+     - sparam error and return-loss rows at both bond wires; node
+       capacitances in design_notes.rst section 3
+   * - DR15
+     - return loss at 0.5 nH is 9.39 to 9.99 dB
+     - high
+     - as DR14
+     - sparam.rl_in_db and rl_out_db, at least 11.21 dB
+   * - DR16
+     - power-down attenuation is 7.09 dB at ss_hot, because code 31 reads
+       0.65 dB low there
+     - medium
+     - follows DR13
+     - powerdown.pd_atten_min_db at every corner
+   * - DR17
+     - the 15 to 16 dip is one carrier period after bit 4's driver switches
+       (0.116 dB at ff_cold)
+     - medium
+     - transition bench split from sequence; see design_notes.rst
+     - transition.glitch_dip_db at every corner
+   * - DR18
+     - Magic extracts the wells as 0.12 fF/um2 of area capacitance while the
+       schematic added the kit's junction values beside diodes
+     - medium
+     - the schematic's well capacitors follow Magic's area rule on the
+       drawn well areas, so both count the wells once and alike
+     - sparam rows on the schematic; the extracted core's rows once drawn
+
+5. Review of the revised plan
+=============================
+
+The plan as revised after section 4 was read once more. The findings are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - ports at 0.25 to 0.3 pF were already met by the first netlist, which
+       still failed; no inner capacitance fails return loss at 2 nH
+     - high
+     - as DR14, fitted over both bond wires
+     - sparam rows at 0.5 and 2 nH
+   * - RV2
+     - tracking devices in wells of their own add 70 to 165 fF inside
+     - high
+     - each tracking device shares its through switch's p-well and deep
+       n-well, and is counted in the fit
+     - inner node capacitance in design_notes.rst section 3; sparam rows
+   * - RV3
+     - the untracked 0.25 and 0.5 dB cells leave about 0.12 dB at code 3
+     - medium
+     - widened shunts were tried in the fit; a switched bridge of 2 ohm is
+       not reachable, so both cells act as switched shunts and move with the
+       poly corner and the bond wire
+     - ``make sizing``; code 3 sets the worst margin (-0.027 dB), on the
+       pending list
+   * - RV4
+     - the schematic's well diodes and capacitors fail LVS, and without them
+       the switch bench misses about 0.4 pF
+     - high
+     - the switch bench adds the wells from the extraction's rule and the
+       drawn areas once the core is drawn
+     - core.toml lvs; switch bench well figures
+   * - RV5
+     - the per-run CPU figures summed to 222 minutes, and a continuous 1 us
+       carrier costs about 14 CPU minutes
+     - medium
+     - transition keeps the carrier continuous for about 250 ns after each
+       sequencer step and in bursts elsewhere
+     - CPU minutes of every bench from report.json in design_notes.rst

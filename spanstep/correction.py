@@ -15,6 +15,7 @@ from scipy.optimize import least_squares
 from spanstep import measure, network, sizing
 
 DATA = Path(__file__).resolve().parent / "data"
+CORE = Path(__file__).resolve().parent.parent / "design" / "core.sp"
 CENTRE_HZ = 2.45e9
 STEP_DB = measure.STEP_DB
 BITS = 5
@@ -614,6 +615,71 @@ def write_core_values(path, cells):
 
 
 # ------------------------------------------------------------------------------
+# Ron sensitivity and node capacitance
+# ------------------------------------------------------------------------------
+def _channel(y, first, second):
+    """Conductance stamp of the channel between two ports of an on-state n-port."""
+    stamp = np.zeros_like(y)
+    g = -y[..., first, second]
+    stamp[..., first, first] = stamp[..., second, second] = g
+    stamp[..., first, second] = stamp[..., second, first] = -g
+    return stamp
+
+
+def with_ron(switches, scale, tracking=True):
+    """Switch set whose channels conduct 1/scale as much while on.
+
+    A tracking device (ports b and k of a three-port) is on in both states.
+    With tracking False it keeps its Ron, as a resistor in its place would.
+    """
+    two_ports = {}
+    for name in SWITCH_NAMES:
+        for state in STATES:
+            y = switches.two_ports[name, state]
+            channels = _channel(y, 0, 1) if state == "on" else np.zeros_like(y)
+            if tracking and y.shape[-1] == 3:
+                channels = channels + _channel(y, 1, 2)
+            y = y + (1.0 / scale - 1.0) * channels
+            size = y.shape[-1]
+            two_ports[name, state] = tuple(y[..., row, column] for column in range(size) for row in range(size))
+    dummies = {(name, state): switches.dummies[name, state] for name in DUMMY_NAMES for state in STATES}
+    return SwitchSet(switches.frequency, two_ports, dummies)
+
+
+def step_change_db(chain, r1, r4, scale=1.1, tracking=True, hz=CENTRE_HZ):
+    """Change of each cell's step at hz when every Ron grows by the scale."""
+    point = chain.switches.index(hz)
+    codes = [0] + [2**bit for bit in range(BITS)]
+    moved = Chain(with_ron(chain.switches, scale, tracking), chain.corner, lbond=chain.lbond)
+    steps = []
+    for each in (chain, moved):
+        loss = measure.attenuation_db(chain_s(each, r1, r4, codes=codes, points=[point]))[:, 0]
+        steps.append(loss[1:] - loss[0])
+    return steps[1] - steps[0]
+
+
+def node_capacitance_f(chain, r1, r4, code=0, hz=CENTRE_HZ):
+    """Capacitance to ground of each chain node in one code, other nodes moving with it."""
+    point = chain.switches.index(hz)
+    saved = Nodal.ports
+    captured = {}
+
+    def keep(nodal, first, second):
+        captured["nodal"] = nodal
+        return saved(nodal, first, second)
+
+    Nodal.ports = keep
+    try:
+        core_y(chain, r1, r4, np.array([code]), np.array([point]))
+    finally:
+        Nodal.ports = saved
+    nodal = captured["nodal"]
+    omega = 2.0 * np.pi * chain.switches.frequency[point]
+    names = ["rf_in"] + [f"n{number}" for number in range(BITS + 1)] + ["rf_out"]
+    return {name: float(np.imag(np.sum(nodal.y[0, 0, nodal.index[name], :])) / omega) for name in names}
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 def print_table(cells):
@@ -662,34 +728,62 @@ def print_breakdown(shares):
         print(f"{code:<6}{cells:<16}" + "".join(f"{share[code]:>11.3f}" for share in shares.values()))
 
 
+def print_margins(conditions, rows):
+    print()
+    print(f"{'condition':<20}{'margin_db':>11}{'rl_db':>8}{'il_db':>8}")
+    for condition, (margin, return_loss, loss) in zip(conditions, rows):
+        print(f"{condition.name:<20}{margin:>11.3f}{return_loss:>8.2f}{loss:>8.2f}")
+
+
+def print_sensitivity(chain, r1, r4):
+    held = step_change_db(chain, r1, r4, tracking=False)
+    tracked = step_change_db(chain, r1, r4, tracking=True)
+    print()
+    print("step change for 10% more Ron, tt, 1 nH, 2.45 GHz")
+    print(f"{'cell':<6}{'step_db':>9}{'tracking_held_db':>18}{'tracking_moves_db':>19}")
+    for bit, loss in enumerate(sizing.CELL_LOSSES_DB):
+        print(f"X{bit:<5}{loss:>9.2f}{held[bit]:>18.4f}{tracked[bit]:>19.4f}")
+
+
+def print_capacitance(chain, r1, r4):
+    capacitance = node_capacitance_f(chain, r1, r4)
+    print()
+    print("capacitance to ground in code 0, tt, 2.45 GHz (pad and bond wire outside)")
+    print("".join(f"{name:>9}" for name in capacitance))
+    print("".join(f"{value * 1e15:>9.1f}" for value in capacitance.values()))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m spanstep.correction",
-        description="Correct the bridged-T cells for their switches and check the spread.",
+        description="Fit the bridged-T cells minimax over corners and bond wires, and check the spread.",
     )
     parser.add_argument("--data", default=str(DATA), help="folder of switch data, one folder per corner")
-    parser.add_argument("--write", metavar="CORE", help="put the corrected values into this core netlist")
+    parser.add_argument("--core", default=str(CORE), help="core netlist whose values start the fit")
+    parser.add_argument("--write", action="store_true", help="put the fitted values into the core netlist")
     arguments = parser.parse_args(argv)
 
     try:
-        cells = correct(centre_chain(arguments.data))
+        chains = condition_chains(arguments.data)
+        start = read_core_values(arguments.core)
+        start_r1 = np.array([start[bit][0] for bit in range(BITS)])
+        start_r4 = np.array([start[bit][1] for bit in range(BITS)])
+        cells = correct_minimax(chains, np.maximum(start_r1, BRIDGE_MIN_OHM), start_r4)
         r1 = np.array([cell.r1 for cell in cells])
         r4 = np.array([cell.r4 for cell in cells])
-        frequency, errors = spread(r1, r4, arguments.data)
-        shares = {
-            group: spread_share(spread(r1, r4, arguments.data, conditions)[1])[1]
-            for group, conditions in BREAKDOWN.items()
-        }
+        rows = margins(chains, r1, r4)
+        centre = centre_chain(arguments.data)
         if arguments.write:
-            write_core_values(arguments.write, cells)
+            write_core_values(arguments.core, cells)
     except (ValueError, OSError) as error:
         print(f"correction: error: {error}", file=sys.stderr)
         return 1
 
-    print("centre: tt, vddh 3.3 V, lbond 1 nH, 2.45 GHz, 27 C")
+    print("fit: minimax over tt, ss_hot, ff_cold with lbond 0.5, 1 and 2 nH, 2.4 to 2.5 GHz")
     print_table(cells)
-    print_spread(frequency, errors)
-    print_breakdown(shares)
+    print_margins(MINIMAX_CONDITIONS, rows)
+    print_sensitivity(centre, r1, r4)
+    print_capacitance(centre, r1, r4)
     return 0
 
 

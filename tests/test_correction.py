@@ -221,13 +221,16 @@ def instance_parameters(text, name):
     raise AssertionError(f"no instance {name}")
 
 
-def test_core_carries_corrected_values():
-    cells = correction.correct(correction.centre_chain())
+def test_core_values_hold_the_window_at_typical():
     values = correction.read_core_values(CORE)
-    for bit, cell in enumerate(cells):
-        r1, r4 = values[bit]
-        assert r1 == pytest.approx(cell.r1, rel=5e-3)
-        assert r4 == pytest.approx(cell.r4, rel=5e-3)
+    r1 = np.array([values[bit][0] for bit in range(correction.BITS)])
+    r4 = np.array([values[bit][1] for bit in range(correction.BITS)])
+    typical = [condition for condition in correction.MINIMAX_CONDITIONS if condition.switches == "tt"]
+    rows = correction.margins(correction.condition_chains(conditions=typical), r1, r4)
+    assert np.all(rows[:, 0] > 0.05)
+    assert np.all(rows[:, 1] > 12.0)
+    assert np.all(rows[:, 2] < 3.0)
+    assert np.all(r1 >= correction.BRIDGE_MIN_OHM * (1 - 1e-3))
 
 
 def test_core_chain_matches_the_model():
@@ -236,9 +239,46 @@ def test_core_chain_matches_the_model():
         words, _ = instance_parameters(text, f"X{bit}")
         assert words[1:3] == [f"n{position}", f"n{position + 1}"]
         assert words[3:5] == [f"gt{bit}", f"gs{bit}"]
-    for bit, node in correction.DUMMY_NODES.items():
+        cell = "spanstep_cell_tracked" if bit in correction.TRACKED_BITS else "spanstep_cell"
+        assert cell in words
+    for bit, line in correction.DUMMY_LINES.items():
         words, _ = instance_parameters(text, f"Xdum{bit}")
-        assert words[1:3] == [node, f"gs{bit}"]
+        assert words[1:3] == ["vag", f"{line}{bit}"]
+
+
+def test_tracking_device_adds_to_the_bridge():
+    # an ideal tracked switch: 1 mohm from a to b when on, 5 ohm from k to b always
+    def tracked(through_ohm):
+        g_through = 0.0 if through_ohm is None else 1.0 / through_ohm
+        g_track = 1.0 / 5.0
+        y = np.array([[g_through, -g_through, 0.0],
+                      [-g_through, g_through + g_track, -g_track],
+                      [0.0, -g_track, g_track]])
+        return tuple(y[row, column] for column in range(3) for row in range(3))
+
+    two_ports = {}
+    for bit in range(correction.BITS):
+        two_ports[f"s{bit}", "on"] = series_switch(1e-4)
+        two_ports[f"s{bit}", "off"] = series_switch(None)
+        two_ports[f"t{bit}", "on"] = series_switch(1e-4)
+        two_ports[f"t{bit}", "off"] = series_switch(None)
+    two_ports["t4", "on"] = tracked(1e-3)
+    two_ports["t4", "off"] = tracked(None)
+    dummies = {(name, state): 0.0 for name in correction.DUMMY_NAMES for state in correction.STATES}
+    switches = correction.SwitchSet(FREQUENCY, two_ports, dummies)
+    assert switches.tracked(4) and not switches.tracked(3)
+
+    ideal = bare_chain(switch_set())
+    chain = bare_chain(switches)
+    r1, r4 = correction.ideal_values()
+    shortened = r1.copy()
+    shortened[4] -= 5.0
+    plain = correction.code_errors(ideal, r1, r4, [1])
+    with_tracking = correction.code_errors(chain, shortened, r4, [1])
+    np.testing.assert_allclose(with_tracking, plain, atol=2e-3)
+    assert abs(plain[16, 0]) < 1e-3
+    # the bridge without the tracking device reads about 0.29 dB low
+    assert correction.code_errors(ideal, shortened, r4, [1])[16, 0] < -0.2
 
 
 def test_bench_sizes_match_the_core():
