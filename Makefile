@@ -23,22 +23,36 @@ $(BUILD)/rtl/spanstep_seq.vvp: $(RTL_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s spanstep_seq_cosim -o $@ $(RTL_SOURCES)
 
 # ------------------------------------------------------------------------------
-# Carrier bursts of the powerdown and sequence benches
+# Carrier bursts of the powerdown, sequence and transition benches
 # ------------------------------------------------------------------------------
 # powerdown: 60 periods at the end of every 0.5 us, eight corners a period.
-# sequence: bursts at every settled window and chain sample, and 2600 periods
-# through the 1 us after the 15 to 16 request (see benches/sequence.sp).
+# sequence: bursts at every settled window and chain sample (see
+# benches/sequence.sp). The 15 to 16 change itself is the transition bench's.
 SEQUENCE_BURSTS := 0.045e-6:12 1.100e-6:12 1.250e-6:12 2.300e-6:12 \
                    2.390e-6:150 3.090e-6:150 3.790e-6:150 4.490e-6:150 \
-                   5.190e-6:150 5.880e-6:150 5.950e-6:12 5.995e-6:2600 7.790e-6:150
+                   5.190e-6:150 5.880e-6:150 5.950e-6:12 6.890e-6:270 \
+                   7.004e-6:12 7.790e-6:150
 
-carriers: benches/carrier_burst.sp benches/carrier_sequence.sp
+# transition: continuous from 20 ns before each of the two sequencer steps
+# (6.05 and 6.45 us) for about 250 ns after it, bursts between them, and the
+# settled windows of 15 and 16 (see benches/transition.sp). Each burst starts
+# a whole number of carrier periods after 5.995 us, where the continuous
+# carrier of the sequence bench started before the split, so the carrier has
+# the same phase at each edge.
+TRANSITION_BURSTS := 5.880e-6:150 6.029693878e-6:660 6.339897959e-6:20 \
+                     6.389693878e-6:20 6.429693878e-6:665 6.749693878e-6:20 \
+                     6.799897959e-6:20 6.849693878e-6:20 6.889693878e-6:283
+
+carriers: benches/carrier_burst.sp benches/carrier_sequence.sp benches/carrier_transition.sp
 
 benches/carrier_burst.sp: benches/carrier.py Makefile
 	$(PYTHON) benches/carrier.py --points 8 --repeat 0.5e-6 carrier_burst $@ 0.44e-6:60
 
 benches/carrier_sequence.sp: benches/carrier.py Makefile
 	$(PYTHON) benches/carrier.py carrier_sequence $@ $(SEQUENCE_BURSTS)
+
+benches/carrier_transition.sp: benches/carrier.py Makefile
+	$(PYTHON) benches/carrier.py carrier_transition $@ $(TRANSITION_BURSTS)
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -91,4 +105,5 @@ sizing: venv
 # Cleaning
 # ------------------------------------------------------------------------------
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/venv benches/carrier_burst.sp benches/carrier_sequence.sp
+	rm -rf $(BUILD)/rtl $(BUILD)/venv benches/carrier_burst.sp benches/carrier_sequence.sp \
+	       benches/carrier_transition.sp

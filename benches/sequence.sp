@@ -3,8 +3,8 @@ sequence: whole macro at 2.45 GHz under the sequencer
 * sequence.sp   code changes of the whole macro under the sequencer
 * ==============================================================================
 * The carrier is on in bursts at the settled windows and at the chain-level
-* samples, and without a break through the 1 us after the 15 to 16 request,
-* so the long run between them costs few steps.
+* samples only, so the long run between them costs few steps. The 1 us
+* across the 15 to 16 change is judged by the transition bench.
 
 .include ../design/spanstep.sp
 .include port.sp
@@ -72,7 +72,6 @@ echo settled 8  5.20e-6 5.25e-6 >> segments.txt
 echo settled 15 5.89e-6 5.94e-6 >> segments.txt
 echo settled 16 6.90e-6 7.00e-6 >> segments.txt
 echo settled 31 7.80e-6 7.85e-6 >> segments.txt
-echo dip 15 16  6.005e-6 7.005e-6 >> segments.txt
 
 * chain level 1 us after each change against its level just before, each
 * sample 1 ns into a carrier burst

@@ -404,28 +404,55 @@ def powerdown_figures(time, vsrc, vout, windows, carrier_hz=CARRIER_HZ):
     return figures
 
 
-def sequence_figures(time, vsrc, vout, vchain, settled, dips, shifts, carrier_hz=CARRIER_HZ, step_db=STEP_DB):
-    """settled holds (code, start, stop), dips (from, to, start, stop), shifts (name, before, after)."""
-    settled, dips, shifts = list(settled), list(dips), list(shifts)
-    step_db = positive_number(step_db, "step_db")
+def _settled_gains(time, vsrc, vout, settled, carrier_hz):
+    """Mean gain in dB over the periods of each (code, start, stop) window, by code."""
     codes = [_count(code, "settled code", 0) for code, _, _ in settled]
     if len(set(codes)) != len(codes):
         raise ValueError("a code has two settled windows")
-    if 0 not in codes:
-        raise ValueError("no settled window at code 0")
-    if max(codes) == 0:
-        raise ValueError("no settled window at a code above 0")
-    if not dips:
-        raise ValueError("no dip window")
+    return {
+        code: float(np.mean(
+            period_gain_db(time, vsrc, vout, carrier_hz, start, stop, f"settled window of code {code}")[1]
+        ))
+        for code, (_, start, stop) in zip(codes, settled)
+    }
+
+
+def _dips(time, vsrc, vout, gains, dips, carrier_hz):
+    """(dip in dB, centre time of its period) of each (from, to, start, stop) window.
+
+    The dip is the least attenuation of any period in the window below the
+    lesser attenuation of the two settled codes. Attenuation is the code-0 gain
+    less the gain, so the code-0 gain cancels and the dip is the highest period
+    gain in the window less the higher settled gain of the two codes."""
+    values = []
+    for source_code, target_code, start, stop in dips:
+        settled_gains = []
+        for code in (source_code, target_code):
+            code = _count(code, "dip code", 0)
+            if code not in gains:
+                raise ValueError(f"a dip refers to code {code}, which has no settled window")
+            settled_gains.append(gains[code])
+        label = f"dip {source_code} to {target_code}"
+        centres, gain = period_gain_db(time, vsrc, vout, carrier_hz, start, stop, label)
+        worst = int(np.argmax(gain))
+        values.append((float(gain[worst]) - max(settled_gains), float(centres[worst])))
+    return values
+
+
+def sequence_figures(time, vsrc, vout, vchain, settled, shifts, carrier_hz=CARRIER_HZ, step_db=STEP_DB):
+    """settled holds (code, start, stop), shifts (name, before, after)."""
+    settled, shifts = list(settled), list(shifts)
+    step_db = positive_number(step_db, "step_db")
     if not shifts:
         raise ValueError("no shift line")
     _unique([_name(name, "shift") for name, _, _ in shifts], "shift")
 
     # attenuation of each settled code
-    mean_gain = {}
-    for code, start, stop in settled:
-        gain = period_gain_db(time, vsrc, vout, carrier_hz, start, stop, f"settled window of code {code}")[1]
-        mean_gain[code] = float(np.mean(gain))
+    mean_gain = _settled_gains(time, vsrc, vout, settled, carrier_hz)
+    if 0 not in mean_gain:
+        raise ValueError("no settled window at code 0")
+    if max(mean_gain) == 0:
+        raise ValueError("no settled window at a code above 0")
     reference = mean_gain[0]
     attenuation = {code: reference - gain for code, gain in mean_gain.items()}
     margins = [
@@ -434,20 +461,6 @@ def sequence_figures(time, vsrc, vout, vchain, settled, dips, shifts, carrier_hz
         if code > 0
     ]
 
-    # least attenuation during each change
-    dip_values = []
-    for source_code, target_code, start, stop in dips:
-        lesser = []
-        for code in (source_code, target_code):
-            code = _count(code, "dip code", 0)
-            if code not in attenuation:
-                raise ValueError(f"a dip refers to code {code}, which has no settled window")
-            lesser.append(attenuation[code])
-        label = f"dip {source_code} to {target_code}"
-        gain = period_gain_db(time, vsrc, vout, carrier_hz, start, stop, label)[1]
-        least = reference - float(np.max(gain))
-        dip_values.append(min(lesser) - least)
-
     # chain DC level
     shift_values = {
         name: period_mean(time, vchain, carrier_hz, after, f"shift {name}")
@@ -455,14 +468,36 @@ def sequence_figures(time, vsrc, vout, vchain, settled, dips, shifts, carrier_hz
         for name, before, after in shifts
     }
 
-    figures = {
-        "function_margin_db": min(margins),
-        "glitch_dip_db": max(dip_values),
-    }
+    figures = {"function_margin_db": min(margins)}
     for name, value in shift_values.items():
         figures[f"chain_shift_{name}_mv"] = 1e3 * value
     figures["chain_shift_mv"] = 1e3 * max(abs(value) for value in shift_values.values())
     return figures
+
+
+def transition_figures(time, vsrc, vout, settled, dips, carrier_hz=CARRIER_HZ):
+    """settled holds (code, start, stop) of the two codes of one change, dips
+    (from, to, start, stop) of the windows across it."""
+    settled, dips = list(settled), list(dips)
+    if len(settled) != 2:
+        raise ValueError(f"{len(settled)} settled windows, one for each of the two codes needed")
+    if not dips:
+        raise ValueError("no dip window")
+    gains = _settled_gains(time, vsrc, vout, settled, carrier_hz)
+    pairs = {(source_code, target_code) for source_code, target_code, _, _ in dips}
+    if len(pairs) != 1:
+        raise ValueError("the dip windows name more than one change")
+    ((source_code, target_code),) = pairs
+    if source_code == target_code:
+        raise ValueError(f"the dip windows name code {source_code} on both sides of the change")
+
+    values = _dips(time, vsrc, vout, gains, dips, carrier_hz)
+    dip, centre = max(values)
+    return {
+        "glitch_dip_db": dip,
+        "glitch_time_ns": 1e9 * centre,
+        "step_db": gains[source_code] - gains[target_code],
+    }
 
 
 def idle_figures(time, idd, windows):

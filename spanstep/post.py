@@ -107,21 +107,21 @@ def read_windows(path):
     return windows
 
 
-def read_sequence_segments(path):
-    """settled, dip and shift lines of the sequence bench."""
-    settled, dips, shifts = [], [], []
+def read_code_segments(path, kinds):
+    """settled, dip and shift lines of the kinds given, as a list of each kind."""
+    segments = {kind: [] for kind in kinds}
     for where, fields in read_segment_lines(path):
         kind, values = fields[0].lower(), fields[1:]
-        if kind == "settled" and len(values) == 3:
-            settled.append((parse_code(values[0], where), *parse_times(values[1:], where)))
-        elif kind == "dip" and len(values) == 4:
+        if kind == "settled" and kind in segments and len(values) == 3:
+            segments[kind].append((parse_code(values[0], where), *parse_times(values[1:], where)))
+        elif kind == "dip" and kind in segments and len(values) == 4:
             codes = [parse_code(value, where) for value in values[:2]]
-            dips.append((*codes, *parse_times(values[2:], where)))
-        elif kind == "shift" and len(values) == 3:
-            shifts.append((values[0], *parse_times(values[1:], where)))
+            segments[kind].append((*codes, *parse_times(values[2:], where)))
+        elif kind == "shift" and kind in segments and len(values) == 3:
+            segments[kind].append((values[0], *parse_times(values[1:], where)))
         else:
-            raise ValueError(f"{where}: expected a settled, dip or shift line, got {' '.join(fields)!r}")
-    return settled, dips, shifts
+            raise ValueError(f"{where}: expected a {' or '.join(kinds)} line, got {' '.join(fields)!r}")
+    return [segments[kind] for kind in kinds]
 
 
 # ------------------------------------------------------------------------------
@@ -176,10 +176,17 @@ def powerdown(folder, carrier_hz):
 
 def sequence(folder, carrier_hz):
     columns = read_columns(Path(folder) / "sequence.txt", real_names=["time", "vsrc", "vout", "vchain"])
-    settled, dips, shifts = read_sequence_segments(Path(folder) / "segments.txt")
+    settled, shifts = read_code_segments(Path(folder) / "segments.txt", ["settled", "shift"])
     return measure.sequence_figures(
-        columns["time"], columns["vsrc"], columns["vout"], columns["vchain"],
-        settled, dips, shifts, carrier_hz,
+        columns["time"], columns["vsrc"], columns["vout"], columns["vchain"], settled, shifts, carrier_hz,
+    )
+
+
+def transition(folder, carrier_hz):
+    columns = read_columns(Path(folder) / "transition.txt", real_names=["time", "vsrc", "vout"])
+    settled, dips = read_code_segments(Path(folder) / "segments.txt", ["settled", "dip"])
+    return measure.transition_figures(
+        columns["time"], columns["vsrc"], columns["vout"], settled, dips, carrier_hz,
     )
 
 
@@ -204,7 +211,9 @@ def parse_arguments(argv):
         prog="python -m spanstep.post",
         description="Print the figures of one bench from the files its deck wrote.",
     )
-    parser.add_argument("bench", choices=["sparam", "compression", "powerdown", "sequence", "idle"])
+    parser.add_argument(
+        "bench", choices=["sparam", "compression", "powerdown", "sequence", "transition", "idle"]
+    )
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--carrier", type=float, default=measure.CARRIER_HZ, help="carrier in Hz")
     parser.add_argument("--periods-per-step", type=int, help="carrier periods per power step")
@@ -233,6 +242,8 @@ def figures_for(arguments):
         return powerdown(folder, arguments.carrier)
     if arguments.bench == "sequence":
         return sequence(folder, arguments.carrier)
+    if arguments.bench == "transition":
+        return transition(folder, arguments.carrier)
     return idle(folder)
 
 

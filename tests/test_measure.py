@@ -381,29 +381,21 @@ def sequence_trace(gains, chain_levels):
 
 @pytest.mark.parametrize("order", ["worst_first", "worst_last"])
 def test_sequence_figures(order):
-    # settled: code 0 at periods 0-1, code 2 at 2-3, code 4 at 4-5; dips at 6-7 and 8-9
+    # settled: code 0 at periods 0-1, code 2 at 2-3, code 4 at 4-5
     error_2, error_4 = (0.12, 0.02) if order == "worst_first" else (0.02, 0.12)
-    dip_first, dip_last = (0.06, 0.01) if order == "worst_first" else (-0.03, 0.08)
-    gains = (
-        [-2.0] * 2
-        + [-2.0 - 0.5 - error_2] * 2
-        + [-2.0 - 1.0 - error_4] * 2
-        + [-2.0 - 0.5 - error_2, -2.0 + dip_first]
-        + [-2.0 - 0.5 - error_2 + dip_last, -2.0 - 1.0 - error_4]
-    )
+    gains = [-2.0] * 2 + [-2.0 - 0.5 - error_2] * 2 + [-2.0 - 1.0 - error_4] * 6
     chain = [1.2] * 4 + [1.21] * 3 + [1.188] * 3
     shift_small, shift_large = (("a", 0.0, 5 * PERIOD), ("b", 5 * PERIOD, 8 * PERIOD))
     shifts = [shift_large, shift_small] if order == "worst_first" else [shift_small, shift_large]
     time, vsrc, vout, vchain = sequence_trace(gains, chain)
 
     settled = [(0, *window(0, 1)), (2, *window(2, 3)), (4, *window(4, 5))]
-    dips = [(0, 2, *window(6, 7)), (2, 4, *window(8, 9))]
-    figures = measure.sequence_figures(time, vsrc, vout, vchain, settled, dips, shifts, CARRIER_HZ)
+    figures = measure.sequence_figures(time, vsrc, vout, vchain, settled, shifts, CARRIER_HZ)
 
     margin_2 = 0.2 + 0.0125 * 2 - error_2
     margin_4 = 0.2 + 0.0125 * 4 - error_4
     assert figures["function_margin_db"] == pytest.approx(min(margin_2, margin_4), abs=0.01)
-    assert figures["glitch_dip_db"] == pytest.approx(max(dip_first, dip_last), abs=0.01)
+    assert "glitch_dip_db" not in figures
     assert figures["chain_shift_a_mv"] == pytest.approx(10.0, abs=0.01)
     assert figures["chain_shift_b_mv"] == pytest.approx(-22.0, abs=0.01)
     assert figures["chain_shift_mv"] == pytest.approx(22.0, abs=0.01)
@@ -415,33 +407,87 @@ def test_sequence_attenuation_sign():
     figures = measure.sequence_figures(
         time, vsrc, vout, vchain,
         [(0, *window(0, 1)), (1, *window(2, 3))],
-        [(0, 1, *window(1, 2))],
         [("flat", 0.0, 2 * PERIOD)],
         CARRIER_HZ,
     )
     assert figures["function_margin_db"] == pytest.approx(0.2125 - 0.1, abs=0.01)
-    assert figures["glitch_dip_db"] == pytest.approx(0.0, abs=0.01)
     assert figures["chain_shift_mv"] == pytest.approx(0.0, abs=0.01)
 
 
 @pytest.mark.parametrize(
-    "settled, dips, shifts, message",
+    "settled, shifts, message",
     [
-        ([(1, *window(2, 3))], [(1, 1, *window(0, 1))], [("a", 0.0, PERIOD)], "code 0"),
-        ([(0, *window(0, 1))], [(0, 0, *window(0, 1))], [("a", 0.0, PERIOD)], "above 0"),
-        ([(0, *window(0, 1)), (1, *window(2, 3)), (1, *window(2, 3))], [(0, 1, *window(0, 1))],
-         [("a", 0.0, PERIOD)], "two settled"),
-        ([(0, *window(0, 1)), (1, *window(2, 3))], [(0, 7, *window(0, 1))], [("a", 0.0, PERIOD)], "code 7"),
-        ([(0, *window(0, 1)), (1, *window(2, 3))], [], [("a", 0.0, PERIOD)], "no dip"),
-        ([(0, *window(0, 1)), (1, *window(2, 3))], [(0, 1, *window(0, 1))], [], "no shift"),
-        ([(0, *window(0, 1)), (1, *window(2, 3))], [(0, 1, *window(0, 1))], [("a", 0.0, 3.5 * PERIOD)],
-         "outside"),
+        ([(1, *window(2, 3))], [("a", 0.0, PERIOD)], "code 0"),
+        ([(0, *window(0, 1))], [("a", 0.0, PERIOD)], "above 0"),
+        ([(0, *window(0, 1)), (1, *window(2, 3)), (1, *window(2, 3))], [("a", 0.0, PERIOD)], "two settled"),
+        ([(0, *window(0, 1)), (1.5, *window(2, 3))], [("a", 0.0, PERIOD)], "integer"),
+        ([(0, *window(0, 1)), (1, *window(2, 3))], [], "no shift"),
+        ([(0, *window(0, 1)), (1, *window(2, 3))], [("a", 0.0, 3.5 * PERIOD)], "outside"),
     ],
 )
-def test_sequence_rejects(settled, dips, shifts, message):
+def test_sequence_rejects(settled, shifts, message):
     time, vsrc, vout, vchain = sequence_trace([-2.0] * 2 + [-2.25] * 2, [1.2] * 4)
     with pytest.raises(ValueError, match=message):
-        measure.sequence_figures(time, vsrc, vout, vchain, settled, dips, shifts, CARRIER_HZ)
+        measure.sequence_figures(time, vsrc, vout, vchain, settled, shifts, CARRIER_HZ)
+
+
+# ------------------------------------------------------------------------------
+# Transition
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("lesser", ["from", "to"])
+@pytest.mark.parametrize("order", ["worst_first", "worst_last"])
+def test_transition_dip(order, lesser):
+    # settled codes at periods 0-1 and 2-3, two windows of three periods after them
+    gain_from, gain_to = (-5.75, -6.0) if lesser == "from" else (-6.0, -5.75)
+    high = max(gain_from, gain_to)
+    if order == "worst_first":
+        first, last = [high - 0.1, high + 0.06, high - 0.2], [high - 0.2, high + 0.01, high - 0.1]
+    else:
+        first, last = [high + 0.02, high, high - 0.3], [high - 0.1, high - 0.1, high + 0.08]
+    gains = [gain_from] * 2 + [gain_to] * 2 + first + last
+    time = sample_times(len(gains))
+    vsrc, vout = stepped_gain(time, gains)
+
+    settled = [(15, *window(0, 1)), (16, *window(2, 3))]
+    dips = [(15, 16, *window(4, 6)), (15, 16, *window(7, 9))]
+    figures = measure.transition_figures(time, vsrc, vout, settled, dips, CARRIER_HZ)
+
+    assert list(figures) == ["glitch_dip_db", "glitch_time_ns", "step_db"]
+    worst_dip, worst_period = (0.06, 5) if order == "worst_first" else (0.08, 9)
+    assert figures["glitch_dip_db"] == pytest.approx(worst_dip, abs=0.01)
+    assert figures["glitch_time_ns"] == pytest.approx(1e9 * (worst_period + 0.5) * PERIOD, rel=1e-9)
+    assert figures["step_db"] == pytest.approx(gain_from - gain_to, abs=0.01)
+
+
+def test_transition_without_a_glitch_reads_below_zero():
+    # every period of the window lies between the two settled states
+    time = sample_times(7)
+    vsrc, vout = stepped_gain(time, [-5.75] * 2 + [-6.0] * 2 + [-5.8, -5.9, -6.0])
+    figures = measure.transition_figures(
+        time, vsrc, vout, [(15, *window(0, 1)), (16, *window(2, 3))], [(15, 16, *window(4, 6))], CARRIER_HZ
+    )
+    assert figures["glitch_dip_db"] == pytest.approx(-0.05, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "settled, dips, message",
+    [
+        ([(15, *window(0, 1))], [(15, 16, *window(4, 6))], "1 settled windows"),
+        ([(15, *window(0, 1)), (15, *window(2, 3))], [(15, 16, *window(4, 6))], "two settled"),
+        ([(15, *window(0, 1)), (16, *window(2, 3))], [], "no dip"),
+        ([(15, *window(0, 1)), (16, *window(2, 3))], [(15, 17, *window(4, 6))], "code 17"),
+        ([(15, *window(0, 1)), (16, *window(2, 3))], [(15, 16, *window(4, 5)), (16, 15, *window(5, 6))],
+         "more than one"),
+        ([(15, *window(0, 1)), (16, *window(2, 3))], [(15, 15, *window(4, 6))], "both sides"),
+        ([(15, *window(0, 1)), (16, *window(2, 3))], [(15, 16, *window(4, 8))], "outside"),
+        ([(15, *window(0, 1)), (16, *window(2, 3))], [(15, 16, 4 * PERIOD, 5.5 * PERIOD)], "whole carrier"),
+    ],
+)
+def test_transition_rejects(settled, dips, message):
+    time = sample_times(7)
+    vsrc, vout = stepped_gain(time, [-5.75] * 2 + [-6.0] * 5)
+    with pytest.raises(ValueError, match=message):
+        measure.transition_figures(time, vsrc, vout, settled, dips, CARRIER_HZ)
 
 
 # ------------------------------------------------------------------------------

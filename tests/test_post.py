@@ -38,10 +38,14 @@ EXPECTED = {
     }),
     "sequence": ([], 0.01, {
         "function_margin_db": 0.1625,
-        "glitch_dip_db": 0.05,
         "chain_shift_up_mv": 12.0,
         "chain_shift_down_mv": -15.0,
         "chain_shift_mv": 15.0,
+    }),
+    "transition": ([], 0.01, {
+        "glitch_dip_db": 0.07,
+        "glitch_time_ns": 3.5e9 / 2.45e9,
+        "step_db": 0.25,
     }),
     "idle": ([], 1e-5, {
         "idd_code0_na": 100.0,
@@ -133,6 +137,28 @@ def test_swapped_ports_change_return_loss(tmp_path, monkeypatch, capsys):
     assert figures["rl_out_db"] == pytest.approx(14.0, abs=1e-5)
 
 
+def test_transition_lines_in_either_order(tmp_path, monkeypatch, capsys):
+    # the lesser settled state and the worst window are picked, not the first or last line
+    folder = copy_case("transition", tmp_path)
+    lines = (folder / "segments.txt").read_text().splitlines()
+    (folder / "segments.txt").write_text("\n".join([lines[1], lines[0], lines[3], lines[2]]) + "\n")
+    code, out, err = run_main(monkeypatch, capsys, "transition", folder=folder)
+    assert code == 0, err
+    figures = parse_figures(out)
+    assert figures["glitch_dip_db"] == pytest.approx(0.07, abs=0.01)
+    assert figures["glitch_time_ns"] == pytest.approx(3.5e9 / 2.45e9, abs=1e-6)
+
+
+def test_sequence_refuses_a_dip_line(tmp_path, monkeypatch, capsys):
+    folder = copy_case("sequence", tmp_path)
+    with open(folder / "segments.txt", "a") as file:
+        file.write("dip 15 16 0 8.163265306e-10\n")
+    code, out, err = run_main(monkeypatch, capsys, "sequence", folder=folder)
+    assert code != 0
+    assert out == ""
+    assert "expected a settled or shift line" in err
+
+
 # ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------
@@ -190,6 +216,12 @@ def empty_file(folder, name):
         ("sequence", "sequence.txt", short_line),
         ("sequence", "sequence.txt", remove_file),
         ("sequence", "segments.txt", empty_file),
+        ("transition", "transition.txt", remove_file),
+        ("transition", "transition.txt", garble_data),
+        ("transition", "transition.txt", short_line),
+        ("transition", "transition.txt", missing_column),
+        ("transition", "segments.txt", remove_file),
+        ("transition", "segments.txt", empty_file),
         ("idle", "idle.txt", empty_file),
         ("idle", "idle.txt", remove_file),
         ("sparam", "sparam_17.txt", remove_file),
@@ -216,6 +248,11 @@ def test_damaged_file_fails(tmp_path, monkeypatch, capsys, bench, name, damage):
         ("sequence", "settled 1.5 0 8.163265306e-10"),
         ("sequence", "dip 15 3 3.265306122e-09 4.489795918e-09"),
         ("sequence", "hold 15 3.2e-09 4.4e-09"),
+        ("transition", "dip 15 17 3.673469388e-09 5.306122449e-09"),
+        ("transition", "dip 15 16 3.673469388e-09"),
+        ("transition", "dip 15 16 3.673469388e-09 9.0e-09"),
+        ("transition", "shift up 0 8.163265306e-10"),
+        ("transition", "settled 17 3.673469388e-09 5.306122449e-09"),
         ("idle", "code31 2.1e-06 nan"),
     ],
 )

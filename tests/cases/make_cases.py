@@ -166,10 +166,34 @@ def make_sequence(folder):
         f"settled 1 {3 * PERIOD:.9e} {5 * PERIOD:.9e}",
         f"settled 15 {6 * PERIOD:.9e} {8 * PERIOD:.9e}",
         f"settled 16 {11 * PERIOD:.9e} {13 * PERIOD:.9e}",
-        f"dip 0 1 {2 * PERIOD:.9e} {4 * PERIOD:.9e}",
-        f"dip 15 16 {8 * PERIOD:.9e} {11 * PERIOD:.9e}",
         f"shift up 0 {3 * PERIOD:.9e}",
         f"shift down {6 * PERIOD:.9e} {11 * PERIOD:.9e}",
+    ])
+
+
+# ------------------------------------------------------------------------------
+# One change with a glitch in each of two windows
+# ------------------------------------------------------------------------------
+def make_transition(folder):
+    # code 15 at -5.75 dB of gain, code 16 at -6.00 dB; the glitch in the first
+    # window (period 3) reads 0.07 dB above code 15, the one in the second
+    # (period 10) 0.03 dB
+    source = 0.5
+    levels_db = (
+        hold(-5.75, 2) + ramp(-5.75, -5.68) + hold(-5.68) + ramp(-5.68, -5.75) + hold(-5.75)
+        + ramp(-5.75, -6.00) + hold(-6.00, 2) + ramp(-6.00, -5.72) + hold(-5.72) + ramp(-5.72, -6.00)
+        + hold(-6.00)
+    )
+    time = sample_times(len(levels_db))
+    vsrc = source * carrier(time)
+    vout = envelope(time, gain_levels(source, levels_db)) * carrier(time)
+    vchain = 1.2 + 0.05 * carrier(time, 0.3)
+    write_table(folder / "transition.txt", ["time", "vsrc", "vout", "vchain"], [time, vsrc, vout, vchain])
+    write_lines(folder / "segments.txt", [
+        f"settled 15 0 {2 * PERIOD:.9e}",
+        f"settled 16 {7 * PERIOD:.9e} {9 * PERIOD:.9e}",
+        f"dip 15 16 {2 * PERIOD:.9e} {6 * PERIOD:.9e}",
+        f"dip 15 16 {9 * PERIOD:.9e} {13 * PERIOD:.9e}",
     ])
 
 
@@ -198,6 +222,7 @@ def main():
         ("compression", make_compression),
         ("powerdown", make_powerdown),
         ("sequence", make_sequence),
+        ("transition", make_transition),
         ("idle", make_idle),
     ]:
         folder = HERE / name
