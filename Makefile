@@ -84,7 +84,7 @@ signoff: all
 # ------------------------------------------------------------------------------
 # Switch data and cell sizing
 # ------------------------------------------------------------------------------
-SWITCH_CORNERS := tt ss_hot ff_cold
+SWITCH_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 SWITCH_RUNS    := $(BUILD)/signoff/spanstep.sim.switch/spec/switch
 SWITCH_DATA    := spanstep/data
 

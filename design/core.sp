@@ -84,6 +84,27 @@ Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
 Cm     m vss 15f
 .ends spanstep_cell
 
+* As spanstep_cell, with a MIM of side cs um in series with r4. A bridge of a
+* few ohms cannot be switched by a light switch, so these cells act as
+* switched shunts. With the MIM's reactance near r4 plus Ron, the shunt's
+* conductance sits at its peak in resistance and the step no longer follows
+* the poly corner and Ron to first order. The feed holds the shunt node at vag.
+* It is high poly, because res_xhigh_po there gave code 11 a false operating
+* point, and 50 kohm costs about 0.01 dB of reference loss.
+.subckt spanstep_cell_capped a b gt gs vag vwell vddh vss
++ z0=50 r1=10 r4=100 cs=10 wt=100 nft=10 ws=20 nfs=2 rgt=20k rgs=60k
+Xra    a m     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
+Xrb    m b     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
+Xr1    a b     sky130_fd_pr__res_generic_po w=10 l={r1*10/48.2}
+Xcs    m p     sky130_fd_pr__cap_mim_m3_1 w={cs} l={cs}
+Xr4    p x     sky130_fd_pr__res_generic_po w=2  l={r4*2/48.2}
+Xrx    vag x vss sky130_fd_pr__res_high_po w=1 l=150
+Xthru  a b gt vwell vddh vss spanstep_switch w={wt} nf={nft} rgate={rgt}
+Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
+* poly and wiring to substrate, estimated
+Cm     m vss 15f
+.ends spanstep_cell_capped
+
 * As spanstep_cell, with the bridge through the tracking device of nfk fingers.
 .subckt spanstep_cell_tracked a b gt gs vag vwell vddh vss
 + z0=50 r1=10 r4=100 wt=100 nft=10 nfk=4 ws=20 nfs=2 rgt=20k rgs=60k
@@ -120,16 +141,16 @@ Xvag1    vag vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 Xvag2    vag vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * cells, largest step in the middle of the chain
-X0 n0 n1 gt0 gs0 vag vwell vddh vss spanstep_cell
-+  r1=2.000 r4=857.8 wt=10 nft=2 ws=16 nfs=2  rgt=200k  rgs=200k
+X0 n0 n1 gt0 gs0 vag vwell vddh vss spanstep_cell_capped
++  r1=2.000 r4=362.0 cs=8.180 wt=10 nft=2 ws=16 nfs=2  rgt=200k  rgs=200k
 X2 n1 n2 gt2 gs2 vag vwell vddh vss spanstep_cell_tracked
-+  r1=2.717 r4=335.2 wt=500 nft=50 nfk=40 ws=30 nfs=3  rgt=30k   rgs=100k
++  r1=2.000 r4=299.4 wt=500 nft=50 nfk=40 ws=30 nfs=3  rgt=30k   rgs=100k
 X4 n2 n3 gt4 gs4 vag vwell vddh vss spanstep_cell_tracked
-+  r1=16.09 r4=55.44 wt=600 nft=60 nfk=15 ws=90 nfs=9  rgt=20k   rgs=60k
++  r1=14.02 r4=51.62 wt=600 nft=60 nfk=15 ws=90 nfs=9  rgt=20k   rgs=60k
 X3 n3 n4 gt3 gs3 vag vwell vddh vss spanstep_cell_tracked
-+  r1=8.414 r4=158.1 wt=600 nft=60 nfk=30 ws=60 nfs=6  rgt=20k   rgs=100k
-X1 n4 n5 gt1 gs1 vag vwell vddh vss spanstep_cell
-+  r1=2.000 r4=428.9 wt=20 nft=2 ws=32 nfs=4  rgt=200k  rgs=200k
++  r1=6.144 r4=136.7 wt=600 nft=60 nfk=30 ws=60 nfs=6  rgt=20k   rgs=100k
+X1 n4 n5 gt1 gs1 vag vwell vddh vss spanstep_cell_capped
++  r1=2.000 r4=236.3 cs=11.98 wt=20 nft=2 ws=32 nfs=4  rgt=200k  rgs=200k
 
 * charge dummies on vag, each the width of its through switch less that of
 * its shunt switch, gate on the line of the smaller one

@@ -5,7 +5,7 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import NamedTuple
 
@@ -38,6 +38,8 @@ POLY_TC1 = 8.916e-4
 POLY_TC2 = 8.443e-7
 TNOM_C = 27.0
 ARM_WIDTH_UM = 10.0
+# res_high_po w=1 l=150 that holds the shunt node of a capped cell at vag
+SHUNT_FEED_OHM = 50e3
 BRIDGE_WIDTH_UM = 10.0
 SHUNT_WIDTH_UM = 2.0
 
@@ -75,8 +77,10 @@ class Corner:
 # width bias is the kit's poly_dw plus four times its polycd
 CORNERS = {
     "tt":      Corner("tt",      3.3,  27.0, 48.2, POLY_DW_UM,         2.00e-15, 0.150, 1.00),
+    "ss_cold": Corner("ss_cold", 3.0, -40.0, 55.6, POLY_DW_UM + 0.022, 2.23e-15, 0.245, 1.15),
     "ss_hot":  Corner("ss_hot",  3.0,  85.0, 55.6, POLY_DW_UM + 0.022, 2.23e-15, 0.245, 1.15),
     "ff_cold": Corner("ff_cold", 3.6, -40.0, 42.1, POLY_DW_UM - 0.022, 1.78e-15, 0.055, 0.85),
+    "ff_hot":  Corner("ff_hot",  3.6,  85.0, 42.1, POLY_DW_UM - 0.022, 1.78e-15, 0.055, 0.85),
 }
 
 
@@ -232,6 +236,8 @@ class Chain:
     vag_blocks: int | None = 2
     feed_ohm: float | None = 10e3
     dummies: bool = True
+    # side in um of the square MIM in series with R4, by bit; None for none
+    shunt_cap_um: tuple = (None,) * BITS
 
 
 class Nodal:
@@ -330,7 +336,12 @@ def core_y(chain, r1, r4, codes, points):
         nodal.branch(middle, b, np.full(frequency.shape, arm))
         through = (a, b, f"k{bit}") if chain.switches.tracked(bit) else (a, b)
         nodal.branch(a, through[-1], np.full(frequency.shape, 1.0 / poly_ohm(r1[bit], BRIDGE_WIDTH_UM, corner)))
-        nodal.branch(middle, shunt, np.full(frequency.shape, 1.0 / poly_ohm(r4[bit], SHUNT_WIDTH_UM, corner)))
+        shunt_z = np.full(frequency.shape, poly_ohm(r4[bit], SHUNT_WIDTH_UM, corner), dtype=complex)
+        side = chain.shunt_cap_um[bit]
+        if side is not None:
+            shunt_z += 1.0 / (1j * omega * mim_farad(side, side, corner))
+            nodal.branch(shunt, vag, np.full(frequency.shape, 1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio)))
+        nodal.branch(middle, shunt, 1.0 / shunt_z)
         nodal.branch(middle, None, 1j * omega * chain.middle_f)
         _stamp_switch(nodal, through, chain.switches, f"t{bit}", False, inserted, points)
         _stamp_switch(nodal, (shunt, vag), chain.switches, f"s{bit}", True, inserted, points)
@@ -368,7 +379,12 @@ def cell_match(chain, bit, r1, r4, point):
     nodal.branch("a", "m", np.array([arm]))
     nodal.branch("m", "b", np.array([arm]))
     nodal.branch("a", through[-1], np.array([1.0 / poly_ohm(r1, BRIDGE_WIDTH_UM, corner)]))
-    nodal.branch("m", "x", np.array([1.0 / poly_ohm(r4, SHUNT_WIDTH_UM, corner)]))
+    shunt_z = poly_ohm(r4, SHUNT_WIDTH_UM, corner) + 0j
+    side = chain.shunt_cap_um[bit]
+    if side is not None:
+        shunt_z += 1.0 / (1j * omega * mim_farad(side, side, corner))
+        nodal.branch("x", vag, np.array([1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio)]))
+    nodal.branch("m", "x", 1.0 / np.atleast_1d(shunt_z))
     nodal.branch("m", None, 1j * omega * chain.middle_f)
     if vag is not None:
         nodal.branch(vag, None, 1j * omega * chain.vag_blocks * mim_farad(100.0, 100.0, corner))
@@ -387,6 +403,7 @@ class CellValues(NamedTuple):
     ideal_r4: float
     r1: float
     r4: float
+    cap_um: float | None = None
 
 
 def ideal_values(arm=50.0):
@@ -426,14 +443,17 @@ def correct(chain, hz=CENTRE_HZ, bit_weight=BIT_WEIGHT, match_weight=MATCH_WEIGH
     ]
 
 
-def condition_chains(folder=DATA, conditions=None):
+def condition_chains(folder=DATA, conditions=None, shunt_cap_um=(None,) * BITS):
     conditions = MINIMAX_CONDITIONS if conditions is None else conditions
     switches = {}
     chains = []
     for condition in conditions:
         if condition.switches not in switches:
             switches[condition.switches] = load_switches(Path(folder) / condition.switches)
-        chains.append(Chain(switches[condition.switches], CORNERS[condition.passives], lbond=condition.lbond))
+        chains.append(Chain(
+            switches[condition.switches], CORNERS[condition.passives], lbond=condition.lbond,
+            shunt_cap_um=tuple(shunt_cap_um),
+        ))
     return chains
 
 
@@ -454,19 +474,28 @@ def margins(chains, r1, r4):
 
 
 def correct_minimax(chains, start_r1, start_r4, power=MINIMAX_POWER):
-    """R1 and R4 that minimise the power-norm of error over window across the chains.
+    """R1, R4 and shunt MIM sides that minimise the power-norm of error over window.
 
     A high power makes the fit approach the minimax of every code's error in
     its window over the chains and the band, while return loss under
-    TARGET_RL_DB and reference loss over TARGET_IL_DB are penalised.
+    TARGET_RL_DB and reference loss over TARGET_IL_DB are penalised. The MIM
+    side of a capped cell (one whose chains carry a side) is fitted as well.
     """
     limit = window_db(np.arange(1, CODES))[:, np.newaxis]
+    capped = [bit for bit in range(BITS) if chains[0].shunt_cap_um[bit] is not None]
+
+    def unpack(logs):
+        values = np.exp(logs)
+        sides = list(chains[0].shunt_cap_um)
+        for index, bit in enumerate(capped):
+            sides[bit] = float(values[2 * BITS + index])
+        return values[:BITS], values[BITS:2 * BITS], tuple(sides)
 
     def residuals(logs):
-        r1, r4 = np.exp(logs[:BITS]), np.exp(logs[BITS:])
+        r1, r4, sides = unpack(logs)
         parts = []
         for chain in chains:
-            s = chain_s(chain, r1, r4)
+            s = chain_s(replace(chain, shunt_cap_um=sides), r1, r4)
             error = measure.attenuation_error_db(s)[1:]
             parts.append(((np.abs(error) / limit) ** (power / 2)).ravel())
             reflection = np.maximum(np.abs(s[..., 0, 0]), np.abs(s[..., 1, 1]))
@@ -474,25 +503,29 @@ def correct_minimax(chains, start_r1, start_r4, power=MINIMAX_POWER):
             parts.append(np.atleast_1d(np.maximum(0.0, -20.0 * np.log10(np.abs(s[0, -1, 1, 0])) - TARGET_IL_DB)))
         return np.concatenate(parts)
 
-    lower = np.log(np.concatenate((np.full(BITS, BRIDGE_MIN_OHM), np.full(BITS, 1.0))))
-    upper = np.full(2 * BITS, np.log(1e4))
-    start = np.clip(np.log(np.concatenate((start_r1, start_r4))), lower + 1e-9, upper - 1e-9)
+    start_sides = [chains[0].shunt_cap_um[bit] for bit in capped]
+    lower = np.log(np.concatenate((np.full(BITS, BRIDGE_MIN_OHM), np.full(BITS, 1.0), np.full(len(capped), 2.0))))
+    upper = np.log(np.concatenate((np.full(2 * BITS, 1e4), np.full(len(capped), 100.0))))
+    start = np.log(np.concatenate((start_r1, start_r4, start_sides)))
+    start = np.clip(start, lower + 1e-9, upper - 1e-9)
     fit = least_squares(
         residuals, start, bounds=(lower, upper), diff_step=1e-4, xtol=1e-8, ftol=1e-8, max_nfev=300
     )
     if fit.status <= 0:
         raise ValueError(f"the minimax correction did not converge: {fit.message}")
     ideal_r1, ideal_r4 = ideal_values(chains[0].arm)
-    r1, r4 = np.exp(fit.x[:BITS]), np.exp(fit.x[BITS:])
+    r1, r4, sides = unpack(fit.x)
     return [
-        CellValues(loss, ideal_r1[bit], ideal_r4[bit], r1[bit], r4[bit])
+        CellValues(loss, ideal_r1[bit], ideal_r4[bit], r1[bit], r4[bit], sides[bit])
         for bit, loss in enumerate(sizing.CELL_LOSSES_DB)
     ]
 
 
-def centre_chain(folder=DATA):
+def centre_chain(folder=DATA, shunt_cap_um=(None,) * BITS):
     corner = CORNERS["tt"]
-    return Chain(load_switches(Path(folder) / corner.name), corner, lbond=corner.lbond)
+    return Chain(
+        load_switches(Path(folder) / corner.name), corner, lbond=corner.lbond, shunt_cap_um=tuple(shunt_cap_um)
+    )
 
 
 # ------------------------------------------------------------------------------
@@ -516,7 +549,7 @@ SPREAD_CONDITIONS = (
 # every corner of the Ron spread at both ends of the bond wire range
 MINIMAX_CONDITIONS = tuple(
     Condition(f"{corner}_lbond_{label}", corner, corner, lbond)
-    for corner in ("tt", "ss_hot", "ff_cold")
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
     for label, lbond in (("0n5", 0.5e-9), ("1n", 1e-9), ("2n", 2e-9))
 )
 
@@ -567,6 +600,7 @@ def spread_share(errors):
 # ------------------------------------------------------------------------------
 INSTANCE = re.compile(r"^X([0-4])\s")
 VALUES = re.compile(r"^(\+\s+)r1=(\S+)(\s+)r4=(\S+)(\s.*)?$")
+CAP_SIDE = re.compile(r"\bcs=(\S+)")
 
 
 def _value_lines(lines):
@@ -594,6 +628,17 @@ def read_core_values(path):
     return values
 
 
+def read_shunt_caps(path):
+    """Side in um of the MIM in series with R4 of each cell, None where it has none."""
+    lines = Path(path).read_text().splitlines()
+    sides = [None] * BITS
+    for bit, number in _value_lines(lines).items():
+        found = CAP_SIDE.search(VALUES.match(lines[number]).group(5) or "")
+        if found:
+            sides[bit] = float(found.group(1))
+    return tuple(sides)
+
+
 def _format(value):
     """Four significant digits, trailing zeros kept."""
     decimals = max(0, 3 - math.floor(math.log10(abs(value))))
@@ -610,7 +655,12 @@ def write_core_values(path, cells):
         ending = lines[number][len(bare[number]):]
         r1 = f"r1={_format(cells[bit].r1)}"
         r4 = f"r4={_format(cells[bit].r4)}"
-        lines[number] = f"{match.group(1)}{r1:<9}{r4:<9}{(match.group(5) or '').lstrip()}".rstrip() + ending
+        rest = (match.group(5) or "").lstrip()
+        if cells[bit].cap_um is not None:
+            if not CAP_SIDE.search(rest):
+                raise ValueError(f"cell X{bit} has no cs= to write its MIM side into")
+            rest = CAP_SIDE.sub(f"cs={_format(cells[bit].cap_um)}", rest)
+        lines[number] = f"{match.group(1)}{r1:<9}{r4:<9}{rest}".rstrip() + ending
     path.write_text("".join(lines))
 
 
@@ -650,7 +700,7 @@ def step_change_db(chain, r1, r4, scale=1.1, tracking=True, hz=CENTRE_HZ):
     """Change of each cell's step at hz when every Ron grows by the scale."""
     point = chain.switches.index(hz)
     codes = [0] + [2**bit for bit in range(BITS)]
-    moved = Chain(with_ron(chain.switches, scale, tracking), chain.corner, lbond=chain.lbond)
+    moved = replace(chain, switches=with_ron(chain.switches, scale, tracking))
     steps = []
     for each in (chain, moved):
         loss = measure.attenuation_db(chain_s(each, r1, r4, codes=codes, points=[point]))[:, 0]
@@ -683,11 +733,12 @@ def node_capacitance_f(chain, r1, r4, code=0, hz=CENTRE_HZ):
 # Command line
 # ------------------------------------------------------------------------------
 def print_table(cells):
-    print(f"{'cell':<6}{'loss_db':>9}{'ideal_r1':>11}{'ideal_r4':>11}{'r1_ohm':>11}{'r4_ohm':>11}")
+    print(f"{'cell':<6}{'loss_db':>9}{'ideal_r1':>11}{'ideal_r4':>11}{'r1_ohm':>11}{'r4_ohm':>11}{'mim_um':>9}")
     for bit, cell in enumerate(cells):
+        side = "-" if cell.cap_um is None else f"{cell.cap_um:.3f}"
         print(
             f"X{bit:<5}{cell.loss_db:>9.2f}{cell.ideal_r1:>11.4f}{cell.ideal_r4:>11.3f}"
-            f"{cell.r1:>11.4f}{cell.r4:>11.3f}"
+            f"{cell.r1:>11.4f}{cell.r4:>11.3f}{side:>9}"
         )
 
 
@@ -764,22 +815,24 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        chains = condition_chains(arguments.data)
+        sides = read_shunt_caps(arguments.core)
+        chains = condition_chains(arguments.data, shunt_cap_um=sides)
         start = read_core_values(arguments.core)
         start_r1 = np.array([start[bit][0] for bit in range(BITS)])
         start_r4 = np.array([start[bit][1] for bit in range(BITS)])
         cells = correct_minimax(chains, np.maximum(start_r1, BRIDGE_MIN_OHM), start_r4)
         r1 = np.array([cell.r1 for cell in cells])
         r4 = np.array([cell.r4 for cell in cells])
-        rows = margins(chains, r1, r4)
-        centre = centre_chain(arguments.data)
+        sides = tuple(cell.cap_um for cell in cells)
+        rows = margins([replace(chain, shunt_cap_um=sides) for chain in chains], r1, r4)
+        centre = centre_chain(arguments.data, sides)
         if arguments.write:
             write_core_values(arguments.core, cells)
     except (ValueError, OSError) as error:
         print(f"correction: error: {error}", file=sys.stderr)
         return 1
 
-    print("fit: minimax over tt, ss_hot, ff_cold with lbond 0.5, 1 and 2 nH, 2.4 to 2.5 GHz")
+    print("fit: minimax over the five corners with lbond 0.5, 1 and 2 nH, 2.4 to 2.5 GHz")
     print_table(cells)
     print_margins(MINIMAX_CONDITIONS, rows)
     print_sensitivity(centre, r1, r4)

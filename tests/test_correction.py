@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from spanstep import correction, sizing
+from spanstep import correction, network, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "design" / "core.sp"
@@ -17,8 +17,8 @@ FREQUENCY = np.array([2.40e9, 2.45e9, 2.50e9])
 
 # res_generic_po drawn at 48.2 ohm/sq, w = 2 plus w = 10, and cap_mim_m3_1
 # 100 x 100, from ngspice with the kit's models at each corner
-KIT_POLY_OHM = {"tt": 98.060, "ss_hot": 120.107, "ff_cold": 80.312}
-KIT_MIM_F = {"tt": 20.060e-12, "ss_hot": 22.409e-12, "ff_cold": 17.820e-12}
+KIT_POLY_OHM = {"tt": 98.060, "ss_cold": 107.522, "ss_hot": 120.107, "ff_cold": 80.312, "ff_hot": 89.713}
+KIT_MIM_F = {"tt": 20.060e-12, "ss_cold": 22.409e-12, "ss_hot": 22.409e-12, "ff_cold": 17.820e-12, "ff_hot": 17.820e-12}
 
 IDEAL_CORNER = correction.Corner("ideal", 3.3, correction.TNOM_C, 48.2, 0.0, 2e-15, 0.0, 1.0)
 
@@ -226,7 +226,8 @@ def test_core_values_hold_the_window_at_typical():
     r1 = np.array([values[bit][0] for bit in range(correction.BITS)])
     r4 = np.array([values[bit][1] for bit in range(correction.BITS)])
     typical = [condition for condition in correction.MINIMAX_CONDITIONS if condition.switches == "tt"]
-    rows = correction.margins(correction.condition_chains(conditions=typical), r1, r4)
+    chains = correction.condition_chains(conditions=typical, shunt_cap_um=correction.read_shunt_caps(CORE))
+    rows = correction.margins(chains, r1, r4)
     assert np.all(rows[:, 0] > 0.05)
     assert np.all(rows[:, 1] > 12.0)
     assert np.all(rows[:, 2] < 3.0)
@@ -239,11 +240,45 @@ def test_core_chain_matches_the_model():
         words, _ = instance_parameters(text, f"X{bit}")
         assert words[1:3] == [f"n{position}", f"n{position + 1}"]
         assert words[3:5] == [f"gt{bit}", f"gs{bit}"]
-        cell = "spanstep_cell_tracked" if bit in correction.TRACKED_BITS else "spanstep_cell"
-        assert cell in words
+        capped = correction.read_shunt_caps(CORE)[bit] is not None
+        if bit in correction.TRACKED_BITS:
+            assert "spanstep_cell_tracked" in words and not capped
+        else:
+            assert "spanstep_cell_capped" in words and capped
     for bit, line in correction.DUMMY_LINES.items():
         words, _ = instance_parameters(text, f"Xdum{bit}")
         assert words[1:3] == ["vag", f"{line}{bit}"]
+
+
+def test_shunt_mim_matches_the_cell_cascade():
+    side = 10.0
+    chain = correction.Chain(
+        switch_set(shunt_on={0: 1e-9}), IDEAL_CORNER, lbond=0.0, pad_f=0.0, plate_f=0.0, block_um=None,
+        middle_f=0.0, vag_blocks=None, feed_ohm=None, dummies=False,
+        shunt_cap_um=(side, None, None, None, None),
+    )
+    r1, r4 = correction.ideal_values()
+    s = correction.chain_s(chain, r1, r4, codes=[0, 1], points=[1])
+    capacitance = correction.mim_farad(side, side, IDEAL_CORNER)
+    omega = 2.0 * np.pi * FREQUENCY[1]
+    shunt = r4[0] + 1.0 / (1j * omega * capacitance)
+    cell = network.bridged_t_cell(r1[0], shunt)
+    expected = network.to_s(cell)[0]
+    # every other cell and every through switch is a 0.1 mohm short here
+    np.testing.assert_allclose(s[1, 0], expected, atol=2e-4)
+    assert abs(capacitance - 2e-15 * side * side) < 1e-18
+    # 325 ohm of reactance beside 1712 ohm of R4 takes about 0.005 dB off the step
+    step = -20.0 * np.log10(abs(s[1, 0, 1, 0]) / abs(s[0, 0, 1, 0]))
+    assert 0.240 < step < 0.249
+
+
+def test_write_of_a_side_needs_its_place(tmp_path):
+    path = tmp_path / "core.sp"
+    text = CORE.read_text()
+    path.write_text(text.replace(" cs=", " cx="))
+    cells = [correction.CellValues(loss, 0.0, 0.0, 2.0, 300.0, 9.0) for loss in sizing.CELL_LOSSES_DB]
+    with pytest.raises(ValueError, match="cs="):
+        correction.write_core_values(path, cells)
 
 
 def test_tracking_device_adds_to_the_bridge():
