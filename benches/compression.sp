@@ -9,6 +9,7 @@ Input compression, reference and maximum states
 
 .include ../design/spanstep.sp
 .include port.sp
+.include bias_start.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and control pins

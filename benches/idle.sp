@@ -5,6 +5,7 @@ idle: static current of the whole macro, every code and power-down
 
 .include ../design/spanstep.sp
 .include port.sp
+.include bias_start.sp
 
 * ------------------------------------------------------------------------------
 * Supplies

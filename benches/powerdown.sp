@@ -8,6 +8,7 @@ powerdown: attenuation of the whole macro in every power-down state
 
 .include ../design/spanstep.sp
 .include port.sp
+.include bias_start.sp
 .include carrier_burst.sp
 
 * ------------------------------------------------------------------------------

@@ -8,6 +8,7 @@ sequence: whole macro at 2.45 GHz under the sequencer
 
 .include ../design/spanstep.sp
 .include port.sp
+.include bias_start.sp
 .include sequencer.sp
 .include carrier_sequence.sp
 

@@ -8,6 +8,7 @@ S-parameters of every code
 
 .include ../design/spanstep.sp
 .include port.sp
+.include bias_start.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and control pins

@@ -20,6 +20,7 @@ transition: whole macro at 2.45 GHz across the 15 to 16 change
 
 .include ../design/spanstep.sp
 .include port.sp
+.include bias_start.sp
 .include sequencer.sp
 .include carrier_transition.sp
 

@@ -175,19 +175,61 @@ five corners and three bond wires.
 
 Attempt 2 shows that the width-scaled cascade left out the wells that a wider
 tracking device brings, so its widths were too large.
-The figures of attempt 3 come from ``signoff sim signoff/spanstep.toml sparam
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lbond=0.5e-9,1e-9,2e-9`` on
-the schematic. Moving all arms from 50 to 35 ohm and reordering the cells
-moved the worst margin by under 0.01 dB in the cascade.
 
-What is left is code 3, the 0.25 and 0.5 dB cells together (-0.267 dB at
-ss_hot with 0.5 nH, +0.253 dB at ff_cold with 2 nH, against a 0.2375 dB
-window). A bridge of 1.5 to 3 ohm cannot be switched by a switch that loads
-the chain lightly, so both cells act as switched shunts. Their step then
-moves to first order with the poly corner (R4) and with the real part of the
-impedance at their node, which the bond wire and pad set. The tracked cells,
-whose series and shunt terms cancel, move to second order only. The row
-stays on signoff/pending with these figures.
+What was left after attempt 3 was code 3, the 0.25 and 0.5 dB cells together
+(-0.267 dB at ss_hot with 0.5 nH, +0.253 dB at ff_cold with 2 nH, against a
+0.2375 dB window). A bridge of 1.5 to 3 ohm cannot be switched by a switch
+that loads the chain lightly, so both cells act as switched shunts. Their step
+then follows the conductance of the shunt branch, which moves to first order
+with the poly corner and with Ron (about +31% of resistance at ss_hot), while
+the tracked cells, whose series and shunt terms cancel, move to second order
+only.
+
+The fourth attempt puts a MIM in series with R4 in those two cells
+(spanstep_cell_capped). The real part of a series RC branch's admittance,
+R/(R^2 + X^2), has its peak at R = X, so with the MIM's reactance near R4 plus
+Ron the step no longer follows R to first order. A fit with the MIM held at
+its typical value in every corner gave the same worst margin as one with the
+MIM's own corners (0.059 and 0.057 dB in the cascade), so the result does not
+rest on the MIM and the poly moving together. The fit now covers all five
+corners. The sparam bench then meets every row at every corner and bond wire,
+with the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+   * - Error margin
+     - 0.048 dB
+     - ff_cold, 2 nH
+   * - Return loss
+     - 11.42 dB
+     - ss_hot, 0.5 nH (output)
+   * - Reference loss, 2.5 GHz
+     - 2.28 dB
+     - ss_hot, 0.5 nH
+
+These come from ``signoff sim signoff/spanstep.toml sparam --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at lbond=0.5e-9,1e-9,2e-9`` on the
+schematic. The design targets of 0.1 dB of error margin and 12 dB of return
+loss are missed at 2 nH and 0.5 nH respectively, and the limits are met.
+
+1.14 False operating points in the sparam bench
+-----------------------------------------------
+
+Two kinds of run read a single code 1.5 to 12 dB off. At tt with 2 nH, code
+11 settled with the new shunt-node feed of the capped cells, a 300 kohm
+res_xhigh_po, at a false root. That feed is now 50 kohm of res_high_po, which
+costs about 0.01 dB of reference loss. In mismatch samples at ff_cold, codes
+11, 17, 24 and 26 settled with vwell near 408 V and vbias near 38 V after
+gmin stepping. The ``.nodeset`` inside spanstep_bias names the subcircuit's
+own nodes and does not reach an instance, so it never acted in the macro
+decks. benches/bias_start.sp now sets the ladder's start at the instance's
+nodes, and every deck of the whole macro includes it. Diode-connected clamp
+stacks on vbias and vwell were tried first. They did not prevent the root and
+leaked 40 nA at ff_hot, so they were dropped.
 
 2. Switch figures
 =================
@@ -232,8 +274,9 @@ Every size and every tracking device lies within 1.5% of these values
 3. Cell sizing
 ==============
 
-``make sizing`` fits R1 and R4 of the five cells minimax over tt, ss_hot and
-ff_cold with lbond 0.5, 1 and 2 nH from 2.4 to 2.5 GHz, in a cascade of the
+``make sizing`` fits R1 and R4 of the five cells, and the MIM side of the two
+capped cells, minimax over the five corners with lbond 0.5, 1 and 2 nH from
+2.4 to 2.5 GHz, in a cascade of the
 port network, the DC blocks, the vag bank, the poly at each corner and the
 switch n-ports of the switch bench. The fit minimises the 8-norm of each
 code's error over its window and penalises return loss under 12.5 dB and
@@ -250,36 +293,42 @@ below are those of design/core.sp, written by ``python -m spanstep.correction
      - Ideal R4 (ohm)
      - Fitted R1 (ohm)
      - Fitted R4 (ohm)
+     - Series MIM (um)
      - Tracking device (um)
    * - 0.25
      - 1.460
      - 1712.3
      - 2.000
-     - 857.8
+     - 362.0
+     - 8.18
      - none
    * - 0.5
      - 2.963
      - 843.8
      - 2.000
-     - 428.9
+     - 236.3
+     - 11.98
      - none
    * - 1
      - 6.101
      - 409.8
-     - 2.717
-     - 335.2
+     - 2.000
+     - 299.4
+     - none
      - 400
    * - 2
      - 12.95
      - 193.1
-     - 8.415
-     - 158.1
+     - 6.145
+     - 136.7
+     - none
      - 300
    * - 4
      - 29.24
      - 85.49
-     - 16.09
-     - 55.44
+     - 14.02
+     - 51.62
+     - none
      - 150
 
 The cascade agrees with the sparam bench within 0.003 dB of margin at every
@@ -463,12 +512,12 @@ must be asserted or released.
    * - switch
      - Ron·W, 800 um through switch (kohm·um)
      - none
-     - 3.407
+     - 3.408
      - 3.274
-     - 5.037
+     - 5.038
      - 2.265
      - 3.499
-     - 4.288
+     - 4.289
      - 2.565
    * - driver_block
      - gs, bit inserted (V)
@@ -662,11 +711,11 @@ margin of each corner in the table below.
      - Where
    * - ss_hot
      - 20
-     - -0.024
-     - ss_hot sample 13
+     - 0.046
+     - ss_hot sample 19
    * - ff_cold
      - 20
-     - -0.135
-     - ff_cold sample 13
+     - 0.147
+     - ff_cold sample 2
 
 .. end make mismatch-corners
