@@ -13,7 +13,7 @@ Xm     d gate s pwell sky130_fd_pr__nfet_g5v0d10v5 w={w} l=0.5 nf={nf}
 +      ad={w*0.35} pd={nf*0.7} as={(w+2*w/nf)*0.35} ps={nf*0.7+1.4+2*w/nf}
 * gate feed, R from rsh 2 kohm/sq on 0.63 um of width
 Xrg    g gate vss  sky130_fd_pr__res_xhigh_po w=0.69 l={rgate*0.317e-3+0.06}
-Xwell  pwell vwell vddh vss spanstep_wells fingers={nf} finger={w/nf}
+Xwell  pwell vwell vddh vss spanstep_wells
 .ends spanstep_switch
 
 * ------------------------------------------------------------------------------
@@ -31,29 +31,19 @@ Xk     k gatek b pwell sky130_fd_pr__nfet_g5v0d10v5 w={nfk*w/nf} l=0.5 nf={nfk}
 Xrg    g gate vss     sky130_fd_pr__res_xhigh_po w=0.69 l={rgate*0.317e-3+0.06}
 * gate held at vddh through the same feed, so it floats at RF like the switch
 Xrk    vddh gatek vss sky130_fd_pr__res_xhigh_po w=0.69 l={rgate*0.317e-3+0.06}
-Xwell  pwell vwell vddh vss spanstep_wells fingers={nf+nfk} finger={w/nf}
+Xwell  pwell vwell vddh vss spanstep_wells
 .ends spanstep_tracked
 
 * ------------------------------------------------------------------------------
 * Isolated p-well in its deep n-well
 * ------------------------------------------------------------------------------
-* P-well (fingers*1.2+2.7) x (finger+3) um, deep n-well 1.5 um beyond. The
-* capacitors carry the wells as Magic extracts them, 0.12 fF/um2 of area from
-* p-well to deep n-well and from deep n-well to substrate, so that the
-* schematic and the extracted core count the wells alike. The kit diodes keep
-* the junction leakage. They take area and perimeter in m2 and m, because
-* their series resistance of 900p/area gives ngspice a singular matrix with
-* areas in um2.
-.subckt spanstep_wells pwell vwell vddh vss fingers=10 finger=10
+* Magic extracts no junction diode for either well, so the wells' capacitance
+* comes from the drawn layout (0.12 fF/um2 of area to each side) and the
+* switch bench adds it from the same drawn areas.
+.subckt spanstep_wells pwell vwell vddh vss
 * 300 kohm well feeds, far above the well reactance at 2.4 GHz
 Xrw    vwell pwell  vss sky130_fd_pr__res_xhigh_po w=0.35 l=44
 Xrd    vddh  dnwell vss sky130_fd_pr__res_xhigh_po w=0.35 l=44
-Xpw    pwell dnwell sky130_fd_pr__model__parasitic__diode_pw2dn
-+      area={(fingers*1.2+2.7)*(finger+3)*1e-12} perim={2*(fingers*1.2+finger+5.7)*1e-6}
-Xdn    vss dnwell   sky130_fd_pr__model__parasitic__diode_ps2dn
-+      area={(fingers*1.2+5.7)*(finger+6)*1e-12} perim={2*(fingers*1.2+finger+11.7)*1e-6}
-Cpw    pwell dnwell {(fingers*1.2+2.7)*(finger+3)*0.12e-15}
-Cdn    dnwell vss   {(fingers*1.2+5.7)*(finger+6)*0.12e-15}
 .ends spanstep_wells
 
 * ------------------------------------------------------------------------------
@@ -80,8 +70,6 @@ Xr1    a b     sky130_fd_pr__res_generic_po w=10 l={r1*10/48.2}
 Xr4    m x     sky130_fd_pr__res_generic_po w=2  l={r4*2/48.2}
 Xthru  a b gt vwell vddh vss spanstep_switch w={wt} nf={nft} rgate={rgt}
 Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
-* poly and wiring to substrate, estimated
-Cm     m vss 15f
 .ends spanstep_cell
 
 * As spanstep_cell, with the bridge through the tracking device of nfk fingers.
@@ -93,8 +81,6 @@ Xr1    a k     sky130_fd_pr__res_generic_po w=10 l={r1*10/48.2}
 Xr4    m x     sky130_fd_pr__res_generic_po w=2  l={r4*2/48.2}
 Xthru  a b k gt vwell vddh vss spanstep_tracked w={wt} nf={nft} nfk={nfk} rgate={rgt}
 Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
-* poly and wiring to substrate, estimated
-Cm     m vss 15f
 .ends spanstep_cell_tracked
 
 * ------------------------------------------------------------------------------
@@ -103,12 +89,9 @@ Cm     m vss 15f
 .subckt spanstep_core rf_in rf_out gt0 gt1 gt2 gt3 gt4 gs0 gs1 gs2 gs3 gs4
 + vbias vwell vddh vss
 
-* DC blocks, 20 pF each, bottom plate on the pad side
-Xblk_in  rf_in n0  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-Xblk_out rf_out n5 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* bottom plate to substrate, estimated at 12 aF/um2
-Cplate_in  rf_in  vss 120f
-Cplate_out rf_out vss 120f
+* DC blocks, 20 pF each, top plate first and bottom plate on the pad side
+Xblk_in  n0 rf_in  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+Xblk_out n5 rf_out sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * chain and vag feeds, 10 kohm from vbias. High poly, because a short
 * res_xhigh_po loses its resistance at about 30 V and gives the operating
