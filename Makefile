@@ -2,14 +2,16 @@
 # Makefile   build targets of the spanstep macro
 # ==============================================================================
 
-PYTHON   ?= python3
-IVERILOG ?= iverilog
-SIGNOFF  ?= signoff
-BUILD    := build
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+IVERILOG   ?= iverilog
+KLAYOUT    ?= klayout
+SIGNOFF    ?= signoff
+BUILD      := build
 
-.PHONY: all rtl venv carriers test sparam signoff switch-data sizing clean
+.PHONY: all rtl venv carriers layout picture test sparam signoff switch-data sizing clean
 
-all: rtl venv carriers
+all: rtl venv carriers layout
 
 # ------------------------------------------------------------------------------
 # Sequencer RTL for d_cosim
@@ -39,6 +41,24 @@ benches/carrier_burst.sp: benches/carrier.py Makefile
 
 benches/carrier_sequence.sp: benches/carrier.py Makefile
 	$(PYTHON) benches/carrier.py carrier_sequence $@ $(SEQUENCE_BURSTS)
+
+# ------------------------------------------------------------------------------
+# Drawn core and its picture
+# ------------------------------------------------------------------------------
+# The script reads every device size from the netlist, so a new size there
+# redraws the core. $(PYTHON_EXE) is the Python that carries klayout.db.
+LAYOUT_GDS := $(BUILD)/layout/spanstep_core.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/core.py design/core.sp spanstep/netlist.py spanstep/wells.py
+	$(PYTHON_EXE) layout/core.py design/core.sp $@
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: $(LAYOUT_GDS) layout/picture.py
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd png=$@ \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd width=1400 -rd height=500
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -91,4 +111,4 @@ sizing: venv
 # Cleaning
 # ------------------------------------------------------------------------------
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/venv benches/carrier_burst.sp benches/carrier_sequence.sp
+	rm -rf $(BUILD)/rtl $(BUILD)/venv $(BUILD)/layout benches/carrier_burst.sp benches/carrier_sequence.sp

@@ -93,8 +93,9 @@ make test
 project's sign-off command), ngspice 45 with its XSPICE d_cosim bridge,
 Icarus Verilog, GNU make and Python 3.11 with venv. The Python packages are
 numpy, scipy, scikit-rf and pytest, installed into build/venv from PyPI.
-klayout and cocotb are not used yet, because the layout and the logic bench
-are still to come.
+The core is drawn by layout/core.py with the klayout.db module of the
+machine's $PYTHON_EXE, and checked with Magic and netgen through `signoff`.
+cocotb is not used yet, because the logic bench is still to come.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item stands in signoff/pending with its reason,
@@ -107,6 +108,7 @@ The repository is laid out as below.
 | Path | Contents |
 |---|---|
 | design/ | one SPICE subcircuit per block, and the top level spanstep.sp |
+| layout/ | the klayout.db script that draws the core, and its picture script |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice testbenches and the bench carrier generator |
 | spanstep/ | sizing function and correction, cascade, measurements |
