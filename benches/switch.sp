@@ -7,6 +7,13 @@ switch block bench
 * and y21 = -i(vs), then the other way round for y12 and y22. Each charge
 * dummy is a one-port, y11 = -i(vn). The port and well levels are copied from
 * an unloaded bias block at the corner's vddh.
+*
+* The netlist has no well capacitance, because Magic extracts none as a device.
+* Each switch gets its p-well and deep n-well here instead, at the extraction's
+* 0.12 fF/um2 on the outline that layout/core.py draws, so that this bench, the
+* model and the extracted core count the wells once and alike. The through
+* switches of the 1, 2 and 4 dB cells share their well with the tracking
+* device, so their wells hold its fingers too.
 
 .include ../design/core.sp
 .include ../design/bias.sp
@@ -66,9 +73,97 @@ Xd3   n_d3 g vwell vddh vss spanstep_dummy w=540 nf=54
 Vn_d4 n_d4 vbx dc 0 ac 1
 Xd4   n_d4 g vwell vddh vss spanstep_dummy w=700 nf=70
 
+* ------------------------------------------------------------------------------
+* Drawn wells, values set in .control
+* ------------------------------------------------------------------------------
+Cpw_t0 xt0.pwell xt0.xwell.dnwell 1f
+Cdn_t0 xt0.xwell.dnwell vss 1f
+Cpw_t1 xt1.pwell xt1.xwell.dnwell 1f
+Cdn_t1 xt1.xwell.dnwell vss 1f
+Cpw_t2 xt2.pwell xt2.xwell.dnwell 1f
+Cdn_t2 xt2.xwell.dnwell vss 1f
+Cpw_t3 xt3.pwell xt3.xwell.dnwell 1f
+Cdn_t3 xt3.xwell.dnwell vss 1f
+Cpw_t4 xt4.pwell xt4.xwell.dnwell 1f
+Cdn_t4 xt4.xwell.dnwell vss 1f
+Cpw_s0 xs0.pwell xs0.xwell.dnwell 1f
+Cdn_s0 xs0.xwell.dnwell vss 1f
+Cpw_s1 xs1.pwell xs1.xwell.dnwell 1f
+Cdn_s1 xs1.xwell.dnwell vss 1f
+Cpw_s2 xs2.pwell xs2.xwell.dnwell 1f
+Cdn_s2 xs2.xwell.dnwell vss 1f
+Cpw_s3 xs3.pwell xs3.xwell.dnwell 1f
+Cdn_s3 xs3.xwell.dnwell vss 1f
+Cpw_s4 xs4.pwell xs4.xwell.dnwell 1f
+Cdn_s4 xs4.xwell.dnwell vss 1f
+Cpw_d0 xd0.xd.pwell xd0.xd.xwell.dnwell 1f
+Cdn_d0 xd0.xd.xwell.dnwell vss 1f
+Cpw_d1 xd1.xd.pwell xd1.xd.xwell.dnwell 1f
+Cdn_d1 xd1.xd.xwell.dnwell vss 1f
+Cpw_d2 xd2.xd.pwell xd2.xd.xwell.dnwell 1f
+Cdn_d2 xd2.xd.xwell.dnwell vss 1f
+Cpw_d3 xd3.xd.pwell xd3.xd.xwell.dnwell 1f
+Cdn_d3 xd3.xd.xwell.dnwell vss 1f
+Cpw_d4 xd4.xd.pwell xd4.xd.xwell.dnwell 1f
+Cdn_d4 xd4.xd.xwell.dnwell vss 1f
+
 .control
 set wr_singlescale
 set wr_vecnames
+
+* fingers in each well and their width, um
+let gates_t0 = 4
+let gates_t1 = 10
+let gates_t2 = 80
+let gates_t3 = 100
+let gates_t4 = 108
+let gates_s0 = 2
+let gates_s1 = 2
+let gates_s2 = 4
+let gates_s3 = 10
+let gates_s4 = 20
+let gates_d0 = 4
+let gates_d1 = 8
+let gates_d2 = 36
+let gates_d3 = 54
+let gates_d4 = 70
+let finger_t0 = 12.5
+let finger_t1 = 10
+let finger_t2 = 10
+let finger_t3 = 10
+let finger_t4 = 10
+let finger_s0 = 5
+let finger_s1 = 10
+let finger_s2 = 12.5
+let finger_s3 = 10
+let finger_s4 = 10
+let finger_d0 = 10
+let finger_d1 = 10
+let finger_d2 = 10
+let finger_d3 = 10
+let finger_d4 = 10
+
+* p-well inside the nwell ring and the nwell ring's outer edge, fF; the kit's
+* junction values beside them for comparison
+foreach name t0 t1 t2 t3 t4 s0 s1 s2 s3 s4 d0 d1 d2 d3 d4
+  let pwell_x = 1.2*gates_$name + 4.3
+  let pwell_y = finger_$name + 4.5
+  let nwell_x = 1.2*gates_$name + 7.4
+  let nwell_y = finger_$name + 7.6
+  let cpw = 0.12*pwell_x*pwell_y
+  let cdn = 0.12*nwell_x*nwell_y
+  let cpw_kit = 0.214*pwell_x*pwell_y + 0.247*2*(pwell_x + pwell_y)
+  let cdn_kit = 0.0295*nwell_x*nwell_y + 0.55*2*(nwell_x + nwell_y)
+  let cpw_farad = cpw*1e-15
+  let cdn_farad = cdn*1e-15
+  alter cpw_$name = $&cpw_farad
+  alter cdn_$name = $&cdn_farad
+  echo "{$name}_pwell_ff = $&cpw"
+  echo "{$name}_pwell_kit_ff = $&cpw_kit"
+  echo "{$name}_dnwell_ff = $&cdn"
+  echo "{$name}_dnwell_kit_ff = $&cdn_kit"
+end
+
 op
 let vb = v(vbias)
 let vw = v(vwell_bias)

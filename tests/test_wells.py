@@ -1,9 +1,12 @@
 # ==============================================================================
 # test_wells.py   drawn well outline and its capacitance
 # ==============================================================================
+import re
+from pathlib import Path
+
 import pytest
 
-from spanstep import wells
+from spanstep import netlist, wells
 
 
 def test_outline_of_a_four_finger_switch():
@@ -34,3 +37,42 @@ def test_capacitance_grows_with_fingers_and_width():
 def test_no_switch_fails(gates, finger):
     with pytest.raises(ValueError):
         wells.outline(gates, finger)
+
+
+# ------------------------------------------------------------------------------
+# The switch bench carries the drawn wells
+# ------------------------------------------------------------------------------
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "switch.sp"
+CORE = ROOT / "design" / "core.sp"
+
+
+def bench_vectors(text):
+    return {name: float(value) for name, value in re.findall(r"^let (\w+) = ([\d.]+)\s*$", text, re.M)}
+
+
+def test_bench_outline_is_the_drawn_one():
+    text = BENCH.read_text()
+    offsets = dict(re.findall(r"let (\w+_[xy]) = (?:1\.2\*gates|finger)_\$name \+ ([\d.]+)", text))
+    for gates, finger in ((4, 12.5), (108, 10.0)):
+        rings = wells.outline(gates, finger)
+        for name, rect in (("pwell", rings.pwell), ("nwell", rings.nwell)):
+            assert 1.2 * gates + float(offsets[f"{name}_x"]) == pytest.approx(rect.x2 - rect.x1, abs=1e-9)
+            assert finger + float(offsets[f"{name}_y"]) == pytest.approx(rect.y2 - rect.y1, abs=1e-9)
+
+
+def test_bench_wells_hold_each_switch_and_its_tracking_fingers():
+    text = BENCH.read_text()
+    vectors = bench_vectors(text)
+    core = netlist.core_devices(CORE)
+    switches = re.findall(r"^X([tsd]\d) .*$", text, re.M)
+    assert len(switches) == 15
+    for line in re.findall(r"^X[tsd]\d .*$", text, re.M):
+        name = line.split()[0][1:]
+        _, params = netlist.split_parameters(line.split()[1:])
+        fingers, width = netlist.value(params["nf"], {}), netlist.value(params["w"], {})
+        tracking = core.get(f"X{name[1]}.Xthru.Xk")
+        if name[0] == "t" and tracking is not None:
+            fingers += tracking.params["nf"]
+        assert vectors[f"gates_{name}"] == fingers
+        assert vectors[f"finger_{name}"] == pytest.approx(width / netlist.value(params["nf"], {}), rel=1e-12)
