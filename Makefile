@@ -9,9 +9,9 @@ KLAYOUT    ?= klayout
 SIGNOFF    ?= signoff
 BUILD      := build
 
-.PHONY: all rtl venv carriers layout picture test sparam signoff switch-data sizing clean
+.PHONY: all rtl venv carriers layout extracted picture test sparam signoff switch-data sizing clean
 
-all: rtl venv carriers layout
+all: rtl venv carriers layout extracted
 
 # ------------------------------------------------------------------------------
 # Sequencer RTL for d_cosim
@@ -53,6 +53,19 @@ layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): layout/core.py design/core.sp spanstep/netlist.py spanstep/wells.py
 	$(PYTHON_EXE) layout/core.py design/core.sp $@
+
+# Capacitance extraction with every switch as one device of m fingers, which
+# keeps the whole-macro transients near their schematic run time.
+LAYOUT_SPICE := $(BUILD)/layout/spanstep_core.spice
+
+extracted: $(LAYOUT_SPICE)
+
+$(LAYOUT_SPICE): $(LAYOUT_GDS) layout/extract.tcl spanstep/merge.py
+	cd $(BUILD)/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/extract.tcl > magic_extract.log 2>&1
+	grep -q "exttospice finished" $(BUILD)/layout/magic_extract.log
+	$(PYTHON) -m spanstep.merge $(BUILD)/layout/spanstep_core.magic.spice design/core.sp spanstep_core $@
 
 picture: doc/core_layout.png
 
