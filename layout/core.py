@@ -228,6 +228,8 @@ def switch(canvas, groups, finger, gate_right=False):
     gate_x = width + (wells.PAD + 0.15) / 2 if gate_right else -(wells.PAD + 0.15) / 2
     toward = -1 if gate_right else 1
     pwell_x, nwell_x = gate_x + toward * BANK, gate_x + 2 * toward * BANK
+    if len(groups) > 1 and width + (wells.PAD + 0.15) / 2 - nwell_x < BANK:
+        raise ValueError(f"{gates} fingers leave no room for the tracking gate's feed")
     tap_y = tap_ring(canvas, rings.inner, wells.TAP, "psdm", pwell_x)
     ntap_margin = (wells.HOLE + wells.OUTSIDE - wells.NTAP) / 2
     ntap_y = tap_ring(canvas, rings.pwell.grown(ntap_margin), wells.NTAP, "nsdm", nwell_x)
