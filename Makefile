@@ -2,14 +2,16 @@
 # Makefile   build targets of the spanstep macro
 # ==============================================================================
 
-PYTHON   ?= python3
-IVERILOG ?= iverilog
-SIGNOFF  ?= signoff
-BUILD    := build
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+IVERILOG   ?= iverilog
+KLAYOUT    ?= klayout
+SIGNOFF    ?= signoff
+BUILD      := build
 
-.PHONY: all rtl venv carriers test sparam signoff switch-data sizing crossings mismatch-corners clean
+.PHONY: all rtl venv carriers layout extracted picture test sparam signoff switch-data sizing crossings mismatch-corners clean
 
-all: rtl venv carriers
+all: rtl venv carriers layout extracted
 
 # ------------------------------------------------------------------------------
 # Sequencer RTL for d_cosim
@@ -53,6 +55,37 @@ benches/carrier_sequence.sp: benches/carrier.py Makefile
 
 benches/carrier_transition.sp: benches/carrier.py Makefile
 	$(PYTHON) benches/carrier.py carrier_transition $@ $(TRANSITION_BURSTS)
+
+# ------------------------------------------------------------------------------
+# Drawn core and its picture
+# ------------------------------------------------------------------------------
+# The script reads every device size from the netlist, so a new size there
+# redraws the core. $(PYTHON_EXE) is the Python that carries klayout.db.
+LAYOUT_GDS := $(BUILD)/layout/spanstep_core.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/core.py design/core.sp spanstep/netlist.py spanstep/wells.py
+	$(PYTHON_EXE) layout/core.py design/core.sp $@
+
+# Capacitance extraction with every switch as one device of m fingers, which
+# keeps the whole-macro transients near their schematic run time.
+LAYOUT_SPICE := $(BUILD)/layout/spanstep_core.spice
+
+extracted: $(LAYOUT_SPICE)
+
+$(LAYOUT_SPICE): $(LAYOUT_GDS) layout/extract.tcl spanstep/merge.py
+	cd $(BUILD)/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/extract.tcl > magic_extract.log 2>&1
+	grep -q "exttospice finished" $(BUILD)/layout/magic_extract.log
+	$(PYTHON) -m spanstep.merge $(BUILD)/layout/spanstep_core.magic.spice design/core.sp spanstep_core $@
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: $(LAYOUT_GDS) layout/picture.py
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd png=$@ \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd width=1400 -rd height=500
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -141,5 +174,5 @@ $(MISMATCH_RUNS):
 # Cleaning
 # ------------------------------------------------------------------------------
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/venv benches/carrier_burst.sp benches/carrier_sequence.sp \
+	rm -rf $(BUILD)/rtl $(BUILD)/venv $(BUILD)/layout benches/carrier_burst.sp benches/carrier_sequence.sp \
 	       benches/carrier_transition.sp

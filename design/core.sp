@@ -13,7 +13,7 @@ Xm     d gate s pwell sky130_fd_pr__nfet_g5v0d10v5 w={w} l=0.5 nf={nf}
 +      ad={w*0.35} pd={nf*0.7} as={(w+2*w/nf)*0.35} ps={nf*0.7+1.4+2*w/nf}
 * gate feed, R from rsh 2 kohm/sq on 0.63 um of width
 Xrg    g gate vss  sky130_fd_pr__res_xhigh_po w=0.69 l={rgate*0.317e-3+0.06}
-Xwell  pwell vwell vddh vss spanstep_wells fingers={nf} finger={w/nf}
+Xwell  pwell vwell vddh vss spanstep_wells
 .ends spanstep_switch
 
 * ------------------------------------------------------------------------------
@@ -31,29 +31,19 @@ Xk     k gatek b pwell sky130_fd_pr__nfet_g5v0d10v5 w={nfk*w/nf} l=0.5 nf={nfk}
 Xrg    g gate vss     sky130_fd_pr__res_xhigh_po w=0.69 l={rgate*0.317e-3+0.06}
 * gate held at vddh through the same feed, so it floats at RF like the switch
 Xrk    vddh gatek vss sky130_fd_pr__res_xhigh_po w=0.69 l={rgate*0.317e-3+0.06}
-Xwell  pwell vwell vddh vss spanstep_wells fingers={nf+nfk} finger={w/nf}
+Xwell  pwell vwell vddh vss spanstep_wells
 .ends spanstep_tracked
 
 * ------------------------------------------------------------------------------
 * Isolated p-well in its deep n-well
 * ------------------------------------------------------------------------------
-* P-well (fingers*1.2+2.7) x (finger+3) um, deep n-well 1.5 um beyond. The
-* capacitors carry the wells as Magic extracts them, 0.12 fF/um2 of area from
-* p-well to deep n-well and from deep n-well to substrate, so that the
-* schematic and the extracted core count the wells alike. The kit diodes keep
-* the junction leakage. They take area and perimeter in m2 and m, because
-* their series resistance of 900p/area gives ngspice a singular matrix with
-* areas in um2.
-.subckt spanstep_wells pwell vwell vddh vss fingers=10 finger=10
+* Magic extracts no junction diode for either well, so the wells' capacitance
+* comes from the drawn layout (0.12 fF/um2 of area to each side) and the
+* switch bench adds it from the same drawn areas.
+.subckt spanstep_wells pwell vwell vddh vss
 * 300 kohm well feeds, far above the well reactance at 2.4 GHz
 Xrw    vwell pwell  vss sky130_fd_pr__res_xhigh_po w=0.35 l=44
 Xrd    vddh  dnwell vss sky130_fd_pr__res_xhigh_po w=0.35 l=44
-Xpw    pwell dnwell sky130_fd_pr__model__parasitic__diode_pw2dn
-+      area={(fingers*1.2+2.7)*(finger+3)*1e-12} perim={2*(fingers*1.2+finger+5.7)*1e-6}
-Xdn    vss dnwell   sky130_fd_pr__model__parasitic__diode_ps2dn
-+      area={(fingers*1.2+5.7)*(finger+6)*1e-12} perim={2*(fingers*1.2+finger+11.7)*1e-6}
-Cpw    pwell dnwell {(fingers*1.2+2.7)*(finger+3)*0.12e-15}
-Cdn    dnwell vss   {(fingers*1.2+5.7)*(finger+6)*0.12e-15}
 .ends spanstep_wells
 
 * ------------------------------------------------------------------------------
@@ -80,29 +70,24 @@ Xr1    a b     sky130_fd_pr__res_generic_po w=10 l={r1*10/48.2}
 Xr4    m x     sky130_fd_pr__res_generic_po w=2  l={r4*2/48.2}
 Xthru  a b gt vwell vddh vss spanstep_switch w={wt} nf={nft} rgate={rgt}
 Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
-* poly and wiring to substrate, estimated
-Cm     m vss 15f
 .ends spanstep_cell
 
 * As spanstep_cell, with a MIM of side cs um in series with r4. A bridge of a
 * few ohms cannot be switched by a light switch, so these cells act as
 * switched shunts. With the MIM's reactance near r4 plus Ron, the shunt's
 * conductance sits at its peak in resistance and the step no longer follows
-* the poly corner and Ron to first order. The feed holds the shunt node at vag.
-* It is high poly, because res_xhigh_po there gave code 11 a false operating
-* point, and 50 kohm costs about 0.01 dB of reference loss.
+* the poly corner and Ron to first order. 20 kohm of high poly across the MIM
+* holds p at the chain's level, about 40 times its reactance.
 .subckt spanstep_cell_capped a b gt gs vag vwell vddh vss
 + z0=50 r1=10 r4=100 cs=10 wt=100 nft=10 ws=20 nfs=2 rgt=20k rgs=60k
 Xra    a m     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
 Xrb    m b     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
 Xr1    a b     sky130_fd_pr__res_generic_po w=10 l={r1*10/48.2}
-Xcs    m p     sky130_fd_pr__cap_mim_m3_1 w={cs} l={cs}
+Xcs    p m     sky130_fd_pr__cap_mim_m3_1 w={cs} l={cs}
+Xrf    m p vss sky130_fd_pr__res_high_po w=1 l=60
 Xr4    p x     sky130_fd_pr__res_generic_po w=2  l={r4*2/48.2}
-Xrx    vag x vss sky130_fd_pr__res_high_po w=1 l=150
 Xthru  a b gt vwell vddh vss spanstep_switch w={wt} nf={nft} rgate={rgt}
 Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
-* poly and wiring to substrate, estimated
-Cm     m vss 15f
 .ends spanstep_cell_capped
 
 * As spanstep_cell, with the bridge through the tracking device of nfk fingers.
@@ -114,8 +99,6 @@ Xr1    a k     sky130_fd_pr__res_generic_po w=10 l={r1*10/48.2}
 Xr4    m x     sky130_fd_pr__res_generic_po w=2  l={r4*2/48.2}
 Xthru  a b k gt vwell vddh vss spanstep_tracked w={wt} nf={nft} nfk={nfk} rgate={rgt}
 Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
-* poly and wiring to substrate, estimated
-Cm     m vss 15f
 .ends spanstep_cell_tracked
 
 * ------------------------------------------------------------------------------
@@ -124,12 +107,9 @@ Cm     m vss 15f
 .subckt spanstep_core rf_in rf_out gt0 gt1 gt2 gt3 gt4 gs0 gs1 gs2 gs3 gs4
 + vbias vwell vddh vss
 
-* DC blocks, 20 pF each, bottom plate on the pad side
-Xblk_in  rf_in n0  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-Xblk_out rf_out n5 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* bottom plate to substrate, estimated at 12 aF/um2
-Cplate_in  rf_in  vss 120f
-Cplate_out rf_out vss 120f
+* DC blocks, 20 pF each, top plate first and bottom plate on the pad side
+Xblk_in  n0 rf_in  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+Xblk_out n5 rf_out sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * chain and vag feeds, 10 kohm from vbias. High poly, because a short
 * res_xhigh_po loses its resistance at about 30 V and gives the operating
@@ -142,15 +122,15 @@ Xvag2    vag vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * cells, largest step in the middle of the chain
 X0 n0 n1 gt0 gs0 vag vwell vddh vss spanstep_cell_capped
-+  r1=2.000 r4=362.0 cs=8.180 wt=10 nft=2 ws=16 nfs=2  rgt=200k  rgs=200k
++  r1=2.000 r4=405.8 cs=8.219 wt=10 nft=2 ws=16 nfs=2  rgt=200k  rgs=200k
 X2 n1 n2 gt2 gs2 vag vwell vddh vss spanstep_cell_tracked
-+  r1=2.000 r4=299.4 wt=500 nft=50 nfk=40 ws=30 nfs=3  rgt=30k   rgs=100k
++  r1=2.000 r4=300.0 wt=500 nft=50 nfk=40 ws=30 nfs=3  rgt=30k   rgs=100k
 X4 n2 n3 gt4 gs4 vag vwell vddh vss spanstep_cell_tracked
-+  r1=14.02 r4=51.62 wt=600 nft=60 nfk=15 ws=90 nfs=9  rgt=20k   rgs=60k
++  r1=13.90 r4=51.31 wt=600 nft=60 nfk=15 ws=90 nfs=9  rgt=20k   rgs=60k
 X3 n3 n4 gt3 gs3 vag vwell vddh vss spanstep_cell_tracked
-+  r1=6.144 r4=136.7 wt=600 nft=60 nfk=30 ws=60 nfs=6  rgt=20k   rgs=100k
++  r1=6.090 r4=136.4 wt=600 nft=60 nfk=30 ws=60 nfs=6  rgt=20k   rgs=100k
 X1 n4 n5 gt1 gs1 vag vwell vddh vss spanstep_cell_capped
-+  r1=2.000 r4=236.3 cs=11.98 wt=20 nft=2 ws=32 nfs=4  rgt=200k  rgs=200k
++  r1=2.000 r4=248.1 cs=12.09 wt=20 nft=2 ws=32 nfs=4  rgt=200k  rgs=200k
 
 * charge dummies on vag, each the width of its through switch less that of
 * its shunt switch, gate on the line of the smaller one

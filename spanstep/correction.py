@@ -38,8 +38,8 @@ POLY_TC1 = 8.916e-4
 POLY_TC2 = 8.443e-7
 TNOM_C = 27.0
 ARM_WIDTH_UM = 10.0
-# res_high_po w=1 l=150 that holds the shunt node of a capped cell at vag
-SHUNT_FEED_OHM = 50e3
+# res_high_po w=1 l=60 across the MIM of a capped cell
+SHUNT_FEED_OHM = 20e3
 BRIDGE_WIDTH_UM = 10.0
 SHUNT_WIDTH_UM = 2.0
 
@@ -339,8 +339,7 @@ def core_y(chain, r1, r4, codes, points):
         shunt_z = np.full(frequency.shape, poly_ohm(r4[bit], SHUNT_WIDTH_UM, corner), dtype=complex)
         side = chain.shunt_cap_um[bit]
         if side is not None:
-            shunt_z += 1.0 / (1j * omega * mim_farad(side, side, corner))
-            nodal.branch(shunt, vag, np.full(frequency.shape, 1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio)))
+            shunt_z += 1.0 / (1j * omega * mim_farad(side, side, corner) + 1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio))
         nodal.branch(middle, shunt, 1.0 / shunt_z)
         nodal.branch(middle, None, 1j * omega * chain.middle_f)
         _stamp_switch(nodal, through, chain.switches, f"t{bit}", False, inserted, points)
@@ -382,8 +381,7 @@ def cell_match(chain, bit, r1, r4, point):
     shunt_z = poly_ohm(r4, SHUNT_WIDTH_UM, corner) + 0j
     side = chain.shunt_cap_um[bit]
     if side is not None:
-        shunt_z += 1.0 / (1j * omega * mim_farad(side, side, corner))
-        nodal.branch("x", vag, np.array([1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio)]))
+        shunt_z += 1.0 / (1j * omega * mim_farad(side, side, corner) + 1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio))
     nodal.branch("m", "x", 1.0 / np.atleast_1d(shunt_z))
     nodal.branch("m", None, 1j * omega * chain.middle_f)
     if vag is not None:

@@ -261,7 +261,8 @@ def test_shunt_mim_matches_the_cell_cascade():
     s = correction.chain_s(chain, r1, r4, codes=[0, 1], points=[1])
     capacitance = correction.mim_farad(side, side, IDEAL_CORNER)
     omega = 2.0 * np.pi * FREQUENCY[1]
-    shunt = r4[0] + 1.0 / (1j * omega * capacitance)
+    feed = 1.0 / (correction.SHUNT_FEED_OHM * IDEAL_CORNER.xhigh_ratio)
+    shunt = r4[0] + 1.0 / (1j * omega * capacitance + feed)
     cell = network.bridged_t_cell(r1[0], shunt)
     expected = network.to_s(cell)[0]
     # every other cell and every through switch is a 0.1 mohm short here
