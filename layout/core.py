@@ -48,6 +48,10 @@ GENERIC_HEAD   = 1.0
 PRECISION_HEAD = 2.2    # the extraction wants 2.16 um of head
 MIM_MARGIN     = 0.2
 MIM_VIA_PITCH  = 2.0
+MIM_SPACE      = 1.34   # capm to met3 of another net, Magic's capm.11
+FEED_GAP       = 1.5    # R4 to the MIM's feed resistor below it
+FEED_SHIFT     = 1.0    # feed resistor left of R4's near head
+RETURN_SHIFT   = 1.0    # feed's return line left of the feed
 
 
 def snap(value):
@@ -323,6 +327,9 @@ class Devices:
     def has(self, path):
         return path in self.left
 
+    def net(self, path, terminal):
+        return self.left[path].nodes[terminal]
+
     def fingers(self, path):
         device = self.take(path, "nfet_g5v0d10v5")
         count = round(device.params["nf"])
@@ -373,6 +380,9 @@ class Cell:
                         "nwell": devices.resistor(f"{name}.Xshunt.Xwell.Xrd")}
         count, self.finger_d = devices.fingers(f"{dummy}.Xm")
         self.dummy = [(count, "vag")]
+        self.dummy_gate = devices.net(f"{dummy}.Xrg", 0)
+        if self.dummy_gate not in (f"gt{self.index}", f"gs{self.index}"):
+            raise ValueError(f"{dummy}: gate on {self.dummy_gate}, not on its cell's gt or gs line")
         self.feeds_d = {"gate": devices.resistor(f"{dummy}.Xrg"),
                         "pwell": devices.resistor(f"{dummy}.Xwell.Xrw"),
                         "nwell": devices.resistor(f"{dummy}.Xwell.Xrd")}
@@ -381,6 +391,11 @@ class Cell:
             raise ValueError(f"{name}: the two arms differ")
         self.r1 = devices.resistor(f"{name}.Xr1")
         self.r4 = devices.resistor(f"{name}.Xr4")
+        self.capped = devices.has(f"{name}.Xcs")
+        if self.capped:
+            mim = devices.take(f"{name}.Xcs", "cap_mim_m3_1").params
+            self.mim = snap(mim["w"]), snap(mim["l"])
+            self.rf = devices.resistor(f"{name}.Xrf")
         self.plan()
 
     def plan(self):
@@ -400,6 +415,7 @@ class Cell:
         self.dummy_x = (self.shunt_x + self.rings_s.hvi.x2 + WELL_SPACE - self.rings_d.hvi.x1)
         self.vag_s_x = self.shunt_x + self.rings_s.hvi.x1 - LANE / 2
         self.vag_d_x = self.dummy_x + self.rings_d.hvi.x2 + LANE / 2
+        self.gt_return_x = self.dummy_x + self.rings_d.hvi.x1 - WELL_SPACE / 2
         arms_right = self.arms_x + 2 * self.arm_length + 1.0
 
         # through switch, its chain wires and R1
@@ -413,6 +429,19 @@ class Cell:
         self.r1_right = (self.k_x if self.tracked else self.b_x) - 2.0
         if self.r1_right - self.r1[2] - 2 * GENERIC_HEAD < self.a_x + 2.0:
             raise ValueError(f"{self.name}: no room for R1")
+
+        # dummy gate on gt: a line up between shunt and dummy, clear of the through switch
+        if self.dummy_gate == f"gt{self.index}":
+            if self.gt_return_x - LINE / 2 < max(self.b_x, self.k_x) + RF_LINE / 2 + 1.0:
+                raise ValueError(f"{self.name}: no room for the dummy's gate line beside the through switch")
+
+        # MIM over the arms, its feed resistor below R4's near head
+        if self.capped:
+            if self.arm_length - GENERIC_HEAD < self.mim[0] / 2 + MIM_SPACE:
+                raise ValueError(f"{self.name}: no room for the MIM between the arms' outer heads")
+            self.rf_x = self.m_x - FEED_SHIFT
+            if self.rf_x + self.rf[1] / 2 + 0.5 > self.vag_s_x - RF_LINE / 2:
+                raise ValueError(f"{self.name}: no room for the MIM's feed left of the vag line")
         self.width = snap(max(right + LANE, self.vag_d_x + LANE / 2, arms_right + 3.0))
 
     @property
@@ -456,6 +485,32 @@ def to_bus(canvas, start, y):
     end = point(start.x, y)
     wire(canvas, "met2", start, end, LINE)
     joint(canvas, end, 1.0, "met2", "met3")
+
+
+def draw_mim(canvas, cell, x0, rows, middle, r4_head):
+    """MIM across m and p over the arms, with its high-poly feed below R4."""
+    side, length = cell.mim
+    m_x = x0 + cell.m_x
+    left, bottom = snap(m_x - side / 2), snap(rows.chain - length / 2)
+    plate, top = mim(canvas, left, bottom, side, length)
+
+    # bottom plate grown up to a stack on the middle node, clear of capm
+    tab = canvas.rect("met1", middle.left, middle.top - 0.5, middle.right, top.top + 1.1)
+    return_x = x0 + cell.rf_x - RETURN_SHIFT
+    canvas.stack(db.DBox(min(tab.left, return_x - 0.5), top.top + 0.1, tab.right, top.top + 1.1), "met1", "met3")
+
+    # feed resistor, near head on p and far head back to m on met2
+    rf_x = x0 + cell.rf_x
+    feed_top = r4_head.bottom - FEED_GAP
+    near, far = upright(canvas, *cell.rf, rf_x, feed_top, down=True)
+    canvas.rect("met1", near.left, near.top - 1.0, r4_head.right, r4_head.bottom + 0.5)
+    pad_x = (rf_x + m_x) / 2
+    pad_y = (r4_head.bottom + feed_top) / 2
+    joint(canvas, point(pad_x, pad_y), 1.0, "met1", "met4")
+    canvas.rect("met4", pad_x - 0.5, pad_y - 0.5, pad_x + 0.5, top.bottom + 1.0)
+    canvas.stack(far, "met1", "met2")
+    wire(canvas, "met2", point(rf_x, far.center().y), point(return_x, far.center().y), LINE)
+    wire(canvas, "met2", point(return_x, far.center().y - LINE / 2), point(return_x, top.top + 0.6), LINE)
 
 
 def draw_cell(canvas, cell, x0, rows):
@@ -506,11 +561,14 @@ def draw_cell(canvas, cell, x0, rows):
         canvas.stack(head, "met1", "met3")
         wire(canvas, "met3", point(head.center().x, rows.chain), point(end, rows.chain), RF_WIDE)
 
-    # shunt resistor R4 from the middle node
+    # shunt resistor R4 from the middle node, or from the MIM's top plate
     kind, width, length = cell.r4
     m_x = x0 + cell.m_x
     r4_a, r4_b = resistor(canvas.moved(m_x + GENERIC_HEAD / 2, rows.r4 - width / 2), kind, width, length)
-    canvas.rect("met1", m_x - 0.3, r4_a.top - 0.5, m_x + 0.3, middle.bottom + 0.5)
+    if cell.capped:
+        draw_mim(canvas, cell, x0, rows, middle, r4_a)
+    else:
+        canvas.rect("met1", m_x - 0.3, r4_a.top - 0.5, m_x + 0.3, middle.bottom + 0.5)
     canvas.stack(r4_b, "met1", "met3")
 
     # shunt switch, under R4's far head
@@ -539,6 +597,13 @@ def draw_cell(canvas, cell, x0, rows):
             shunt_gate = ends["gate"]
             line = wire(canvas, "met2", shunt_gate, point(shunt_gate.x, rows.bottom), LINE)
             canvas.label("met2.label", f"gs{index}", line.center().x, rows.bottom + 0.3)
+        elif cell.dummy_gate == f"gt{index}":
+            # up the gap between shunt and dummy to the top of the gt line
+            return_x = x0 + cell.gt_return_x
+            return_y = rows.top - 0.5
+            wire(canvas, "met2", ends["gate"], point(return_x - LINE / 2, ends["gate"].y), LINE)
+            wire(canvas, "met2", point(return_x, ends["gate"].y), point(return_x, return_y + LINE / 2), LINE)
+            wire(canvas, "met2", point(gate_line.center().x, return_y), point(return_x, return_y), LINE)
         else:
             join = point(ends["gate"].x, rows.join)
             wire(canvas, "met2", ends["gate"], join, LINE)
