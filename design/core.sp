@@ -41,9 +41,12 @@ Xwell  pwell vwell vddh vss spanstep_wells
 * comes from the drawn layout (0.12 fF/um2 of area to each side) and the
 * switch bench adds it from the same drawn areas.
 .subckt spanstep_wells pwell vwell vddh vss
-* 300 kohm well feeds, far above the well reactance at 2.4 GHz
-Xrw    vwell pwell  vss sky130_fd_pr__res_xhigh_po w=0.35 l=44
-Xrd    vddh  dnwell vss sky130_fd_pr__res_xhigh_po w=0.35 l=44
+* 30 kohm well feeds, far above the well reactance at 2.4 GHz. High poly,
+* because Magic extracts no diode for either well, so the feed is the wells'
+* only DC path, and res_xhigh_po there let the operating point settle with
+* p-wells near -2e8 V.
+Xrw    vwell pwell  vss sky130_fd_pr__res_high_po w=0.35 l=33
+Xrd    vddh  dnwell vss sky130_fd_pr__res_high_po w=0.35 l=33
 .ends spanstep_wells
 
 * ------------------------------------------------------------------------------
@@ -61,18 +64,9 @@ Xd     n n g vwell vddh vss spanstep_switch w={w} nf={nf} rgate=60k
 * ------------------------------------------------------------------------------
 * Arms z0 from a and b to the middle node m, bridge r1 across a-b with the
 * through switch, shunt r4 from m to vag through the shunt switch. Poly is
-* res_generic_po 10 um wide with l from rsh 48.2 ohm/sq.
-.subckt spanstep_cell a b gt gs vag vwell vddh vss
-+ z0=50 r1=10 r4=100 wt=100 nft=10 ws=20 nfs=2 rgt=20k rgs=60k
-Xra    a m     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
-Xrb    m b     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
-Xr1    a b     sky130_fd_pr__res_generic_po w=10 l={r1*10/48.2}
-Xr4    m x     sky130_fd_pr__res_generic_po w=2  l={r4*2/48.2}
-Xthru  a b gt vwell vddh vss spanstep_switch w={wt} nf={nft} rgate={rgt}
-Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
-.ends spanstep_cell
+* res_generic_po with l from rsh 48.2 ohm/sq.
 
-* As spanstep_cell, with a MIM of side cs um in series with r4. A bridge of a
+* Cell with a MIM of side cs um in series with r4. A bridge of a
 * few ohms cannot be switched by a light switch, so these cells act as
 * switched shunts. With the MIM's reactance near r4 plus Ron, the shunt's
 * conductance sits at its peak in resistance and the step no longer follows
@@ -90,11 +84,12 @@ Xthru  a b gt vwell vddh vss spanstep_switch w={wt} nf={nft} rgate={rgt}
 Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
 .ends spanstep_cell_capped
 
-* As spanstep_cell, with the bridge through the tracking device of nfk fingers.
+* Cell whose bridge runs through the tracking device of nfk fingers. Its arms
+* are 4 um wide, because wider ones loaded the chain with their poly.
 .subckt spanstep_cell_tracked a b gt gs vag vwell vddh vss
 + z0=50 r1=10 r4=100 wt=100 nft=10 nfk=4 ws=20 nfs=2 rgt=20k rgs=60k
-Xra    a m     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
-Xrb    m b     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
+Xra    a m     sky130_fd_pr__res_generic_po w=4 l={z0*4/48.2}
+Xrb    m b     sky130_fd_pr__res_generic_po w=4 l={z0*4/48.2}
 Xr1    a k     sky130_fd_pr__res_generic_po w=10 l={r1*10/48.2}
 Xr4    m x     sky130_fd_pr__res_generic_po w=2  l={r4*2/48.2}
 Xthru  a b k gt vwell vddh vss spanstep_tracked w={wt} nf={nft} nfk={nfk} rgate={rgt}

@@ -219,17 +219,35 @@ loss are missed at 2 nH and 0.5 nH respectively, and the limits are met.
 1.14 False operating points in the sparam bench
 -----------------------------------------------
 
-Two kinds of run read a single code 1.5 to 12 dB off. At tt with 2 nH, code
-11 settled with the new shunt-node feed of the capped cells, a 300 kohm
-res_xhigh_po, at a false root. That feed is now 50 kohm of res_high_po, which
-costs about 0.01 dB of reference loss. In mismatch samples at ff_cold, codes
-11, 17, 24 and 26 settled with vwell near 408 V and vbias near 38 V after
-gmin stepping. The ``.nodeset`` inside spanstep_bias names the subcircuit's
-own nodes and does not reach an instance, so it never acted in the macro
-decks. benches/bias_start.sp now sets the ladder's start at the instance's
-nodes, and every deck of the whole macro includes it. Diode-connected clamp
-stacks on vbias and vwell were tried first. They did not prevent the root and
-leaked 40 nA at ff_hot, so they were dropped.
+Single codes read 1.5 to 12 dB off in some runs. At tt with 2 nH, code 11
+settled with the first DC feed of the capped cells' shunt node, a 300 kohm
+res_xhigh_po from that node to vag, at a false root. In mismatch samples at
+ff_cold, codes 11, 17, 24 and 26 settled with vwell near 408 V and vbias near
+38 V after gmin stepping, and once the well diodes left the core (section
+1.15) the same happened at nominal corners. The ``.nodeset`` inside
+spanstep_bias names the subcircuit's own nodes and does not reach an
+instance, so it never acted in the macro decks, while the well diodes had
+held vwell near vddh. benches/bias_start.sp now sets the ladder's start at
+the instance's nodes, and every deck of the whole macro includes it. The
+capped cells' feed is now 20 kohm of res_high_po across the MIM, which holds
+the MIM's inner node at the chain's level. Diode-connected clamp stacks on
+vbias and vwell were tried first. They did not prevent the root and leaked
+40 nA at ff_hot, so they were dropped.
+
+1.15 First drawn core
+---------------------
+
+The first layout read 3.507 dB of reference loss on the extracted core at
+ss_hot with 0.5 nH, against the core row's 3.5 dB, because the switches'
+buses sat inside the p-well and the well rings were wider than needed. The
+drain bus now runs over the gate bar and the source bus across the tap ring,
+which shrank the p-wells by about 25%, and the chain wires are narrower.
+Magic books a node's whole diffusion area on one finger, so merging the
+fingers with ``ext2spice merge aggressive`` would have multiplied one
+finger's area by the finger count. spanstep/merge.py sums the areas per node
+instead. The schematic lost its well diodes and capacitors, which Magic does
+not extract as devices, and the switch bench adds the drawn wells at the
+extraction's area rule, so the wells are counted once in each netlist.
 
 2. Switch figures
 =================
@@ -719,3 +737,104 @@ margin of each corner in the table below.
      - ff_cold sample 2
 
 .. end make mismatch-corners
+
+7. Well capacitance
+===================
+
+Magic extracts the isolated p-well over its deep n-well and the deep n-well
+over the substrate as area capacitance of 0.12 fF/um2, and no diode. The
+schematic therefore carries no well capacitance, the extracted core carries
+Magic's, and the switch bench adds each switch's wells at the same rule on
+the outline that layout/core.py draws. The table below gives those values
+beside the kit's junction values on the same outlines (cj 0.214 fF/um2 and
+0.247 fF/um for the p-well, 0.0295 fF/um2 and 0.55 fF/um for the deep
+n-well), from ``signoff sim signoff/spanstep.toml switch --corner tt``. The
+through switches t2 to t4 share their wells with their tracking devices.
+Magic's own extraction of the drawn core gave 3 to 20% more than the area
+rule on the same outlines (244 against 233 fF for the largest p-well of the
+first layout), which points to a perimeter term that the rule leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - P-well, area rule (fF)
+     - P-well, kit junction (fF)
+     - Deep n-well, area rule (fF)
+     - Deep n-well, kit junction (fF)
+   * - t0
+     - 7.6
+     - 21.6
+     - 14.8
+     - 28.3
+   * - t1
+     - 11.7
+     - 31.3
+     - 20.7
+     - 35.2
+   * - t2
+     - 195.4
+     - 411.1
+     - 243.7
+     - 206.2
+   * - t3
+     - 195.4
+     - 411.1
+     - 243.7
+     - 206.2
+   * - t4
+     - 164.1
+     - 346.4
+     - 205.7
+     - 177.1
+   * - s0
+     - 10.1
+     - 27.4
+     - 18.3
+     - 32.5
+   * - s1
+     - 13.7
+     - 35.0
+     - 22.8
+     - 36.2
+   * - s2
+     - 13.7
+     - 35.6
+     - 23.2
+     - 37.2
+   * - s3
+     - 20.0
+     - 48.5
+     - 30.8
+     - 43.0
+   * - s4
+     - 26.3
+     - 61.5
+     - 38.4
+     - 48.8
+   * - d0
+     - 6.9
+     - 20.3
+     - 14.0
+     - 27.9
+   * - d1
+     - 10.9
+     - 30.3
+     - 20.2
+     - 36.0
+   * - d2
+     - 105.6
+     - 225.5
+     - 134.7
+     - 122.7
+   * - d3
+     - 120.2
+     - 255.7
+     - 152.5
+     - 136.3
+   * - d4
+     - 114.0
+     - 242.8
+     - 144.9
+     - 130.4
+

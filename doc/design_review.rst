@@ -78,7 +78,10 @@ The findings from the first review are listed in the table below.
        powerdown run grows from 8 minutes to about an hour a corner
      - medium
      - simulate the extracted core with parallel fingers merged
-     - not built yet, the core has no layout
+       (``make extracted``, spanstep/merge.py, signoff's extracted key)
+     - sparam at tt, three runs: 11.8 s on the schematic, 14.8 s merged,
+       43.3 s finger by finger; a 1 us slice of powerdown: 12.6 s, 12.8 s and
+       40.6 s, with the merged and per-finger netlists within 0.006 dB
    * - DR8
      - CI time was counted per bench, not per run
      - medium
@@ -191,9 +194,11 @@ listed in the table below.
      - Magic extracts the wells as 0.12 fF/um2 of area capacitance while the
        schematic added the kit's junction values beside diodes
      - medium
-     - the schematic's well capacitors follow Magic's area rule on the
-       drawn well areas, so both count the wells once and alike
-     - sparam rows on the schematic; the extracted core's rows once drawn
+     - the schematic carries no well capacitance, the extracted core
+       carries Magic's, and the switch bench adds the drawn wells at
+       Magic's area rule
+     - switch bench well figures beside the kit's junction values
+       (design_notes.rst section 7); every RF row on the extracted core
 
 5. Review of the revised plan
 =============================
@@ -234,9 +239,10 @@ listed in the table below.
      - the schematic's well diodes and capacitors fail LVS, and without them
        the switch bench misses about 0.4 pF
      - high
-     - the switch bench adds the wells from the extraction's rule and the
-       drawn areas once the core is drawn
-     - core.toml lvs; switch bench well figures
+     - the schematic keeps devices only, and the switch bench adds the wells
+       from the extraction's rule and the drawn outlines
+     - core.toml lvs; switch bench well figures (design_notes.rst
+       section 7)
    * - RV5
      - the per-run CPU figures summed to 222 minutes, and a continuous 1 us
        carrier costs about 14 CPU minutes

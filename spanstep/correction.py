@@ -12,7 +12,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.optimize import least_squares
 
-from spanstep import measure, network, sizing
+from spanstep import measure, network, parasitics, sizing
 
 DATA = Path(__file__).resolve().parent / "data"
 CORE = Path(__file__).resolve().parent.parent / "design" / "core.sp"
@@ -37,7 +37,9 @@ POLY_DW_UM = 0.056
 POLY_TC1 = 8.916e-4
 POLY_TC2 = 8.443e-7
 TNOM_C = 27.0
-ARM_WIDTH_UM = 10.0
+# arm width by bit: narrow in the tracked cells, whose arms load the chain,
+# and 10 um under the capped cells' MIM
+ARM_WIDTH_UM = {0: 10.0, 1: 10.0, 2: 4.0, 3: 4.0, 4: 4.0}
 # res_high_po w=1 l=60 across the MIM of a capped cell
 SHUNT_FEED_OHM = 20e3
 BRIDGE_WIDTH_UM = 10.0
@@ -238,6 +240,9 @@ class Chain:
     dummies: bool = True
     # side in um of the square MIM in series with R4, by bit; None for none
     shunt_cap_um: tuple = (None,) * BITS
+    # extracted (node, node or None for ground, farad) among rf_in, rf_out,
+    # n0 to n5 and the middle nodes m<bit>
+    extra_f: tuple = ()
 
 
 class Nodal:
@@ -331,7 +336,7 @@ def core_y(chain, r1, r4, codes, points):
         a, b = chain_nodes[position], chain_nodes[position + 1]
         middle, shunt = f"m{bit}", f"x{bit}"
         inserted = _inserted(codes, bit)
-        arm = 1.0 / poly_ohm(chain.arm, ARM_WIDTH_UM, corner)
+        arm = 1.0 / poly_ohm(chain.arm, ARM_WIDTH_UM[bit], corner)
         nodal.branch(a, middle, np.full(frequency.shape, arm))
         nodal.branch(middle, b, np.full(frequency.shape, arm))
         through = (a, b, f"k{bit}") if chain.switches.tracked(bit) else (a, b)
@@ -344,6 +349,10 @@ def core_y(chain, r1, r4, codes, points):
         nodal.branch(middle, None, 1j * omega * chain.middle_f)
         _stamp_switch(nodal, through, chain.switches, f"t{bit}", False, inserted, points)
         _stamp_switch(nodal, (shunt, vag), chain.switches, f"s{bit}", True, inserted, points)
+
+    # capacitance read back from the extracted core
+    for first, second, value in chain.extra_f:
+        nodal.branch(first, second, 1j * omega * value)
 
     # charge dummies on vag
     if chain.dummies and vag is not None:
@@ -374,7 +383,7 @@ def cell_match(chain, bit, r1, r4, point):
     through = ("a", "b", "k") if chain.switches.tracked(bit) else ("a", "b")
     nodes = ["a", "b", "m", "x"] + list(through[2:]) + ([vag] if vag else [])
     nodal = Nodal(nodes, (1, 1))
-    arm = 1.0 / poly_ohm(chain.arm, ARM_WIDTH_UM, corner)
+    arm = 1.0 / poly_ohm(chain.arm, ARM_WIDTH_UM[bit], corner)
     nodal.branch("a", "m", np.array([arm]))
     nodal.branch("m", "b", np.array([arm]))
     nodal.branch("a", through[-1], np.array([1.0 / poly_ohm(r1, BRIDGE_WIDTH_UM, corner)]))
@@ -441,7 +450,7 @@ def correct(chain, hz=CENTRE_HZ, bit_weight=BIT_WEIGHT, match_weight=MATCH_WEIGH
     ]
 
 
-def condition_chains(folder=DATA, conditions=None, shunt_cap_um=(None,) * BITS):
+def condition_chains(folder=DATA, conditions=None, shunt_cap_um=(None,) * BITS, extra_f=()):
     conditions = MINIMAX_CONDITIONS if conditions is None else conditions
     switches = {}
     chains = []
@@ -450,7 +459,7 @@ def condition_chains(folder=DATA, conditions=None, shunt_cap_um=(None,) * BITS):
             switches[condition.switches] = load_switches(Path(folder) / condition.switches)
         chains.append(Chain(
             switches[condition.switches], CORNERS[condition.passives], lbond=condition.lbond,
-            shunt_cap_um=tuple(shunt_cap_um),
+            shunt_cap_um=tuple(shunt_cap_um), extra_f=tuple(extra_f),
         ))
     return chains
 
@@ -519,10 +528,11 @@ def correct_minimax(chains, start_r1, start_r4, power=MINIMAX_POWER):
     ]
 
 
-def centre_chain(folder=DATA, shunt_cap_um=(None,) * BITS):
+def centre_chain(folder=DATA, shunt_cap_um=(None,) * BITS, extra_f=()):
     corner = CORNERS["tt"]
     return Chain(
-        load_switches(Path(folder) / corner.name), corner, lbond=corner.lbond, shunt_cap_um=tuple(shunt_cap_um)
+        load_switches(Path(folder) / corner.name), corner, lbond=corner.lbond,
+        shunt_cap_um=tuple(shunt_cap_um), extra_f=tuple(extra_f),
     )
 
 
@@ -810,11 +820,18 @@ def main(argv=None):
     parser.add_argument("--data", default=str(DATA), help="folder of switch data, one folder per corner")
     parser.add_argument("--core", default=str(CORE), help="core netlist whose values start the fit")
     parser.add_argument("--write", action="store_true", help="put the fitted values into the core netlist")
+    parser.add_argument("--extracted", metavar="SPICE",
+                        help="extracted core whose wiring capacitance joins the cascade in place of the estimates")
     arguments = parser.parse_args(argv)
 
     try:
         sides = read_shunt_caps(arguments.core)
-        chains = condition_chains(arguments.data, shunt_cap_um=sides)
+        extra = ()
+        if arguments.extracted:
+            extra = tuple(parasitics.chain_capacitance(arguments.extracted, CHAIN_BITS))
+        chains = condition_chains(arguments.data, shunt_cap_um=sides, extra_f=extra)
+        if extra:
+            chains = [replace(chain, plate_f=0.0, middle_f=0.0) for chain in chains]
         start = read_core_values(arguments.core)
         start_r1 = np.array([start[bit][0] for bit in range(BITS)])
         start_r4 = np.array([start[bit][1] for bit in range(BITS)])
@@ -823,7 +840,8 @@ def main(argv=None):
         r4 = np.array([cell.r4 for cell in cells])
         sides = tuple(cell.cap_um for cell in cells)
         rows = margins([replace(chain, shunt_cap_um=sides) for chain in chains], r1, r4)
-        centre = centre_chain(arguments.data, sides)
+        centre = replace(chains[0], corner=CORNERS["tt"], switches=load_switches(Path(arguments.data) / "tt"),
+                         lbond=1e-9, shunt_cap_um=sides)
         if arguments.write:
             write_core_values(arguments.core, cells)
     except (ValueError, OSError) as error:

@@ -241,6 +241,10 @@ def test_core_chain_matches_the_model():
         assert words[1:3] == [f"n{position}", f"n{position + 1}"]
         assert words[3:5] == [f"gt{bit}", f"gs{bit}"]
         capped = correction.read_shunt_caps(CORE)[bit] is not None
+        subckt = "spanstep_cell_capped" if capped else "spanstep_cell_tracked"
+        body = text[text.index(f".subckt {subckt} "):text.index(f".ends {subckt}")]
+        arm = re.search(r"(?m)^Xra\s+a m\s+sky130_fd_pr__res_generic_po w=(\S+) l=\{z0\*(\S+)/48.2\}", body)
+        assert float(arm.group(1)) == float(arm.group(2)) == correction.ARM_WIDTH_UM[bit]
         if bit in correction.TRACKED_BITS:
             assert "spanstep_cell_tracked" in words and not capped
         else:
