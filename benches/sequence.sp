@@ -56,6 +56,8 @@ save v(src) v(outer_out) v(xdut.xcore.n2)
 * The step limit must not divide the 50 ns clock period, or ngspice lands a
 * rounding error short of a clock breakpoint and stops.
 tran 25p 7.86u 0 1.97n
+* CPU time of the run, in the log
+rusage time
 
 set wr_singlescale
 set wr_vecnames
