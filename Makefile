@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 SIGNOFF  ?= signoff
 BUILD    := build
 
-.PHONY: all rtl venv carriers test sparam signoff switch-data sizing clean
+.PHONY: all rtl venv carriers test sparam signoff transition-plot switch-data sizing clean
 
 all: rtl venv carriers
 
@@ -61,7 +61,7 @@ venv: $(BUILD)/venv/installed
 
 $(BUILD)/venv/installed: pyproject.toml
 	$(PYTHON) -m venv $(BUILD)/venv
-	$(BUILD)/venv/bin/pip install -e '.[test]'
+	$(BUILD)/venv/bin/pip install -e '.[test,plot]'
 	touch $@
 
 # ------------------------------------------------------------------------------
@@ -77,6 +77,20 @@ sparam: all
 signoff: all
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/spanstep.toml
+
+# ------------------------------------------------------------------------------
+# Period-by-period plot of the transition bench at ff_cold
+# ------------------------------------------------------------------------------
+# From the run folders' own transition.txt, by default the run that
+# `signoff sim signoff/spanstep.toml transition --corner ff_cold` leaves.
+# Give TRANSITION_RUNS as LABEL=FOLDER words to plot other runs beside it,
+# and say in TRANSITION_TITLE which runs they are.
+TRANSITION_RUNS  ?= current=$(BUILD)/signoff/spanstep.sim.transition/spec/transition/ff_cold
+TRANSITION_TITLE ?= transition bench at ff_cold, $(TRANSITION_RUNS)
+
+transition-plot: venv
+	$(BUILD)/venv/bin/python -m spanstep.transition_plot --output doc/transition_ff_cold.png \
+	  --title "$(TRANSITION_TITLE)" $(TRANSITION_RUNS)
 
 # ------------------------------------------------------------------------------
 # Switch data and cell sizing

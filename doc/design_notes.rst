@@ -48,6 +48,7 @@ at all. All 20 mismatch samples at tt then gave sane operating points.
 
 signoff's netlist reader took ``.param`` lines inside ``spanstep_switch`` as
 formal parameters and the run failed on a parameter count mismatch. The
+geometry expressions are now written inline on each device.
 
 1.4 Late detection of a missing vdd18
 -------------------------------------
@@ -120,7 +121,115 @@ The first sequence run read the chain level at the end of each 12-period
 burst, where the samples are too sparse for a carrier period, and its post
 script failed. Each chain sample now starts 1 ns into its burst.
 
-geometry expressions are now written inline on each device.
+1.13 Transition dip from the gate-line edges (DR17)
+---------------------------------------------------
+
+*Cause.* Across the 3.75 to 4.00 dB change the sequencer applies 15, 31, 16.
+At ff_cold the period in which bit 4 is inserted read 0.116 dB less
+attenuation than code 15, against a limit of 0.1 dB. Within about 0.7 ns of
+that period the chain (n2, n3) steps up by about 2.7 mV and then runs down
+by about 20 mV over the next 20 ns; the output port sees the step through
+the 20 pF block as a fast edge, and the per-period demodulation reads its
+energy as carrier. The figure depends on where the edge falls in the period:
+with the whole run shifted by a quarter and a half period it read 0.062 and
+0.010 dB.
+
+*Path.* The feeds of res_xhigh_po make the gates float at RF, so a feed
+filters the gate voltage but not its current: at a driver edge the current
+V/R of each feed steps at once and flows through the gate's capacitance
+(gate to channel, source, drain and well) into the chain nodes, whose
+impedance is some 25 ohm. The first edge of bit 4 is gs4 rising (q_b falls
+first in the level shifter; gt4 falls about 0.7 ns later), which steps
+60 uA into the 4 dB cell's shunt switch (60 kohm feed, into node x and m)
+and 60 uA into its charge dummy (60 kohm feed, straight into n3, and into the
+dummy's p-well, which jumps by 25 to 50 mV and couples to n3 through its
+junctions). The feeds' own capacitance goes to the substrate, and vwell and
+vbias moved by under 0.3 mV and vag by about 1 mV in those periods, so the
+well feeds and the bias lines do not carry it.
+
+*Attempts.* Each figure below is the dip of a short ff_cold run (the
+transition deck cut to 150 periods after the first step, carrier phase of
+the bench) unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Dip at ff_cold (dB)
+   * - bare driver (as built); whole run shifted by 1/4 and 1/2 period
+     - 0.116; 0.062, 0.010
+   * - ideal 10 kohm, 1 pF low-pass on gt only (gs left fast)
+     - 0.115
+   * - same on gs only
+     - 0.004
+   * - ideal low-pass on the dummy's gate only (shunt switch left fast)
+     - 0.036
+   * - ideal low-pass on the shunt switch's gate only (dummy left fast)
+     - 0.070
+   * - 5 kohm, 1 pF (res_high_po, MIM) on both driver outputs
+     - 0.0045
+   * - 10 kohm, 1 pF on both; shifted by 1/4 and 1/2 period
+     - 0.0027; 0.0034, 0.0032
+   * - 10 kohm, 2 pF on both
+     - 0.0015
+   * - 5 kohm, 2 pF on both (kept); shifted by 1/4 and 1/2 period
+     - 0.0024; 0.0026, 0.0027
+
+So the dummy carries about two thirds of the dip and the shunt switch one
+third, both through the gs edge. 10 kohm with 1 pF slowed the 4 dB cell's
+gates at ss_cold (99% of the final level 160 ns after the edge for the
+through switch, 272 ns for the shunt switch, against 73 and 125 ns bare),
+because the resistor sits in series with the feeds; 5 kohm with 2 pF gives
+the same 10 ns edge with 139 and 234 ns. The charge dummy's own 60 kohm feed
+sets the slowest gate either way (99% at 316 ns bare, 341 ns with the
+filter), inside the 400 ns settle wait.
+
+*Fix.* Each driver output (gt and gs) now goes through 5 kohm of
+res_high_po (w 1, l 15) to the gate line, with 2 pF of cap_mim_m3_1
+(31 x 31 um) from the line to vss (design/driver.sp). The feed current then
+rises over about 10 ns instead of within one period, and the core is
+unchanged. The driver's static current is unchanged (driver_block at most
+1.06 nA per driver, at ff_hot; idle 162.3 nA worst at tt against 161.8 nA
+before).
+The delay from d to the driver outputs grows from 0.8 to 3.9 ns to 9.7 to
+19.1 ns, and the far end of driver_block's 17 kohm, 3 pF test line reaches
+90% in 131 to 244 ns (88 to 166 ns bare), against the 400 ns wait.
+
+*Figures.* glitch_dip_db of ``signoff sim signoff/spanstep.toml transition
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3``, before at commit a29a47a
+(bare driver) and after at commit 206b0bd (filter). The before figures match
+the sequence bench's former window (0.116 dB at ff_cold, 0.064 dB at
+ff_hot), because the transition bench keeps its carrier phase and period
+grid. doc/transition_ff_cold.png (``make transition-plot``) shows both runs
+at ff_cold period by period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (dB)
+     - After (dB)
+     - 15 to 16 step after (dB)
+   * - tt
+     - 0.0387
+     - 0.0017
+     - 0.263
+   * - ss_cold
+     - 0.0218
+     - 0.0009
+     - 0.261
+   * - ss_hot
+     - 0.0361
+     - 0.0013
+     - 0.411
+   * - ff_cold
+     - 0.1162
+     - 0.0026
+     - 0.111
+   * - ff_hot
+     - 0.0644
+     - 0.0022
+     - 0.270
 
 2. Switch figures
 =================
@@ -241,13 +350,45 @@ The CPU time of each bench at tt on one thread is given below, from
      - 393 s
    * - sequence
      - 5
-     - about 21 min
+     - 271 s
+   * - transition
+     - 5
+     - 347 s
    * - switch, driver_block, clamp_block, bias_block, seq_logic
      - not run by the sign-off (no row)
      - 1.3 s, 1.5 s, 6 s, 1.2 s, 7.4 s
 
-The whole CI run took about 40 minutes on 8 cores, 1500 s of it in the
-specification check. The sequence bench dominates. About 70% of the CPU time of the transient
+The sequence and transition benches print ngspice's analysis time (CPU) in
+their logs. Their time at each corner, from the runs of section 1.13 (commit
+206b0bd), is given below. Before the split the sequence bench took about
+21 minutes at tt, 14 of them in its continuous 1 us window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sequence (s)
+     - transition (s)
+   * - tt
+     - 271
+     - 347
+   * - ss_cold
+     - 265
+     - 349
+   * - ss_hot
+     - 277
+     - 358
+   * - ff_cold
+     - 264
+     - 331
+   * - ff_hot
+     - 274
+     - 353
+
+Both together take about 52 CPU minutes a sign-off, against about 105 for
+the sequence bench before the split. The whole CI run took about 40 minutes
+on 8 cores before the split, 1500 s of it in the specification check, and
+has not been timed since. About 70% of the CPU time of the transient
 benches goes into the res_xhigh_po model, whose voltage-dependent body needs
 about 14 Newton iterations per time point against 3.5 with plain resistors.
 The core has no layout yet, so the 1 us slice of powerdown on both netlists

@@ -39,7 +39,7 @@ The findings from the first review are listed in the table below.
      - a charge dummy per bit on the complementary gate line, chain and vag
        fed through 10 kohm from a decoupled vbias
      - sequence bench prints chain_shift_mv 1 us after 31 to 0, 15 to 16 and
-       PD release at every corner (at most 7.4 mV, ff_hot)
+       PD release at every corner (at most 5.3 mV, ff_hot)
    * - DR3
      - with 6 pF DC blocks and 0.4 pF per port, return loss at lbond 0.5 nH
        is about 9 dB

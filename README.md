@@ -67,12 +67,12 @@ yet, so no figure is from an extracted core, and there is no model yet.
 | Input P1dB, maximum state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every corner | met, lower bound (sweep top) |
 | Static current, both rails, tt 27 C | at most 400 nA | 161.8 nA | code 16 | met |
 | Attenuation with PD high or vdd18 absent | at least 7.0 dB | 7.09 dB | ss_hot | met |
-| Settled function, whole circuit, tt | at least 0 dB margin | 0.207 dB | tt | met |
-| Settled function, whole circuit, corners | at least 0 dB margin | -0.111 dB | ff_cold | open (-0.063 dB at ss_hot) |
-| Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.116 dB | ff_cold | open (0.041 dB at tt) |
+| Settled function, whole circuit, tt | at least 0 dB margin | 0.208 dB | tt | met |
+| Settled function, whole circuit, corners | at least 0 dB margin | -0.112 dB | ff_cold | open (-0.055 dB at ss_hot) |
+| Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.0026 dB | ff_cold | met on the schematic (0.0017 dB at tt) |
 | Worst error (stretch) | within 0.25 dB | 0.704 dB | ff_cold | stretch, missed (0.023 dB at tt) |
 | Insertion-phase spread (stretch) | under 5 deg | 6.34 deg | ss_hot | stretch, missed |
-| Chain DC shift 1 us after a change | target 20 mV | 7.4 mV | ff_hot | design target, met |
+| Chain DC shift 1 us after a change | target 20 mV | 5.3 mV | ff_hot | design target, met |
 
 The open rows and every part not built yet stand in signoff/pending.
 
