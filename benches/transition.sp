@@ -83,10 +83,11 @@ wrdata transition.txt vsrc vout vchain
 echo settled 15 5.89e-6 5.94e-6 > segments.txt
 echo settled 16 6.90e-6 7.00e-6 >> segments.txt
 
-* the 1 us from the request: continuous from 15 ns before each step, the
-* bursts between, and the end of the microsecond with the settled window of
-* 16. Each window starts a whole number of periods after 6.005 us, so the
-* periods are those of the sequence bench's one window of 6.005 to 7.005 us.
+* the 1 us from the request: the continuous stretches from 15 ns before
+* each step, the bursts between, and the end of the microsecond with the
+* settled window of 16. Each window starts a whole number of periods after
+* 6.005 us, so the periods are those of the sequence bench's one window of
+* 6.005 to 7.005 us.
 echo dip 15 16 6.034795918e-6 6.299e-6  >> segments.txt
 echo dip 15 16 6.342142857e-6 6.348e-6  >> segments.txt
 echo dip 15 16 6.391938776e-6 6.3978e-6 >> segments.txt

@@ -107,20 +107,23 @@ def read_windows(path):
     return windows
 
 
+SEGMENT_FIELDS = {"settled": 3, "dip": 4, "shift": 3}
+
+
 def read_code_segments(path, kinds):
     """settled, dip and shift lines of the kinds given, as a list of each kind."""
     segments = {kind: [] for kind in kinds}
     for where, fields in read_segment_lines(path):
         kind, values = fields[0].lower(), fields[1:]
-        if kind == "settled" and kind in segments and len(values) == 3:
+        if kind not in segments or len(values) != SEGMENT_FIELDS[kind]:
+            raise ValueError(f"{where}: expected a {' or '.join(kinds)} line, got {' '.join(fields)!r}")
+        if kind == "settled":
             segments[kind].append((parse_code(values[0], where), *parse_times(values[1:], where)))
-        elif kind == "dip" and kind in segments and len(values) == 4:
+        elif kind == "dip":
             codes = [parse_code(value, where) for value in values[:2]]
             segments[kind].append((*codes, *parse_times(values[2:], where)))
-        elif kind == "shift" and kind in segments and len(values) == 3:
-            segments[kind].append((values[0], *parse_times(values[1:], where)))
         else:
-            raise ValueError(f"{where}: expected a {' or '.join(kinds)} line, got {' '.join(fields)!r}")
+            segments[kind].append((values[0], *parse_times(values[1:], where)))
     return [segments[kind] for kind in kinds]
 
 
