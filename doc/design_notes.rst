@@ -231,6 +231,24 @@ at ff_cold period by period.
      - 0.0022
      - 0.270
 
+1.14 Settled codes after the split of the sequence bench
+--------------------------------------------------------
+
+Without its continuous 1 us window, the sequence bench measures codes 16 and
+31 in bursts like every other code. With the bare driver (commit a29a47a)
+its function margin read 0.207 dB at tt, -0.113 dB at ff_cold and -0.055 dB
+at ss_hot. The former deck, rerun at ss_hot on the same netlist, read
+-0.082 dB: code 31 at 7.080 dB against 7.108 dB now, code 16 at 3.734
+against 3.744 dB. 700 ns after that window the chain still sat 2.3 mV above
+its level in the new deck, so the continuous carrier itself moves a slow
+node; codes 1 to 15, measured before the window in both decks, still differ
+by up to 0.008 dB, because the two decks' time steps part from the first
+nanosecond. A settled figure therefore carries about 0.01 dB of run-to-run
+spread, and up to 0.03 dB of carrier history at ss_hot. With the edge
+filter (commit 206b0bd) the sequence bench reads 0.208 dB at tt, -0.112 dB
+at ff_cold and -0.055 dB at ss_hot; chain_shift_mv falls from 7.4 to 5.3 mV
+at ff_hot, all of it in the 31 to 0 change.
+
 2. Switch figures
 =================
 
