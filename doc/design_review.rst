@@ -40,7 +40,7 @@ The findings from the first review are listed in the table below.
        its cell's two switches, chain and vag fed through 10 kohm from a
        decoupled vbias
      - sequence bench prints chain_shift_mv 1 us after 31 to 0, 15 to 16 and
-       PD release at every corner (at most 7.4 mV, ff_hot)
+       PD release at every corner (at most 5.3 mV, ff_hot)
    * - DR3
      - with 6 pF DC blocks and 0.4 pF per port, return loss at lbond 0.5 nH
        is about 9 dB
@@ -55,7 +55,7 @@ The findings from the first review are listed in the table below.
      - high
      - every cell corrected at one centre (tt, 3.3 V, 1 nH, 2.45 GHz) with
        the port network and switch two-ports in the cascade
-     - ``make sizing`` prints the margin at tt, ss_hot and ff_cold with
+     - ``make sizing`` prints the margin at the five corners with
        0.5, 1 and 2 nH and each cell's step change for 10% more Ron;
        sparam error rows at every corner and both bond wires (see DR13)
    * - DR5
@@ -188,8 +188,11 @@ listed in the table below.
      - the 15 to 16 dip is one carrier period after bit 4's driver switches
        (0.116 dB at ff_cold)
      - medium
-     - transition bench split from sequence; see design_notes.rst
-     - transition.glitch_dip_db at every corner
+     - the gs edge steps each feed's current V/R through the floating gates
+       into the chain; 5 kohm of res_high_po and 2 pF of MIM on every
+       driver output spread it over about 10 ns (design_notes.rst 1.16)
+     - transition.glitch_dip_db at every corner (0.0026 dB at ff_cold, commit
+       206b0bd); doc/transition_ff_cold.png
    * - DR18
      - Magic extracts the wells as 0.12 fF/um2 of area capacitance while the
        schematic added the kit's junction values beside diodes

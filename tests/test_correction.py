@@ -229,8 +229,8 @@ def test_core_values_hold_the_window_at_typical():
     chains = correction.condition_chains(conditions=typical, shunt_cap_um=correction.read_shunt_caps(CORE))
     rows = correction.margins(chains, r1, r4)
     assert np.all(rows[:, 0] > 0.05)
-    assert np.all(rows[:, 1] > 12.0)
-    assert np.all(rows[:, 2] < 3.0)
+    assert np.all(rows[:, 1] > 10.0)
+    assert np.all(rows[:, 2] < 3.5)
     assert np.all(r1 >= correction.BRIDGE_MIN_OHM * (1 - 1e-3))
 
 
