@@ -106,11 +106,14 @@ Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
 Xblk_in  n0 rf_in  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 Xblk_out n5 rf_out sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* chain and vag feeds, 10 kohm from vbias. High poly, because a short
+* chain and vag feeds, 3.3 kohm from vbias. The switches' charge returns
+* through the chain feed and the dummies' through the vag feed, so both must
+* settle well inside 1 us (130 ns on the 40 pF of each node); 3.3 kohm costs
+* about 0.07 dB of loss in every state. High poly, because a short
 * res_xhigh_po loses its resistance at about 30 V and gives the operating
 * point a false root there.
-Xfeed_c  vbias n0  vss sky130_fd_pr__res_high_po w=1 l=30
-Xfeed_v  vbias vag vss sky130_fd_pr__res_high_po w=1 l=30
+Xfeed_c  vbias n0  vss sky130_fd_pr__res_high_po w=1 l=10
+Xfeed_v  vbias vag vss sky130_fd_pr__res_high_po w=1 l=10
 * vag bank, 40 pF (1.6 ohm at 2.45 GHz against 72 ohm of r4 in the 4 dB cell)
 Xvag1    vag vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 Xvag2    vag vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100

@@ -472,7 +472,8 @@ code's error over its window and penalises return loss under 12.5 dB and
 reference loss over 2.9 dB. R1 is held at 2 ohm or more, the shortest bridge
 that a 10 um wide res_generic_po with full contact rows gives. The values
 below are those of design/core.sp, written by ``python -m spanstep.correction
---write``.
+--write`` on the switch data of the drawn wells, with the arms of the tracked
+cells then narrowed to 4 um (section 1.18).
 
 .. list-table::
    :header-rows: 1
@@ -488,35 +489,35 @@ below are those of design/core.sp, written by ``python -m spanstep.correction
      - 1.460
      - 1712.3
      - 2.000
-     - 362.0
-     - 8.18
+     - 405.8
+     - 8.22
      - none
    * - 0.5
      - 2.963
      - 843.8
      - 2.000
-     - 236.3
-     - 11.98
+     - 248.1
+     - 12.09
      - none
    * - 1
      - 6.101
      - 409.8
      - 2.000
-     - 299.4
+     - 300.0
      - none
      - 400
    * - 2
      - 12.95
      - 193.1
-     - 6.145
-     - 136.7
+     - 6.090
+     - 136.4
      - none
      - 300
    * - 4
      - 29.24
      - 85.49
-     - 14.02
-     - 51.62
+     - 13.90
+     - 51.31
      - none
      - 150
 
@@ -533,20 +534,20 @@ them held as fixed resistors. In the first netlist every step moved by about
      - Tracking held (dB)
      - Tracking moving (dB)
    * - 0.25
-     - -0.0030
-     - -0.0028
+     - -0.0027
+     - -0.0023
    * - 0.5
-     - -0.0056
-     - -0.0051
+     - -0.0061
+     - -0.0054
    * - 1
-     - -0.0287
-     - +0.0117
+     - -0.0295
+     - +0.0115
    * - 2
-     - -0.0458
-     - +0.0070
+     - -0.0483
+     - +0.0079
    * - 4
-     - -0.0945
-     - -0.0080
+     - -0.0977
+     - -0.0062
 
 The capacitance to ground of each chain node in code 0 at tt, with every
 other node moving with it, is printed by ``make sizing`` as listed below. rf_in
@@ -570,15 +571,18 @@ through the arms.
      - rf_out
    * - Capacitance (fF)
      - 120.0
-     - 2.2
-     - 26.9
-     - 73.3
-     - 66.1
-     - 47.2
-     - 3.9
+     - 2.5
+     - 30.0
+     - 81.4
+     - 73.4
+     - 52.5
+     - 4.7
      - 120.0
 
-The inner nodes n1 to n4 hold 214 fF, against 0.49 pF in the first netlist.
+The inner nodes n1 to n4 hold 237 fF of switch and well capacitance, against
+0.49 pF in the first netlist. The drawn core adds its wiring to these (section
+1.18), which ``python -m spanstep.correction --extracted build/layout/spanstep_core.spice``
+reads back into the cascade.
 
 4. Bench run time
 =================

@@ -673,7 +673,11 @@ def draw(path):
 
     # cells in chain order
     x = cells_x
-    for cell in cells:
+    # the chain node n2 is labelled, because the sequence and transition
+    # benches probe its DC level
+    for position, cell in enumerate(cells):
+        if position == 2:
+            canvas.label("met3.label", "n2", x, rows.chain)
         draw_cell(canvas, cell, x, rows)
         x += cell.width
     wire(canvas, "met3", point(landing, rows.chain), point(cells_x, rows.chain), RF_WIDE)

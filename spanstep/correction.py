@@ -236,7 +236,7 @@ class Chain:
     block_um: float | None = 100.0
     middle_f: float = 15e-15
     vag_blocks: int | None = 2
-    feed_ohm: float | None = 10e3
+    feed_ohm: float | None = 3.3e3
     dummies: bool = True
     # side in um of the square MIM in series with R4, by bit; None for none
     shunt_cap_um: tuple = (None,) * BITS

@@ -32,7 +32,8 @@ def merge(text, ports):
     and l. The device gets m and mult equal to the finger count, and each
     copy carries the group's mean junction area and perimeter at each node,
     so the summed junctions are kept. The subcircuit's ports are put in the
-    given order.
+    given order. Magic makes every label a port, so a labelled net that the
+    schematic has no port for (a probe such as n2) stays an inner net.
     """
     groups = defaultdict(list)
     order = []
@@ -43,7 +44,8 @@ def merge(text, ports):
             continue
         if tokens[0].lower() == ".subckt":
             found = [port.lower() for port in tokens[2:]]
-            if sorted(found) != sorted(port.lower() for port in ports):
+            missing = sorted(set(port.lower() for port in ports) - set(found))
+            if missing or len(set(found)) != len(found):
                 raise ValueError(f"ports {found} are not {ports}")
             body.append(" ".join([".subckt", tokens[1]] + list(ports)))
         elif is_mos(tokens):

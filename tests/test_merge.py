@@ -62,3 +62,17 @@ def test_garbled_netlists_fail(old, new):
 def test_netlist_without_devices_fails():
     with pytest.raises(ValueError):
         merge.merge(".subckt cell a b g vss\nC0 a vss 1f\n.ends\n", PORTS)
+
+
+def test_a_labelled_inner_net_stays_inside():
+    text = CASE.read_text().replace(".subckt cell b a g vss", ".subckt cell b a probe g vss")
+    assert ".subckt cell b a probe g vss" in text
+    merged = merge.merge(text, PORTS)
+    assert ".subckt cell a b g vss" in merged
+
+
+def test_a_missing_port_fails():
+    text = CASE.read_text().replace(".subckt cell b a g vss", ".subckt cell b a g")
+    assert ".subckt cell b a g\n" in text
+    with pytest.raises(ValueError, match="ports"):
+        merge.merge(text, PORTS)

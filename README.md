@@ -4,7 +4,11 @@ spanstep is a 5-bit digital step attenuator macro on SKY130 (sky130A) for the
 receive chain of a 2.4 GHz radio. It gives 0.25 dB steps over 7.75 dB from 2.4
 to 2.5 GHz. Five bridged-T cells of res_generic_po are switched by
 nfet_g5v0d10v5 devices in deep n-well, each with its gate, p-well and deep
-n-well fed through high-value poly so that the switch floats at RF. A
+n-well fed through high-value poly so that the switch floats at RF. The 1, 2
+and 4 dB cells carry an always-on tracking device in their bridge, inside the
+through switch's p-well, so their steps hold over the Ron corners. The 0.25
+and 0.5 dB cells act as switched shunts with a MIM in series with the shunt
+resistor, whose reactance keeps their steps flat in resistance. A
 cross-coupled level shifter per bit drives the gates from the 1.8 V control
 pins to the 3.3 V rail, and a power-down clamp on the 3.3 V rail forces the
 maximum attenuation while PD is high or the 1.8 V rail is absent. Its PD level
@@ -95,8 +99,8 @@ corners of benches/crossings.toml, and `make mismatch-corners` runs the 20
 mismatch samples of the sparam bench at ss_hot and ff_cold. The project needs
 these tools on the machine: `signoff` (the project's sign-off command),
 ngspice 45 with its XSPICE d_cosim bridge, Icarus Verilog, Magic, GNU make
-and Python 3.11 with venv. The Python packages are numpy, scipy, scikit-rf and
-pytest, installed into build/venv from PyPI. The core is drawn by
+and Python 3.11 with venv. The Python packages are numpy, scipy, scikit-rf,
+pytest and matplotlib, installed into build/venv from PyPI. The core is drawn by
 layout/core.py with the klayout.db module of the machine's $PYTHON_EXE, and
 checked with Magic and netgen through `signoff`. cocotb is not used yet,
 because the logic bench is still to come.
@@ -118,4 +122,4 @@ The repository is laid out as below.
 | spanstep/ | sizing function and correction, cascade, measurements |
 | tests/ | pytest tests, with inputs in tests/cases |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review record and design notes |
+| doc/ | design review record, design notes and the plots of the transition window and the core's layout |
