@@ -169,6 +169,7 @@ MISMATCH_RUNS    := $(foreach corner,$(MISMATCH_CORNERS),$(BUILD)/mismatch/$(cor
 # 2 when it can't run. One corner a run, because signoff refuses a vdd sweep on
 # a bench without a 1.8 V rail.
 crossings: all
+	rm -rf $(CROSSING_RUNS)
 	$(MAKE) -j 2 $(CROSSING_RUNS)
 	$(BUILD)/venv/bin/python -m spanstep.notes crossings doc/design_notes.rst $(BUILD)/crossings $(CROSSING_CORNERS)
 
@@ -176,7 +177,10 @@ $(CROSSING_RUNS):
 	$(SIGNOFF) sim benches/crossings.toml $(firstword $(subst ., ,$(notdir $@))) \
 	  --corner $(lastword $(subst ., ,$(notdir $@))) -j 1 --out $@ || [ $$? -eq 1 ]
 
+# The run folders are made anew each time, because they do not follow the
+# design's files.
 mismatch-corners: all
+	rm -rf $(MISMATCH_RUNS)
 	$(MAKE) $(MISMATCH_RUNS)
 	$(BUILD)/venv/bin/python -m spanstep.notes mismatch-corners doc/design_notes.rst $(MISMATCH_RUNS)
 

@@ -420,6 +420,19 @@ stay on the pending list with these figures. The next step is less wiring
 capacitance on the chain (narrower chain metal, buses off the wells) or
 narrower through switches, refitted on the extracted core.
 
+1.19 Chain level after a code change
+-------------------------------------
+
+With the charge dummies on vag, the sequence bench read the chain 39.6 mV
+off its level 1 us after the change from 31 to 0 at tt, against the 20 mV
+target. The switches' charge returns to vbias through the chain feed and the
+dummies' charge through the vag feed, so the two only cancel once both nodes
+have settled, and with 10 kohm on about 40 pF each that took longer than
+1 us. The feeds are now 3.3 kohm of res_high_po, which settle both nodes in
+about 130 ns and cost about 0.07 dB of loss in every state. The sequence
+bench then read 6.7 mV at tt and 4.2 mV at ff_hot (``signoff sim
+signoff/spanstep.toml sequence --corner tt,ff_hot``, extracted core).
+
 2. Switch figures
 =================
 
@@ -587,75 +600,61 @@ reads back into the cascade.
 4. Bench run time
 =================
 
-The CPU time of each bench at tt on one thread is given below, from
-``signoff sim signoff/spanstep.toml BENCH --corner tt`` on the schematic.
+The time of each run in the whole CI run (``bash .ci/run`` in a fresh clone
+on 8 cores, commit "Chain node n2 labelled for the transient benches' probe,
+3.3 kohm chain and vag feeds", extracted core) is given below, from the run
+folders under build/signoff/spanstep/spec. Each run is one ngspice thread on
+an otherwise idle machine, so its time is its CPU time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in a whole sign-off
-     - CPU time of one run at tt
+     - Time of one run
+     - CPU minutes in all
    * - sparam
      - 35 (5 corners with 3 bond wires, 20 mismatch samples)
-     - 9 s
+     - 4 s
+     - 2.3
    * - compression
      - 5
-     - 48 s
+     - 23 to 25 s
+     - 2.0
    * - idle
      - 1
-     - 18 s
+     - 8 s
+     - 0.1
    * - powerdown
      - 5
-     - 393 s
+     - 173 to 186 s
+     - 14.9
    * - sequence
      - 5
-     - 271 s
+     - 188 to 200 s
+     - 16.4
    * - transition
      - 5
-     - 347 s
+     - 250 to 268 s
+     - 21.6
    * - clamp_block
      - 10 (5 corners, 5 more with the planted fault)
-     - 6 s
-   * - switch, driver_block, bias_block, seq_logic
-     - not run by the sign-off (no row)
-     - 1.3 s, 1.5 s, 1.2 s, 7.4 s
+     - 4 s
+     - 0.6
+   * - core.toml (DRC, LVS, extraction, core bench, layout fault)
+     - 1
+     - about 30 s
+     - 0.5
 
-The sequence and transition benches print ngspice's analysis time (CPU) in
-their logs. Their time at each corner, from the runs of section 1.16 (commit
-206b0bd), is given below. Before the split the sequence bench took about
-21 minutes at tt, 14 of them in its continuous 1 us window.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - sequence (s)
-     - transition (s)
-   * - tt
-     - 271
-     - 347
-   * - ss_cold
-     - 265
-     - 349
-   * - ss_hot
-     - 277
-     - 358
-   * - ff_cold
-     - 264
-     - 331
-   * - ff_hot
-     - 274
-     - 353
-
-Both together take about 52 CPU minutes a sign-off, against about 105 for
-the sequence bench before the split. The whole CI run took about 40 minutes
-on 8 cores before the split, 1500 s of it in the specification check, and
-has not been timed since. About 70% of the CPU time of the transient
-benches goes into the res_xhigh_po model, whose voltage-dependent body needs
-about 14 Newton iterations per time point against 3.5 with plain resistors.
-The 1 us slice of powerdown on the schematic and on the merged and per-finger
-extracted netlists (DR7) is timed in doc/design_review.rst.
+The whole .ci/run took 9.1 minutes of wall time on 8 cores, 495 s of it in
+the specification check of signoff/spanstep.toml (report.json), and about 60
+CPU minutes in all: 57.3 minutes of simulation summed over the run folders
+and about 2 minutes of build, tests, DRC and LVS. On 2 cores that is about
+30 minutes. About 70% of the CPU time of the transient benches goes into the
+res_xhigh_po model, whose voltage-dependent body needs about 14 Newton
+iterations per time point against 3.5 with plain resistors. The 1 us slice
+of powerdown on the schematic and on the merged and per-finger extracted
+netlists (DR7) is timed in doc/design_review.rst.
 
 5. Crossing corners
 ===================
@@ -735,10 +734,10 @@ must be asserted or released.
      - ff_hot_supply_low
      - ss_cold_supply_high
    * - switch
-     - Ron·W, 800 um through switch (kohm·um)
+     - Ron·W, 600 um through switch (kohm·um)
      - none
      - 3.408
-     - 3.274
+     - 3.275
      - 5.038
      - 2.265
      - 3.499
@@ -759,30 +758,30 @@ must be asserted or released.
      - 0
      - 3.597e-09
      - 2.91e-09
-     - 5.066e-09
-     - 2.837e-09
+     - 5.067e-09
+     - 2.838e-09
      - 1.279e-08
      - 9.314e-09
-     - 3.098e-09
+     - 3.099e-09
    * - driver_block
      - gt far end within 10% (ns)
      - none
-     - 121.4
-     - 90.49
-     - 95.06
-     - 153
-     - 156.2
-     - 93.29
-     - 154
+     - 178.6
+     - 134.5
+     - 142.7
+     - 222.2
+     - 231.6
+     - 141.1
+     - 221.7
    * - driver_block
      - current, vdd18 ramp (nA)
      - none
      - 17.94
      - 19.67
      - 13.67
-     - 25.4
-     - 16.98
-     - 13.04
+     - 25.39
+     - 16.99
+     - 13.05
      - 26.3
    * - clamp_block
      - trip, vdd18 falling (V)
@@ -922,8 +921,11 @@ whole-macro benches were not run at the crossings.
 The mismatch row of the specification is held at typical only.
 ``make mismatch-corners`` runs the same 20 fixed-seed samples of the sparam
 bench at ss_hot and ff_cold (``signoff sim signoff/spanstep.toml sparam
---corner CORNER --samples 20``), on the schematic, and writes the worst error
-margin of each corner in the table below.
+--corner CORNER --samples 20``), on the extracted core, and writes the worst
+error margin of each corner in the table below. At ss_hot one sample
+(19, with 1 nH) misses the window by 0.012 dB. The specification holds
+mismatch at typical alone, where all 20 samples pass, so this miss is
+recorded here and fails no row.
 
 .. begin make mismatch-corners
 
@@ -936,12 +938,12 @@ margin of each corner in the table below.
      - Where
    * - ss_hot
      - 20
-     - 0.046
+     - -0.012
      - ss_hot sample 19
    * - ff_cold
      - 20
-     - 0.147
-     - ff_cold sample 2
+     - 0.172
+     - ff_cold sample 7
 
 .. end make mismatch-corners
 

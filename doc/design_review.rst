@@ -37,10 +37,10 @@ The findings from the first review are listed in the table below.
        which on a 5 Mohm feed shifts it by up to 0.6 V for about 0.2 ms
      - high
      - a charge dummy per bit on vag, gated by the line of the smaller of
-       its cell's two switches, chain and vag fed through 10 kohm from a
+       its cell's two switches, chain and vag fed through 3.3 kohm from a
        decoupled vbias
      - sequence bench prints chain_shift_mv 1 us after 31 to 0, 15 to 16 and
-       PD release at every corner (at most 5.3 mV, ff_hot)
+       PD release at every corner (at most 10.4 mV, ss_hot, extracted core)
    * - DR3
      - with 6 pF DC blocks and 0.4 pF per port, return loss at lbond 0.5 nH
        is about 9 dB
@@ -132,10 +132,11 @@ the table below.
      - the capacitance budget misses 10 dB return loss at lbond 0.5 nH once
        DC blocks and real cells are in the cascade
      - high
-     - charge dummies moved to vag and the inner capacitance cut to 214 fF
+     - charge dummies moved to vag and the inner capacitance cut to 237 fF
        (see DR14)
      - sparam.rl_in_db and rl_out_db at lbond 0.5 and 2 nH, at least
-       11.21 dB (ss_hot, 0.5 nH) on the schematic
+       11.42 dB (ss_hot, 0.5 nH) on the schematic and 9.29 dB on the
+       extracted core, which stays on the pending list
 
 4. Review of the first whole-macro netlist
 ==========================================
@@ -160,8 +161,9 @@ listed in the table below.
        cells inside the through switch's p-well; values fitted minimax over
        corners and bond wires
      - ``make sizing`` prints each cell's step change for 10% more Ron
-       (4 dB cell -0.0945 dB held, -0.0080 dB tracked); sparam.error_margin_db
-       at every corner, worst -0.027 dB (ss_hot, 0.5 nH), on the pending list
+       (4 dB cell -0.0977 dB held, -0.0062 dB tracked); sparam.error_margin_db
+       at every corner, worst 0.048 dB on the schematic and -0.067 dB (ss_cold,
+       0.5 nH) on the extracted core, on the pending list
        with three recorded attempts
    * - DR14
      - the bond wire moves every step by a fixed fraction, -0.23 dB at
@@ -170,20 +172,22 @@ listed in the table below.
      - high
      - charge dummies moved to vag, wells at Magic's area rule, ports and
        inner nodes fitted together minimax over 0.5 to 2 nH; inner nodes now
-       hold 214 fF
+       hold 237 fF
      - sparam error and return-loss rows at both bond wires; node
        capacitances in design_notes.rst section 3
    * - DR15
      - return loss at 0.5 nH is 9.39 to 9.99 dB
      - high
      - as DR14
-     - sparam.rl_in_db and rl_out_db, at least 11.21 dB
+     - sparam.rl_in_db and rl_out_db, at least 11.42 dB on the schematic and
+       9.29 dB on the extracted core (pending)
    * - DR16
      - power-down attenuation is 7.09 dB at ss_hot, because code 31 reads
        0.65 dB low there
      - medium
      - follows DR13
-     - powerdown.pd_atten_min_db at every corner
+     - powerdown.pd_atten_min_db at every corner (7.23 dB worst, ss_hot,
+       extracted core)
    * - DR17
      - the 15 to 16 dip is one carrier period after bit 4's driver switches
        (0.116 dB at ff_cold)
@@ -233,11 +237,12 @@ listed in the table below.
    * - RV3
      - the untracked 0.25 and 0.5 dB cells leave about 0.12 dB at code 3
      - medium
-     - widened shunts were tried in the fit; a switched bridge of 2 ohm is
-       not reachable, so both cells act as switched shunts and move with the
-       poly corner and the bond wire
-     - ``make sizing``; code 3 sets the worst margin (-0.027 dB), on the
-       pending list
+     - widened shunts made it worse in the fit; a switched bridge of 2 ohm is
+       not reachable, so both cells act as switched shunts, with a MIM in
+       series with R4 whose reactance near R4 plus Ron holds the step flat in
+       resistance (design_notes.rst 1.13)
+     - ``make sizing``; code 3 went from -0.027 dB of margin to no longer
+       setting the worst margin on the schematic
    * - RV4
      - the schematic's well diodes and capacitors fail LVS, and without them
        the switch bench misses about 0.4 pF

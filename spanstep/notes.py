@@ -12,7 +12,7 @@ MISMATCH_ROW = "attenuation_error_mismatch"
 
 # bench, figure, label, target
 CROSSING_FIGURES = (
-    ("switch",       "t4_ron_w_kohm_um",    "Ron·W, 800 um through switch (kohm·um)", ""),
+    ("switch",       "t4_ron_w_kohm_um",    "Ron·W, 600 um through switch (kohm·um)", ""),
     ("driver_block", "gs_ins",              "gs, bit inserted (V)",                   "vddh"),
     ("driver_block", "gt_ins",              "gt, bit inserted (V)",                   "0"),
     ("driver_block", "settle_gt_fall_ns",   "gt far end within 10% (ns)",             ""),

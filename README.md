@@ -55,30 +55,37 @@ The macro's ports are listed below.
 The table below gives the worst figure of each row of the specification over
 the five corners (tt; ss at -40 and 85 C with 1.62 V, 3.0 V and passives
 high; ff at -40 and 85 C with 1.98 V, 3.6 V and passives low) and, where the
-row says so, both bond wires (0.5 and 2 nH). Every figure comes from the whole
-run `signoff run signoff/spanstep.toml` and is simulated from the schematic
-(transistors with junction areas and estimated wire loads). No layout is drawn
-yet, so no figure is from an extracted core, and there is no model yet.
+row says so, both bond wires (0.5 and 2 nH). Every figure comes from the
+whole run of `.ci/run` (`signoff run signoff/spanstep.toml` and
+`signoff run signoff/core.toml`) on commit "Chain node n2 labelled for the
+transient benches' probe, 3.3 kohm chain and vag feeds". The RF core is
+simulated from its extracted layout (Magic, fingers merged) in every bench,
+and the driver, clamp and bias blocks from their schematics with junction
+areas and estimated wire loads. There is no model yet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Reference-state insertion loss, 2.5 GHz | at most 3.5 dB | 2.97 dB | ss_hot, 0.5 nH | met on the schematic |
-| Attenuation error margin, 2.4 to 2.5 GHz | at least 0 dB | -0.71 dB | ff_cold, 2 nH | open (0.21 dB at tt) |
-| Error margin, 20 mismatch samples at tt | at least 0 dB | 0.21 dB | tt | met on the schematic |
-| Input return loss | at least 10 dB | 9.45 dB | ss_hot, 0.5 nH | open |
-| Output return loss | at least 10 dB | 9.39 dB | ss_hot, 0.5 nH | open |
+| Reference-state insertion loss, 2.5 GHz | at most 3.5 dB | 2.75 dB | ss_hot, 0.5 nH | met, extracted core |
+| Core alone, reference-state loss (core.toml) | at most 3.5 dB | 2.76 dB | ss_hot, 0.5 nH | met, extracted core |
+| Attenuation error margin, 2.4 to 2.5 GHz | at least 0 dB | -0.067 dB | ss_cold, 0.5 nH | open, extracted core (0.048 dB worst on the schematic) |
+| Error margin, 20 mismatch samples at tt | at least 0 dB | 0.066 dB | tt, sample 19 | met, extracted core |
+| Input return loss | at least 10 dB | 9.39 dB | ss_hot, 0.5 nH | open, extracted core (11.52 dB on the schematic) |
+| Output return loss | at least 10 dB | 9.29 dB | ss_hot, 0.5 nH | open, extracted core (11.42 dB on the schematic) |
 | Input P1dB, reference state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every corner | met, lower bound (sweep top) |
 | Input P1dB, maximum state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every corner | met, lower bound (sweep top) |
-| Static current, both rails, tt 27 C | at most 400 nA | 161.8 nA | code 16 | met |
-| Attenuation with PD high or vdd18 absent | at least 7.0 dB | 7.09 dB | ss_hot | met |
-| Settled function, whole circuit, tt | at least 0 dB margin | 0.208 dB | tt | met |
-| Settled function, whole circuit, corners | at least 0 dB margin | -0.112 dB | ff_cold | open (-0.055 dB at ss_hot) |
-| Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.0026 dB | ff_cold | met on the schematic (0.0017 dB at tt) |
-| Worst error (stretch) | within 0.25 dB | 0.704 dB | ff_cold | stretch, missed (0.023 dB at tt) |
-| Insertion-phase spread (stretch) | under 5 deg | 6.34 deg | ss_hot | stretch, missed |
-| Chain DC shift 1 us after a change | target 20 mV | 5.3 mV | ff_hot | design target, met |
+| Static current, both rails, tt 27 C | at most 400 nA | 158.2 nA | tt | met |
+| Attenuation with PD high or vdd18 absent | at least 7.0 dB | 7.23 dB | ss_hot | met (design target 7.3 dB missed at ss_hot and ss_cold) |
+| Settled function, whole circuit, tt | at least 0 dB margin | 0.183 dB | tt | met |
+| Settled function, whole circuit, corners | at least 0 dB margin | 0.098 dB | ss_cold | met |
+| Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.0012 dB | ff_hot | met |
+| Worst error (stretch), 1 nH | within 0.25 dB | 0.488 dB | ss_cold | stretch, missed |
+| Insertion-phase spread (stretch), 1 nH | under 5 deg | 6.50 deg | ff_cold | stretch, missed |
+| Chain DC shift 1 us after a change | target 20 mV | 10.4 mV | ss_hot | design target, met |
 
-The open rows and every part not built yet stand in signoff/pending.
+The drawn core is clean in KLayout's and Magic's DRC and matches its
+schematic in LVS (core.toml). The planted clamp fault and the planted layout
+fault are both caught in the same run. The open rows and every part not
+built yet stand in signoff/pending.
 
 ## 4. Set-up
 
