@@ -420,6 +420,12 @@ stay on the pending list with these figures. The next step is less wiring
 capacitance on the chain (narrower chain metal, buses off the wells) or
 narrower through switches, refitted on the extracted core.
 
+Of the design targets, the whole CI run on the extracted core meets the
+reference loss of at most 3.0 dB (2.75 dB, ss_hot with 0.5 nH) and the dip of
+at most 0.05 dB (0.0012 dB, ff_hot). It misses the error margin of 0.1 dB and
+the return loss of 12 dB (the figures above), and the power-down attenuation
+of 7.3 dB at ss_hot and ss_cold (7.23 and 7.26 dB, limit 7.0 dB).
+
 1.19 Chain level after a code change
 -------------------------------------
 
@@ -646,7 +652,10 @@ an otherwise idle machine, so its time is its CPU time.
      - about 30 s
      - 0.5
 
-The whole .ci/run took 9.1 minutes of wall time on 8 cores, 495 s of it in
+The transition bench, the longest, took 331 to 358 s a corner on the
+schematic core (commit 206b0bd, section 1.16) and takes 250 to 268 s on the
+extracted core with its fingers merged. The whole .ci/run took 9.1 minutes
+of wall time on 8 cores, 495 s of it in
 the specification check of signoff/spanstep.toml (report.json), and about 60
 CPU minutes in all: 57.3 minutes of simulation summed over the run folders
 and about 2 minutes of build, tests, DRC and LVS. On 2 cores that is about

@@ -65,7 +65,7 @@ areas and estimated wire loads. There is no model yet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Reference-state insertion loss, 2.5 GHz | at most 3.5 dB | 2.75 dB | ss_hot, 0.5 nH | met, extracted core |
+| Reference-state insertion loss, 2.5 GHz | at most 3.5 dB | 2.75 dB | ss_hot, 0.5 nH | met, extracted core (2.28 dB on the schematic) |
 | Core alone, reference-state loss (core.toml) | at most 3.5 dB | 2.76 dB | ss_hot, 0.5 nH | met, extracted core |
 | Attenuation error margin, 2.4 to 2.5 GHz | at least 0 dB | -0.067 dB | ss_cold, 0.5 nH | open, extracted core (0.048 dB worst on the schematic) |
 | Error margin, 20 mismatch samples at tt | at least 0 dB | 0.066 dB | tt, sample 19 | met, extracted core |
@@ -81,6 +81,10 @@ areas and estimated wire loads. There is no model yet.
 | Worst error (stretch), 1 nH | within 0.25 dB | 0.488 dB | ss_cold | stretch, missed |
 | Insertion-phase spread (stretch), 1 nH | under 5 deg | 6.50 deg | ff_cold | stretch, missed |
 | Chain DC shift 1 us after a change | target 20 mV | 10.4 mV | ss_hot | design target, met |
+
+The schematic figures in parentheses come from the sparam bench on the
+schematic core, with its wells at the extraction's area rule, before the core
+had its layout key (doc/design_notes.rst section 1.13).
 
 The drawn core is clean in KLayout's and Magic's DRC and matches its
 schematic in LVS (core.toml). The planted clamp fault and the planted layout
