@@ -82,7 +82,9 @@ areas and estimated wire loads. There is no model yet.
 | Insertion-phase spread (stretch), 1 nH | under 5 deg | 6.50 deg | ff_cold | stretch, missed |
 | Chain DC shift 1 us after a change | target 20 mV | 10.4 mV | ss_hot | design target, met |
 
-The schematic figures in parentheses come from the sparam bench on the
+signoff's row lines read "on the schematic" for a configuration of kind
+models even where the core is simulated from its extraction, as here. The
+schematic figures in parentheses come from the sparam bench on the
 schematic core, with its wells at the extraction's area rule, before the core
 had its layout key (doc/design_notes.rst section 1.13).
 
