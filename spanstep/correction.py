@@ -301,6 +301,11 @@ def _stamp_switch(nodal, nodes, switches, name, inserted_on, inserted, points):
 
 def core_y(chain, r1, r4, codes, points):
     """Y matrix at rf_in and rf_out of the core, shape (codes, points, 2, 2)."""
+    return core_nodal(chain, r1, r4, codes, points).ports("rf_in", "rf_out")
+
+
+def core_nodal(chain, r1, r4, codes, points):
+    """Nodal admittance of the whole core, every node kept."""
     corner = chain.corner
     frequency = chain.switches.frequency[points]
     omega = 2.0 * np.pi * frequency
@@ -362,7 +367,7 @@ def core_y(chain, r1, r4, codes, points):
                 if np.any(mask):
                     nodal.branch(vag, None, chain.switches.dummies[f"d{bit}", state][points], mask)
 
-    return nodal.ports("rf_in", "rf_out")
+    return nodal
 
 
 def chain_s(chain, r1, r4, codes=range(CODES), points=None):
@@ -528,14 +533,6 @@ def correct_minimax(chains, start_r1, start_r4, power=MINIMAX_POWER):
     ]
 
 
-def centre_chain(folder=DATA, shunt_cap_um=(None,) * BITS, extra_f=()):
-    corner = CORNERS["tt"]
-    return Chain(
-        load_switches(Path(folder) / corner.name), corner, lbond=corner.lbond,
-        shunt_cap_um=tuple(shunt_cap_um), extra_f=tuple(extra_f),
-    )
-
-
 # ------------------------------------------------------------------------------
 # Spread over corners and bond wire
 # ------------------------------------------------------------------------------
@@ -546,14 +543,6 @@ class Condition(NamedTuple):
     lbond: float
 
 
-SPREAD_CONDITIONS = (
-    Condition("tt",           "tt",      "tt",      1e-9),
-    Condition("ss_hot",       "ss_hot",  "ss_hot",  1e-9),
-    Condition("ff_cold",      "ff_cold", "ff_cold", 1e-9),
-    Condition("tt_lbond_0n5", "tt",      "tt",      0.5e-9),
-    Condition("tt_lbond_2n",  "tt",      "tt",      2e-9),
-)
-
 # every corner of the Ron spread at both ends of the bond wire range
 MINIMAX_CONDITIONS = tuple(
     Condition(f"{corner}_lbond_{label}", corner, corner, lbond)
@@ -561,46 +550,10 @@ MINIMAX_CONDITIONS = tuple(
     for label, lbond in (("0n5", 0.5e-9), ("1n", 1e-9), ("2n", 2e-9))
 )
 
-# each source of spread alone, against the centre
-BREAKDOWN = {
-    "corners":   SPREAD_CONDITIONS[:3],
-    "switches":  (SPREAD_CONDITIONS[0],
-                  Condition("ss_hot_switches", "ss_hot", "tt", 1e-9),
-                  Condition("ff_cold_switches", "ff_cold", "tt", 1e-9)),
-    "passives":  (SPREAD_CONDITIONS[0],
-                  Condition("ss_hot_passives", "tt", "ss_hot", 1e-9),
-                  Condition("ff_cold_passives", "tt", "ff_cold", 1e-9)),
-    "bond_wire": (SPREAD_CONDITIONS[0], *SPREAD_CONDITIONS[3:]),
-}
-
-
 def window_db(codes):
     """Error limit of each code, the half-width of its window."""
     codes = np.asarray(codes)
     return measure.ERROR_LIMIT_DB + measure.ERROR_LIMIT_FRACTION * STEP_DB * codes
-
-
-def spread(r1, r4, folder=DATA, conditions=SPREAD_CONDITIONS):
-    """Errors of every code per condition over the band, shape (conditions, codes, points)."""
-    switches = {}
-    errors = []
-    for condition in conditions:
-        if condition.switches not in switches:
-            switches[condition.switches] = load_switches(Path(folder) / condition.switches)
-        chain = Chain(switches[condition.switches], CORNERS[condition.passives], lbond=condition.lbond)
-        errors.append(code_errors(chain, r1, r4, None))
-    frequency = switches[conditions[0].switches].frequency
-    for data in switches.values():
-        if data.frequency.shape != frequency.shape or not np.allclose(data.frequency, frequency):
-            raise ValueError("switch data of the corners cover different frequencies")
-    return frequency, np.array(errors)
-
-
-def spread_share(errors):
-    """Peak-to-peak error of each code over conditions and band, over its full window."""
-    codes = np.arange(errors.shape[1])
-    peak = errors.max(axis=(0, 2)) - errors.min(axis=(0, 2))
-    return peak, peak / (2.0 * window_db(codes))
 
 
 # ------------------------------------------------------------------------------
@@ -719,19 +672,7 @@ def step_change_db(chain, r1, r4, scale=1.1, tracking=True, hz=CENTRE_HZ):
 def node_capacitance_f(chain, r1, r4, code=0, hz=CENTRE_HZ):
     """Capacitance to ground of each chain node in one code, other nodes moving with it."""
     point = chain.switches.index(hz)
-    saved = Nodal.ports
-    captured = {}
-
-    def keep(nodal, first, second):
-        captured["nodal"] = nodal
-        return saved(nodal, first, second)
-
-    Nodal.ports = keep
-    try:
-        core_y(chain, r1, r4, np.array([code]), np.array([point]))
-    finally:
-        Nodal.ports = saved
-    nodal = captured["nodal"]
+    nodal = core_nodal(chain, r1, r4, np.array([code]), np.array([point]))
     omega = 2.0 * np.pi * chain.switches.frequency[point]
     names = ["rf_in"] + [f"n{number}" for number in range(BITS + 1)] + ["rf_out"]
     return {name: float(np.imag(np.sum(nodal.y[0, 0, nodal.index[name], :])) / omega) for name in names}
@@ -748,43 +689,6 @@ def print_table(cells):
             f"X{bit:<5}{cell.loss_db:>9.2f}{cell.ideal_r1:>11.4f}{cell.ideal_r4:>11.3f}"
             f"{cell.r1:>11.4f}{cell.r4:>11.3f}{side:>9}"
         )
-
-
-def print_spread(frequency, errors, conditions=SPREAD_CONDITIONS):
-    codes = np.arange(errors.shape[1])
-    centre = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
-    limit = window_db(codes)[np.newaxis, :, np.newaxis]
-    print()
-    print(f"{'condition':<14}{'worst_2g45_db':>15}{'worst_band_db':>15}{'margin_band_db':>16}")
-    for condition, error in zip(conditions, errors):
-        print(
-            f"{condition.name:<14}{np.max(np.abs(error[1:, centre])):>15.4f}"
-            f"{np.max(np.abs(error[1:])):>15.4f}{np.min(limit[0, 1:] - np.abs(error[1:])):>16.4f}"
-        )
-
-    peak, share = spread_share(errors)
-    print()
-    print("errors at 2.45 GHz in dB; spread over conditions and band, share = spread / (2 x limit)")
-    names = "".join(f"{condition.name:>14}" for condition in conditions)
-    print(f"{'code':<6}{'limit_db':>11}{names}{'spread_db':>11}{'share':>8}")
-    for code in codes[1:]:
-        row = "".join(f"{error[code, centre]:>14.4f}" for error in errors)
-        print(f"{code:<6}{window_db(code):>11.4f}{row}{peak[code]:>11.4f}{share[code]:>8.3f}")
-
-    print()
-    worst = int(np.argmax(share[1:])) + 1
-    print(f"worst error over conditions and band = {np.max(np.abs(errors[:, 1:])):.4f} dB")
-    print(f"largest share of a window            = {share[worst]:.3f} (code {worst})")
-
-
-def print_breakdown(shares):
-    codes = [2**bit for bit in range(BITS)] + [CODES - 1]
-    print()
-    print("share of the window by source of spread, each alone against tt")
-    print(f"{'code':<6}{'cells':<16}" + "".join(f"{group:>11}" for group in shares))
-    for code in codes:
-        cells = "+".join(f"X{bit}" for bit in range(BITS) if code >> bit & 1)
-        print(f"{code:<6}{cells:<16}" + "".join(f"{share[code]:>11.3f}" for share in shares.values()))
 
 
 def print_margins(conditions, rows):

@@ -111,20 +111,10 @@ def test_two_port_keeps_its_orientation():
     assert backward.ports("a", "b")[0] == pytest.approx(y[0, ::-1, ::-1])
 
 
-def test_window_and_share():
+def test_window_of_each_code():
     assert correction.window_db(0) == pytest.approx(0.2)
     assert correction.window_db(31) == pytest.approx(0.5875)
-    errors = np.zeros((2, 32, 1))
-    errors[0, 31, 0] = 0.3
-    errors[1, 31, 0] = -0.2
-    errors[0, 4, 0] = -0.1
-    for order in (errors, errors[::-1]):
-        peak, share = correction.spread_share(order)
-        assert peak[31] == pytest.approx(0.5)
-        assert share[31] == pytest.approx(0.5 / 1.175)
-        assert peak[4] == pytest.approx(0.1)
-        assert share[4] == pytest.approx(0.1 / 0.5)
-        assert peak[1] == 0.0
+    assert correction.window_db([1, 4]) == pytest.approx([0.2125, 0.25])
 
 
 # ------------------------------------------------------------------------------
