@@ -659,7 +659,12 @@ of wall time on 8 cores, 495 s of it in
 the specification check of signoff/spanstep.toml (report.json), and about 60
 CPU minutes in all: 57.3 minutes of simulation summed over the run folders
 and about 2 minutes of build, tests, DRC and LVS. On 2 cores that is about
-30 minutes. About 70% of the CPU time of the transient benches goes into the
+30 minutes. The same design, rerun in a fresh clone on the last commit, took
+14.6 minutes of wall time, 801 s in the specification check (report.json)
+and 91 minutes summed over the run folders. ngspice's own analysis time rose
+alike (transition 421 to 468 s a corner against 249 to 267 s), so the
+machine ran slower in that run, and both stay inside 30 minutes and 150 CPU
+minutes. About 70% of the CPU time of the transient benches goes into the
 res_xhigh_po model, whose voltage-dependent body needs about 14 Newton
 iterations per time point against 3.5 with plain resistors. The 1 us slice
 of powerdown on the schematic and on the merged and per-finger extracted
