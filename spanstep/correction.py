@@ -291,6 +291,15 @@ def _inserted(codes, bit):
     return ((np.asarray(codes) >> bit) & 1).astype(bool)
 
 
+def shunt_impedance(r4, side, omega, corner):
+    """R4, with the MIM of a capped cell and its feed across it in series, per frequency."""
+    impedance = np.full(np.shape(omega), poly_ohm(r4, SHUNT_WIDTH_UM, corner), dtype=complex)
+    if side is not None:
+        feed = 1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio)
+        impedance += 1.0 / (1j * omega * mim_farad(side, side, corner) + feed)
+    return impedance
+
+
 def _stamp_switch(nodal, nodes, switches, name, inserted_on, inserted, points):
     """Switch on where inserted equals inserted_on, off elsewhere."""
     for state, mask in (("on", inserted == inserted_on), ("off", inserted != inserted_on)):
@@ -346,11 +355,7 @@ def core_nodal(chain, r1, r4, codes, points):
         nodal.branch(middle, b, np.full(frequency.shape, arm))
         through = (a, b, f"k{bit}") if chain.switches.tracked(bit) else (a, b)
         nodal.branch(a, through[-1], np.full(frequency.shape, 1.0 / poly_ohm(r1[bit], BRIDGE_WIDTH_UM, corner)))
-        shunt_z = np.full(frequency.shape, poly_ohm(r4[bit], SHUNT_WIDTH_UM, corner), dtype=complex)
-        side = chain.shunt_cap_um[bit]
-        if side is not None:
-            shunt_z += 1.0 / (1j * omega * mim_farad(side, side, corner) + 1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio))
-        nodal.branch(middle, shunt, 1.0 / shunt_z)
+        nodal.branch(middle, shunt, 1.0 / shunt_impedance(r4[bit], chain.shunt_cap_um[bit], omega, corner))
         nodal.branch(middle, None, 1j * omega * chain.middle_f)
         _stamp_switch(nodal, through, chain.switches, f"t{bit}", False, inserted, points)
         _stamp_switch(nodal, (shunt, vag), chain.switches, f"s{bit}", True, inserted, points)
@@ -392,11 +397,7 @@ def cell_match(chain, bit, r1, r4, point):
     nodal.branch("a", "m", np.array([arm]))
     nodal.branch("m", "b", np.array([arm]))
     nodal.branch("a", through[-1], np.array([1.0 / poly_ohm(r1, BRIDGE_WIDTH_UM, corner)]))
-    shunt_z = poly_ohm(r4, SHUNT_WIDTH_UM, corner) + 0j
-    side = chain.shunt_cap_um[bit]
-    if side is not None:
-        shunt_z += 1.0 / (1j * omega * mim_farad(side, side, corner) + 1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio))
-    nodal.branch("m", "x", 1.0 / np.atleast_1d(shunt_z))
+    nodal.branch("m", "x", 1.0 / shunt_impedance(r4, chain.shunt_cap_um[bit], omega, corner))
     nodal.branch("m", None, 1j * omega * chain.middle_f)
     if vag is not None:
         nodal.branch(vag, None, 1j * omega * chain.vag_blocks * mim_farad(100.0, 100.0, corner))
