@@ -1,21 +1,13 @@
 # ==============================================================================
 # parasitics.py   chain capacitance read back from the extracted core
 # ==============================================================================
-import re
 from collections import Counter
 from pathlib import Path
 
+from spanstep import merge, netlist, post
+
 # nets that are AC ground for the chain: supplies, bias and the driven gate lines
 AC_GROUNDS = {"vss", "vddh", "vbias", "vwell"} | {f"{line}{bit}" for line in ("gt", "gs") for bit in range(5)}
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-VALUE = re.compile(r"([0-9.]+(?:e[+-]?[0-9]+)?)([afpnum]?)", re.IGNORECASE)
-
-
-def farad(text, where):
-    match = VALUE.fullmatch(text)
-    if not match:
-        raise ValueError(f"{where}: {text!r} is not a capacitance")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
 def read(path):
@@ -25,7 +17,7 @@ def read(path):
         raise ValueError(f"missing file {path}")
     capacitors, resistors, mims = [], [], []
     inside = False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(merge.logical_lines(path.read_text()), 1):
         # Magic marks a capacitor on an undriven net with a trailing comment
         fields = line.split("**")[0].split()
         if not fields or fields[0].startswith("*"):
@@ -38,10 +30,11 @@ def read(path):
         elif inside and word.startswith("c"):
             if len(fields) != 4:
                 raise ValueError(f"{path}:{number}: capacitor with {len(fields)} fields")
-            capacitors.append((fields[1], fields[2], farad(fields[3], f"{path}:{number}")))
+            capacitors.append((fields[1], fields[2], post.parse_number(fields[3], f"{path}:{number}")))
         elif inside and word.startswith("x") and "sky130_fd_pr__res_generic_po" in fields:
-            params = dict(field.split("=", 1) for field in fields if "=" in field)
-            resistors.append((fields[1], fields[2], float(params["w"]), float(params["l"])))
+            _, params = netlist.split_parameters(fields[3:])
+            size = tuple(netlist.value(params[key], {}) for key in ("w", "l"))
+            resistors.append((fields[1], fields[2], *size))
         elif inside and word.startswith("x") and "sky130_fd_pr__cap_mim_m3_1" in fields:
             mims.append((fields[1], fields[2]))
     if not capacitors or not resistors:
