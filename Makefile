@@ -177,8 +177,8 @@ $(CROSSING_RUNS):
 	$(SIGNOFF) sim benches/crossings.toml $(firstword $(subst ., ,$(notdir $@))) \
 	  --corner $(lastword $(subst ., ,$(notdir $@))) -j 1 --out $@ || [ $$? -eq 1 ]
 
-# The run folders are made anew each time, because they do not follow the
-# design's files.
+# Both targets empty their run folders first, so that each table comes from
+# its own run alone.
 mismatch-corners: all
 	rm -rf $(MISMATCH_RUNS)
 	$(MAKE) $(MISMATCH_RUNS)
