@@ -52,8 +52,8 @@ Xrd    vddh  dnwell vss sky130_fd_pr__res_high_po w=0.35 l=33
 * ------------------------------------------------------------------------------
 * Charge dummy
 * ------------------------------------------------------------------------------
-* MOS capacitor on vag with its gate on the line that turns its cell's larger
-* switch off. A bit change then puts into the vag feed the charge that its
+* MOS capacitor on vag with its gate on the line of its cell's smaller
+* switch. A bit change then puts into the vag feed the charge that its
 * switches move through the chain feed, and vbias stays put. On vag it loads
 * no RF node.
 .subckt spanstep_dummy n g vwell vddh vss w=100 nf=10
