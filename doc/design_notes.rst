@@ -232,7 +232,19 @@ the instance's nodes, and every deck of the whole macro includes it. The
 capped cells' feed is now 20 kohm of res_high_po across the MIM, which holds
 the MIM's inner node at the chain's level. Diode-connected clamp stacks on
 vbias and vwell were tried first. They did not prevent the root and leaked
-40 nA at ff_hot, so they were dropped.
+40 nA at ff_hot, so they were dropped. On the extracted core, which has no
+well diodes, codes 12 and 14 at tt and most codes at ff_cold then settled
+with the p-wells near -2e8 V, because a res_xhigh_po feed was each well's
+only DC path. The well feeds are now 30 kohm of res_high_po (w 0.35, l 33).
+
+1.14a Probe of the chain on the extracted core
+----------------------------------------------
+
+The sequence and transition benches read the chain's DC level at
+xdut.xcore.n2, which the extracted netlist named by position, so every run
+failed with "no such vector vchain". layout/core.py now labels that node n2.
+Magic makes every label a port, so spanstep/merge.py keeps a labelled net
+that the schematic has no port for as an inner net.
 
 1.15 First drawn core
 ---------------------
