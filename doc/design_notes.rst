@@ -237,15 +237,6 @@ well diodes, codes 12 and 14 at tt and most codes at ff_cold then settled
 with the p-wells near -2e8 V, because a res_xhigh_po feed was each well's
 only DC path. The well feeds are now 30 kohm of res_high_po (w 0.35, l 33).
 
-1.14a Probe of the chain on the extracted core
-----------------------------------------------
-
-The sequence and transition benches read the chain's DC level at
-xdut.xcore.n2, which the extracted netlist named by position, so every run
-failed with "no such vector vchain". layout/core.py now labels that node n2.
-Magic makes every label a port, so spanstep/merge.py keeps a labelled net
-that the schematic has no port for as an inner net.
-
 1.15 First drawn core
 ---------------------
 
@@ -450,6 +441,15 @@ have settled, and with 10 kohm on about 40 pF each that took longer than
 about 130 ns and cost about 0.07 dB of loss in every state. The sequence
 bench then read 6.7 mV at tt and 4.2 mV at ff_hot (``signoff sim
 signoff/spanstep.toml sequence --corner tt,ff_hot``, extracted core).
+
+1.20 Probe of the chain on the extracted core
+---------------------------------------------
+
+The sequence and transition benches read the chain's DC level at
+xdut.xcore.n2, which the extracted netlist named by position, so every run
+failed with "no such vector vchain". layout/core.py now labels that node n2.
+Magic makes every label a port, so spanstep/merge.py keeps a labelled net
+that the schematic has no port for as an inner net.
 
 2. Switch figures
 =================
