@@ -191,8 +191,8 @@ def rl_out_db(s):
     return _return_loss(_s_set(s)[..., 1, 1], "S22")
 
 
-def phase_spread_deg(frequency, s, reference_hz=REFERENCE_HZ):
-    """Spread of the insertion phase against code 0, wrapped to (-180, 180]."""
+def insertion_phase_deg(frequency, s, reference_hz=REFERENCE_HZ):
+    """Insertion phase of every code against code 0, wrapped to (-180, 180]."""
     s = _s_set(s)
     index = _reference_index(frequency, s, reference_hz)
     s21 = s[:, index, 1, 0]
@@ -200,6 +200,11 @@ def phase_spread_deg(frequency, s, reference_hz=REFERENCE_HZ):
         raise ValueError("S21 is zero, its phase is undefined")
     phase = np.degrees(np.angle(s21 / s21[0]))
     phase[phase <= -180.0] += 360.0
+    return phase
+
+
+def phase_spread_deg(frequency, s, reference_hz=REFERENCE_HZ):
+    phase = insertion_phase_deg(frequency, s, reference_hz)
     return float(np.max(phase) - np.min(phase))
 
 
@@ -404,7 +409,7 @@ def powerdown_figures(time, vsrc, vout, windows, carrier_hz=CARRIER_HZ):
     return figures
 
 
-def _settled_gains(time, vsrc, vout, settled, carrier_hz):
+def settled_gains(time, vsrc, vout, settled, carrier_hz):
     """Mean gain in dB over the periods of each (code, start, stop) window, by code."""
     codes = [_count(code, "settled code", 0) for code, _, _ in settled]
     if len(set(codes)) != len(codes):
@@ -426,16 +431,16 @@ def _dips(time, vsrc, vout, gains, dips, carrier_hz):
     gain in the window less the higher settled gain of the two codes."""
     values = []
     for source_code, target_code, start, stop in dips:
-        settled_gains = []
+        levels = []
         for code in (source_code, target_code):
             code = _count(code, "dip code", 0)
             if code not in gains:
                 raise ValueError(f"a dip refers to code {code}, which has no settled window")
-            settled_gains.append(gains[code])
+            levels.append(gains[code])
         label = f"dip {source_code} to {target_code}"
         centres, gain = period_gain_db(time, vsrc, vout, carrier_hz, start, stop, label)
         worst = int(np.argmax(gain))
-        values.append((float(gain[worst]) - max(settled_gains), float(centres[worst])))
+        values.append((float(gain[worst]) - max(levels), float(centres[worst])))
     return values
 
 
@@ -448,7 +453,7 @@ def sequence_figures(time, vsrc, vout, vchain, settled, shifts, carrier_hz=CARRI
     _unique([_name(name, "shift") for name, _, _ in shifts], "shift")
 
     # attenuation of each settled code
-    mean_gain = _settled_gains(time, vsrc, vout, settled, carrier_hz)
+    mean_gain = settled_gains(time, vsrc, vout, settled, carrier_hz)
     if 0 not in mean_gain:
         raise ValueError("no settled window at code 0")
     if max(mean_gain) == 0:
@@ -483,7 +488,7 @@ def transition_figures(time, vsrc, vout, settled, dips, carrier_hz=CARRIER_HZ):
         raise ValueError(f"{len(settled)} settled windows, one for each of the two codes needed")
     if not dips:
         raise ValueError("no dip window")
-    gains = _settled_gains(time, vsrc, vout, settled, carrier_hz)
+    gains = settled_gains(time, vsrc, vout, settled, carrier_hz)
     pairs = {(source_code, target_code) for source_code, target_code, _, _ in dips}
     if len(pairs) != 1:
         raise ValueError("the dip windows name more than one change")

@@ -156,12 +156,15 @@ def sparam(folder, codes=CODES, reference_hz=measure.REFERENCE_HZ):
     return measure.sparam_figures(frequency, s, reference_hz)
 
 
+def read_compression(folder, state):
+    return read_columns(Path(folder) / f"compression_{state}.txt", real_names=["time", "vsrc", "vout"])
+
+
 def compression(folder, carrier_hz, periods_per_step, settle_periods):
     figures = {}
     flags = {}
     for state in ("ref", "max"):
-        path = Path(folder) / f"compression_{state}.txt"
-        columns = read_columns(path, real_names=["time", "vsrc", "vout"])
+        columns = read_compression(folder, state)
         point = measure.compression_point(
             columns["time"], columns["vsrc"], columns["vout"], carrier_hz, periods_per_step, settle_periods
         )
@@ -185,9 +188,15 @@ def sequence(folder, carrier_hz):
     )
 
 
-def transition(folder, carrier_hz):
-    columns = read_columns(Path(folder) / "transition.txt", real_names=["time", "vsrc", "vout"])
+def read_transition(folder, chain=False):
+    names = ["time", "vsrc", "vout"] + (["vchain"] if chain else [])
+    columns = read_columns(Path(folder) / "transition.txt", real_names=names)
     settled, dips = read_code_segments(Path(folder) / "segments.txt", ["settled", "dip"])
+    return columns, settled, dips
+
+
+def transition(folder, carrier_hz):
+    columns, settled, dips = read_transition(folder)
     return measure.transition_figures(
         columns["time"], columns["vsrc"], columns["vout"], settled, dips, carrier_hz,
     )

@@ -7,7 +7,6 @@ from the transition.txt and segments.txt that the run wrote."""
 import argparse
 import sys
 import textwrap
-from pathlib import Path
 
 import numpy as np
 
@@ -20,14 +19,9 @@ TARGET_DB = 0.05
 def run_periods(folder, start, stop, carrier_hz=measure.CARRIER_HZ):
     """Period centres, attenuation above the lesser settled state in dB, and
     the chain level against its first period in mV, over start to stop."""
-    folder = Path(folder)
-    columns = post.read_columns(folder / "transition.txt", real_names=["time", "vsrc", "vout", "vchain"])
-    settled, _ = post.read_code_segments(folder / "segments.txt", ["settled", "dip"])
+    columns, settled, _ = post.read_transition(folder, chain=True)
     time, vsrc, vout = columns["time"], columns["vsrc"], columns["vout"]
-    lesser_gain = max(
-        float(np.mean(measure.period_gain_db(time, vsrc, vout, carrier_hz, first, last)[1]))
-        for _, first, last in settled
-    )
+    lesser_gain = max(measure.settled_gains(time, vsrc, vout, settled, carrier_hz).values())
     centres, gain = measure.period_gain_db(time, vsrc, vout, carrier_hz, start, stop)
     period = 1.0 / carrier_hz
     chain = np.array([

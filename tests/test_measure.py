@@ -92,6 +92,15 @@ def test_phase_spread_known_answer():
     assert measure.phase_spread_deg(FREQUENCY, s, reference_hz=2.4e9) == pytest.approx(40.0, abs=1e-9)
 
 
+def test_insertion_phase_against_code_zero():
+    phase = np.zeros((3, 3))
+    phase[:, 2] = [-30.0, -32.0, -27.0]
+    phase[1, 0] = 40.0
+    s = s_set(ideal_loss(3), phase_deg=phase)
+    assert measure.insertion_phase_deg(FREQUENCY, s) == pytest.approx([0.0, -2.0, 3.0], abs=1e-9)
+    assert measure.insertion_phase_deg(FREQUENCY, s, reference_hz=2.4e9) == pytest.approx([0.0, 40.0, 0.0], abs=1e-9)
+
+
 def test_phase_spread_wraps():
     phase = np.zeros((3, 3))
     phase[:, 2] = [10.0, 10.0 + 175.0, 10.0 - 178.0]
