@@ -9,7 +9,8 @@ KLAYOUT    ?= klayout
 SIGNOFF    ?= signoff
 BUILD      := build
 
-.PHONY: all rtl venv carriers layout extracted picture test sparam signoff transition-plot switch-data sizing crossings mismatch-corners clean
+.PHONY: all rtl venv carriers layout extracted picture test sparam signoff transition-plot datasheet-plots switch-data \
+        sizing crossings mismatch-corners clean
 
 all: rtl venv carriers layout extracted
 
@@ -127,6 +128,17 @@ TRANSITION_TITLE ?= transition bench at ff_cold, $(TRANSITION_RUNS)
 transition-plot: venv
 	$(BUILD)/venv/bin/python -m spanstep.transition_plot --output doc/transition_ff_cold.png \
 	  --title "$(TRANSITION_TITLE)" $(TRANSITION_RUNS)
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from a whole sign-off run
+# ------------------------------------------------------------------------------
+# RUNS is the spec folder that a whole `signoff run signoff/spanstep.toml`
+# leaves, and DATASHEET_RUN names that run on every plot.
+RUNS          ?= $(BUILD)/signoff/spanstep/spec
+DATASHEET_RUN ?= signoff run signoff/spanstep.toml
+
+datasheet-plots: venv
+	$(BUILD)/venv/bin/python -m spanstep.datasheet_plots --runs $(RUNS) --run "$(DATASHEET_RUN)" doc
 
 # ------------------------------------------------------------------------------
 # Switch data and cell sizing
