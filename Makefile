@@ -9,7 +9,7 @@ KLAYOUT    ?= klayout
 SIGNOFF    ?= signoff
 BUILD      := build
 
-.PHONY: all rtl venv carriers layout extracted picture test sparam signoff transition-plot switch-data sizing crossings mismatch-corners clean
+.PHONY: all rtl venv carriers layout extracted picture test sparam signoff logic transition-plot switch-data sizing crossings mismatch-corners clean
 
 all: rtl venv carriers layout extracted
 
@@ -94,7 +94,7 @@ venv: $(BUILD)/venv/installed
 
 $(BUILD)/venv/installed: pyproject.toml
 	$(PYTHON) -m venv $(BUILD)/venv
-	$(BUILD)/venv/bin/pip install -e '.[test,plot]'
+	$(BUILD)/venv/bin/pip install -e '.[test,plot,logic]'
 	touch $@
 
 # ------------------------------------------------------------------------------
@@ -113,6 +113,12 @@ sparam: all
 signoff: all
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/spanstep.toml
+
+# ------------------------------------------------------------------------------
+# Sequencer bench and reset test
+# ------------------------------------------------------------------------------
+logic: venv
+	$(BUILD)/venv/bin/python tb/logic.py
 
 # ------------------------------------------------------------------------------
 # Period-by-period plot of the transition bench at ff_cold
@@ -192,5 +198,5 @@ $(MISMATCH_RUNS):
 # Cleaning
 # ------------------------------------------------------------------------------
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/venv $(BUILD)/layout benches/carrier_burst.sp benches/carrier_sequence.sp \
+	rm -rf $(BUILD)/rtl $(BUILD)/venv $(BUILD)/layout $(BUILD)/logic benches/carrier_burst.sp benches/carrier_sequence.sp \
 	       benches/carrier_transition.sp
