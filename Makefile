@@ -9,7 +9,7 @@ KLAYOUT    ?= klayout
 SIGNOFF    ?= signoff
 BUILD      := build
 
-.PHONY: all rtl venv carriers layout extracted picture test sparam signoff logic transition-plot switch-data sizing crossings mismatch-corners clean
+.PHONY: all rtl venv carriers layout extracted picture test sparam signoff logic flow transition-plot switch-data sizing crossings mismatch-corners clean
 
 all: rtl venv carriers layout extracted
 
@@ -115,10 +115,14 @@ signoff: all
 	$(SIGNOFF) run signoff/spanstep.toml
 
 # ------------------------------------------------------------------------------
-# Sequencer bench and reset test
+# Sequencer bench, reset test and flow
 # ------------------------------------------------------------------------------
+# The flow runs on every core unless NUM_CORES is given.
 logic: venv
 	$(BUILD)/venv/bin/python tb/logic.py
+
+flow: venv
+	$(BUILD)/venv/bin/python flow/run.py
 
 # ------------------------------------------------------------------------------
 # Period-by-period plot of the transition bench at ff_cold
@@ -198,5 +202,5 @@ $(MISMATCH_RUNS):
 # Cleaning
 # ------------------------------------------------------------------------------
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/venv $(BUILD)/layout $(BUILD)/logic benches/carrier_burst.sp benches/carrier_sequence.sp \
+	rm -rf $(BUILD)/rtl $(BUILD)/venv $(BUILD)/layout $(BUILD)/logic $(BUILD)/flow benches/carrier_burst.sp benches/carrier_sequence.sp \
 	       benches/carrier_transition.sp
