@@ -111,12 +111,18 @@ doc/design_notes.rst: `make crossings` runs the block benches at the crossing
 corners of benches/crossings.toml, and `make mismatch-corners` runs the 20
 mismatch samples of the sparam bench at ss_hot and ff_cold. The project needs
 these tools on the machine: `signoff` (the project's sign-off command),
-ngspice 45 with its XSPICE d_cosim bridge, Icarus Verilog, Magic, GNU make
-and Python 3.11 with venv. The Python packages are numpy, scipy, scikit-rf,
-pytest and matplotlib, installed into build/venv from PyPI. The core is drawn by
-layout/core.py with the klayout.db module of the machine's $PYTHON_EXE, and
-checked with Magic and netgen through `signoff`. cocotb is not used yet,
-because the logic bench is still to come.
+ngspice 45 with its XSPICE d_cosim bridge, Icarus Verilog, Magic, OpenROAD
+and Yosys with the OpenROAD flow scripts in $FLOW_HOME, GNU make and Python
+3.11 with venv. The Python packages are numpy, scipy, scikit-rf, pytest,
+matplotlib and cocotb, installed into build/venv from PyPI. The core is drawn
+by layout/core.py with the klayout.db module of the machine's $PYTHON_EXE, and
+checked with Magic and netgen through `signoff`.
+
+The sequencer has two targets of its own. `make logic` runs its cocotb bench
+against the reference model in tb/reference.py and its reset test in Icarus,
+and `make flow` takes it through the stock flow on sky130hd and times the
+routed result at the slow and fast corners with a 5% derate. The flow uses
+every core unless NUM_CORES is set, and leaves its GDS under build/flow.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item stands in signoff/pending with its reason,
@@ -131,6 +137,8 @@ The repository is laid out as below.
 | design/ | one SPICE subcircuit per block, and the top level spanstep.sp |
 | layout/ | the klayout.db script that draws the core, and its picture script |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| tb/ | the sequencer's cocotb bench, reference model and reset test |
+| flow/ | the sequencer's flow settings, constraints and timing script |
 | benches/ | ngspice testbenches and the bench carrier generator |
 | spanstep/ | sizing function and correction, cascade, measurements |
 | tests/ | pytest tests, with inputs in tests/cases |
