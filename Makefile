@@ -9,8 +9,8 @@ KLAYOUT    ?= klayout
 SIGNOFF    ?= signoff
 BUILD      := build
 
-.PHONY: all rtl venv carriers layout extracted picture test sparam signoff transition-plot datasheet-plots switch-data \
-        sizing crossings mismatch-corners clean
+.PHONY: all rtl venv carriers layout extracted picture test sparam signoff logic flow transition-plot datasheet-plots \
+        switch-data sizing crossings mismatch-corners clean
 
 all: rtl venv carriers layout extracted
 
@@ -95,7 +95,7 @@ venv: $(BUILD)/venv/installed
 
 $(BUILD)/venv/installed: pyproject.toml
 	$(PYTHON) -m venv $(BUILD)/venv
-	$(BUILD)/venv/bin/pip install -e '.[test,plot]'
+	$(BUILD)/venv/bin/pip install -e '.[test,plot,logic]'
 	touch $@
 
 # ------------------------------------------------------------------------------
@@ -114,6 +114,16 @@ sparam: all
 signoff: all
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/spanstep.toml
+
+# ------------------------------------------------------------------------------
+# Sequencer bench, reset test and flow
+# ------------------------------------------------------------------------------
+# The flow runs on every core unless NUM_CORES is given.
+logic: venv
+	$(BUILD)/venv/bin/python tb/logic.py
+
+flow: venv
+	$(BUILD)/venv/bin/python flow/run.py
 
 # ------------------------------------------------------------------------------
 # Period-by-period plot of the transition bench at ff_cold
@@ -204,5 +214,5 @@ $(MISMATCH_RUNS):
 # Cleaning
 # ------------------------------------------------------------------------------
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/venv $(BUILD)/layout benches/carrier_burst.sp benches/carrier_sequence.sp \
+	rm -rf $(BUILD)/rtl $(BUILD)/venv $(BUILD)/layout $(BUILD)/logic $(BUILD)/flow benches/carrier_burst.sp benches/carrier_sequence.sp \
 	       benches/carrier_transition.sp
