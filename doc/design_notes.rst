@@ -451,6 +451,19 @@ failed with "no such vector vchain". layout/core.py now labels that node n2.
 Magic makes every label a port, so spanstep/merge.py keeps a labelled net
 that the schematic has no port for as an inner net.
 
+1.21 Transition dip at the slow corners
+---------------------------------------
+
+The plot of the transition bench (``make datasheet-plots`` on the CI run of
+commit 6de7b7a, extracted core) showed that at ss_cold and ss_hot the worst
+period of the dip window is its first one, at 6.035 us, about 5 ns after the
+carrier burst starts and before the sequencer's first edge at 6.05 us. The
+figure there (0.0005 and 0.0010 dB) is the burst's own start-up, which fades
+within a few periods. At tt, ff_cold and ff_hot the worst period follows the
+6.05 us edge. Both are far under the 0.1 dB limit, so the window was kept as
+it is. The settled losses of codes 15 and 16 in the transition bench agree
+with the sparam runs at 2.45 GHz within 0.005 dB at every corner.
+
 2. Switch figures
 =================
 
