@@ -52,6 +52,9 @@ MIM_SPACE      = 1.34   # capm to met3 of another net, Magic's capm.11
 FEED_GAP       = 1.5    # R4 to the MIM's feed resistor below it
 FEED_SHIFT     = 1.0    # feed resistor left of R4's near head
 RETURN_SHIFT   = 1.0    # feed's return line left of the feed
+R1_LIFT        = 1.5    # tracked cell's R1 above the through switch's hvi edge
+R1_GAP         = 1.0    # capped cell's R1 right of the through switch's hvi edge
+DROP           = 1.0    # met2 from R1's heads down to the drain buses
 
 
 def snap(value):
@@ -372,7 +375,7 @@ class Cell:
             self.through = [(through, "a"), (tracking, "k")]
             self.feeds_t["gatek"] = devices.resistor(f"{name}.Xthru.Xrk")
         else:
-            self.through = [(through, "b")]
+            self.through = [(through, "a")]
         shunt, self.finger_s = devices.fingers(f"{name}.Xshunt.Xm")
         self.shunt = [(shunt, "vag")]
         self.feeds_s = {"gate": devices.resistor(f"{name}.Xshunt.Xrg"),
@@ -418,21 +421,22 @@ class Cell:
         self.gt_return_x = self.dummy_x + self.rings_d.hvi.x1 - WELL_SPACE / 2
         arms_right = self.arms_x + 2 * self.arm_length + 1.0
 
-        # through switch, its chain wires and R1
-        self.b_offset = 5.0 if self.tracked else 3.5
+        # through switch and its chain wires; a capped cell's R1 stands between
+        # the switch and the b line, which runs down its far head
+        if self.tracked:
+            self.b_offset = 3.5
+        else:
+            self.b_offset = R1_GAP + GENERIC_HEAD + self.r1[2] + GENERIC_HEAD / 2
         self.through_x = max(LANE - self.rings_t.hvi.x1,
                              arms_right + 3.0 - self.b_offset - self.rings_t.hvi.x2)
         right = self.through_x + self.rings_t.hvi.x2
         self.a_x = LANE / 2
-        self.k_x = right + 2.0
         self.b_x = right + self.b_offset
-        self.r1_right = (self.k_x if self.tracked else self.b_x) - 2.0
-        if self.r1_right - self.r1[2] - 2 * GENERIC_HEAD < self.a_x + 2.0:
-            raise ValueError(f"{self.name}: no room for R1")
+        self.r1_x = right + R1_GAP + GENERIC_HEAD
 
         # dummy gate on gt: a line up between shunt and dummy, clear of the through switch
         if self.dummy_gate == f"gt{self.index}":
-            if self.gt_return_x - LINE / 2 < max(self.b_x, self.k_x) + RF_LINE / 2 + 1.0:
+            if self.gt_return_x - LINE / 2 < self.b_x + RF_LINE / 2 + 1.0:
                 raise ValueError(f"{self.name}: no room for the dummy's gate line beside the through switch")
 
         # MIM over the arms, its feed resistor below R4's near head
@@ -443,6 +447,11 @@ class Cell:
             if self.rf_x + self.rf[1] / 2 + 0.5 > self.vag_s_x - RF_LINE / 2:
                 raise ValueError(f"{self.name}: no room for the MIM's feed left of the vag line")
         self.width = snap(max(right + LANE, self.vag_d_x + LANE / 2, arms_right + 3.0))
+
+    @property
+    def reach_up(self):
+        """Height of the arms, or of the MIM with its stack on the middle node, above the chain row."""
+        return max(self.arm[1] / 2, self.mim[1] / 2 + 1.1 if self.capped else 0.0)
 
     @property
     def through_height(self):
@@ -479,6 +488,16 @@ def feed_bank(canvas, feeds, pins, down):
         canvas.stack(far, "met1", "met2")
         ends[name] = point(far.center().x, far.center().y)
     return ends
+
+
+def drop(canvas, head, bus, jog_y):
+    """R1's head carried down on met2 into a drain bus, with a jog above the bus to reach it."""
+    x = head.center().x
+    land = snap(min(max(x, bus.left + DROP), bus.right - DROP))
+    wire(canvas, "met2", point(x, head.center().y), point(x, jog_y - DROP / 2), DROP)
+    if abs(land - x) > 1e-6:
+        wire(canvas, "met2", point(x, jog_y), point(land, jog_y), DROP)
+    wire(canvas, "met2", point(land, jog_y + DROP / 2), point(land, bus.center().y), DROP)
 
 
 def to_bus(canvas, start, y):
@@ -530,26 +549,35 @@ def draw_cell(canvas, cell, x0, rows):
         to_bus(canvas, ends["gatek"], rows.vddh_top)
 
     # through switch to the chain
-    a_x, b_x, k_x = x0 + cell.a_x, x0 + cell.b_x, x0 + cell.k_x
-    if cell.tracked:
-        a_top = exit_to(canvas, through["near"][0], a_x)
-        k_top = exit_to(canvas, through["near"][1], k_x)
-        b_top = exit_to(canvas, through["far"], b_x)
-        wire(canvas, "met3", k_top, point(k_x, rows.r1), RF_LINE)
-    else:
-        a_top = exit_to(canvas, through["far"], a_x)
-        b_top = exit_to(canvas, through["near"][0], b_x)
+    a_x, b_x = x0 + cell.a_x, x0 + cell.b_x
+    bus_a = through["near"][0]
+    a_top = exit_to(canvas, bus_a, a_x)
+    b_top = exit_to(canvas, through["far"], b_x)
     wire(canvas, "met3", a_top, point(a_x, rows.chain), RF_LINE)
-    wire(canvas, "met3", b_top, point(b_x, rows.chain), RF_LINE)
 
-    # bridge resistor R1
+    # bridge resistor R1: in a tracked cell above the gap between the a and k
+    # buses, in a capped cell beside the switch from the a bus to the b line,
+    # so that no node needs a line across the cell
     kind, width, length = cell.r1
-    r1_x = x0 + cell.r1_right - length - GENERIC_HEAD
-    head_a, head_b = resistor(canvas.moved(r1_x, rows.r1 - width / 2), kind, width, length)
-    for head, x in ((head_a, a_x), (head_b, k_x if cell.tracked else b_x)):
-        canvas.stack(head, "met1", "met2")
-        wire(canvas, "met2", point(head.center().x, rows.r1), point(x, rows.r1), RF_LINE)
-        joint(canvas, point(x, rows.r1), RF_LINE, "met2", "met3")
+    if cell.tracked:
+        bus_k = through["near"][1]
+        r1_x, r1_y = (bus_a.right + bus_k.left) / 2 - length / 2, R1_LIFT
+    else:
+        r1_x, r1_y = x0 + cell.r1_x, bus_a.top - width
+    head_a, head_b = resistor(canvas.moved(r1_x, r1_y), kind, width, length)
+    if cell.tracked:
+        for head in (head_a, head_b):
+            canvas.stack(head, "met1", "met2")
+        # jogs halfway between the buses and the hvi edge at y = 0
+        jog_y = snap(bus_a.top / 2)
+        for head, bus in ((head_a, bus_a), (head_b, bus_k)):
+            drop(canvas, head, bus, jog_y)
+    else:
+        canvas.stack(db.DBox(head_a.left, bus_a.bottom, head_a.right, bus_a.top), "met1", "met2")
+        canvas.rect("met2", bus_a.right - 0.5, bus_a.bottom, head_a.right, bus_a.top)
+        canvas.stack(db.DBox(head_b.left, head_b.bottom, head_b.right, head_b.bottom + 1.5), "met1", "met2")
+        wire(canvas, "met2", point(b_x, head_b.bottom + 1.5), b_top, DROP)
+    wire(canvas, "met3", b_top, point(b_x, rows.chain), RF_LINE)
 
     # arms, drawn alike side by side
     kind, width, length = cell.arm
@@ -557,9 +585,18 @@ def draw_cell(canvas, cell, x0, rows):
     arm_a = resistor(canvas.moved(arm_x, rows.chain - width / 2), kind, width, length)
     arm_b = resistor(canvas.moved(arm_x + cell.arm_length + 1.0, rows.chain - width / 2), kind, width, length)
     middle = canvas.rect("met1", arm_a[1].left, arm_a[1].bottom, arm_b[0].right, arm_a[1].top)
-    for head, end in ((arm_a[0], x0), (arm_b[1], x0 + cell.width)):
-        canvas.stack(head, "met1", "met3")
-        wire(canvas, "met3", point(head.center().x, rows.chain), point(end, rows.chain), RF_WIDE)
+    canvas.stack(arm_a[0], "met1", "met3")
+    canvas.stack(arm_b[1], "met1", "met3")
+    wire(canvas, "met3", point(arm_a[0].center().x, rows.chain), point(x0, rows.chain), RF_WIDE)
+    if cell.tracked:
+        # arm b straight up to the source bus, and only b's own line on to the next cell
+        far = through["far"]
+        up = point(arm_b[1].center().x, far.center().y)
+        wire(canvas, "met3", point(up.x, rows.chain), up, RF_LINE)
+        joint(canvas, up, RF_LINE, "met2", "met3")
+        wire(canvas, "met3", point(b_x, rows.chain), point(x0 + cell.width, rows.chain), RF_WIDE)
+    else:
+        wire(canvas, "met3", point(arm_b[1].center().x, rows.chain), point(x0 + cell.width, rows.chain), RF_WIDE)
 
     # shunt resistor R4 from the middle node, or from the MIM's top plate
     kind, width, length = cell.r4
@@ -624,7 +661,6 @@ def draw(path):
 
     # rows, from the top edge of the through switches at y = 0
     rows = SimpleNamespace()
-    r1_width = max(cell.r1[1] for cell in cells)
     arm_width = max(cell.arm[1] for cell in cells)
     r4_width = max(cell.r4[1] for cell in cells)
     top_bank = max(upright_length(feed) for cell in cells for feed in cell.feeds_t.values())
@@ -633,8 +669,7 @@ def draw(path):
     rows.vwell_top = snap(1.0 + top_bank + 2.5)
     rows.vddh_top = rows.vwell_top + 3.0
     rows.top = rows.vddh_top + 2.0
-    rows.r1 = snap(-max(cell.through_height for cell in cells) - ROW_GAP - r1_width / 2)
-    rows.chain = snap(rows.r1 - r1_width / 2 - ROW_GAP - arm_width / 2)
+    rows.chain = snap(-max(cell.through_height + ROW_GAP + cell.reach_up for cell in cells))
     rows.r4 = snap(rows.chain - arm_width / 2 - ROW_GAP - r4_width / 2)
     rows.switches = snap(rows.r4 - r4_width / 2 - 3.0)
     rows.join = snap(rows.switches - max(cell.bottom_height for cell in cells) - 1.0 - bottom_bank - 1.0)
