@@ -38,15 +38,15 @@ Xt1   d_t1 s_t1 g vwell vddh vss spanstep_switch w=20 nf=2 rgate=200k
 Vd_t2 d_t2 vbx dc 0 ac 1
 Vs_t2 s_t2 vbx dc 0 ac 0
 Vk_t2 k_t2 vbx dc 0 ac 0
-Xt2   d_t2 s_t2 k_t2 g vwell vddh vss spanstep_tracked w=500 nf=50 nfk=40 rgate=30k
+Xt2   d_t2 s_t2 k_t2 g vwell vddh vss spanstep_tracked w=500 nf=20 nfk=16 rgate=30k
 Vd_t3 d_t3 vbx dc 0 ac 1
 Vs_t3 s_t3 vbx dc 0 ac 0
 Vk_t3 k_t3 vbx dc 0 ac 0
-Xt3   d_t3 s_t3 k_t3 g vwell vddh vss spanstep_tracked w=600 nf=60 nfk=30 rgate=20k
+Xt3   d_t3 s_t3 k_t3 g vwell vddh vss spanstep_tracked w=600 nf=24 nfk=12 rgate=20k
 Vd_t4 d_t4 vbx dc 0 ac 1
 Vs_t4 s_t4 vbx dc 0 ac 0
 Vk_t4 k_t4 vbx dc 0 ac 0
-Xt4   d_t4 s_t4 k_t4 g vwell vddh vss spanstep_tracked w=600 nf=60 nfk=15 rgate=20k
+Xt4   d_t4 s_t4 k_t4 g vwell vddh vss spanstep_tracked w=600 nf=24 nfk=6 rgate=20k
 Vd_s0 d_s0 vbx dc 0 ac 1
 Vs_s0 s_s0 vbx dc 0 ac 0
 Xs0   d_s0 s_s0 g vwell vddh vss spanstep_switch w=16 nf=2 rgate=200k
@@ -71,11 +71,11 @@ Xd0   n_d0 g vwell vddh vss spanstep_dummy w=6 nf=1
 Vn_d1 n_d1 vbx dc 0 ac 1
 Xd1   n_d1 g vwell vddh vss spanstep_dummy w=12 nf=1
 Vn_d2 n_d2 vbx dc 0 ac 1
-Xd2   n_d2 g vwell vddh vss spanstep_dummy w=470 nf=47
+Xd2   n_d2 g vwell vddh vss spanstep_dummy w=470 nf=20
 Vn_d3 n_d3 vbx dc 0 ac 1
-Xd3   n_d3 g vwell vddh vss spanstep_dummy w=540 nf=54
+Xd3   n_d3 g vwell vddh vss spanstep_dummy w=540 nf=20
 Vn_d4 n_d4 vbx dc 0 ac 1
-Xd4   n_d4 g vwell vddh vss spanstep_dummy w=510 nf=51
+Xd4   n_d4 g vwell vddh vss spanstep_dummy w=510 nf=20
 
 * ------------------------------------------------------------------------------
 * Drawn wells, values set in .control
@@ -118,9 +118,9 @@ set wr_vecnames
 * fingers in each well and their width, um
 let gates_t0 = 2
 let gates_t1 = 2
-let gates_t2 = 90
-let gates_t3 = 90
-let gates_t4 = 75
+let gates_t2 = 36
+let gates_t3 = 36
+let gates_t4 = 30
 let gates_s0 = 2
 let gates_s1 = 4
 let gates_s2 = 3
@@ -128,14 +128,14 @@ let gates_s3 = 6
 let gates_s4 = 9
 let gates_d0 = 1
 let gates_d1 = 1
-let gates_d2 = 47
-let gates_d3 = 54
-let gates_d4 = 51
+let gates_d2 = 20
+let gates_d3 = 20
+let gates_d4 = 20
 let finger_t0 = 5
 let finger_t1 = 10
-let finger_t2 = 10
-let finger_t3 = 10
-let finger_t4 = 10
+let finger_t2 = 25
+let finger_t3 = 25
+let finger_t4 = 25
 let finger_s0 = 8
 let finger_s1 = 8
 let finger_s2 = 10
@@ -143,9 +143,9 @@ let finger_s3 = 10
 let finger_s4 = 10
 let finger_d0 = 6
 let finger_d1 = 12
-let finger_d2 = 10
-let finger_d3 = 10
-let finger_d4 = 10
+let finger_d2 = 23.5
+let finger_d3 = 27
+let finger_d4 = 25.5
 
 * p-well inside the nwell ring and the nwell ring's outer edge, fF; the kit's
 * junction values beside them for comparison

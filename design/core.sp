@@ -123,11 +123,11 @@ Xvag2    vag vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 X0 n0 n1 gt0 gs0 vag vwell vddh vss spanstep_cell_capped
 +  r1=2.000 r4=405.8 cs=8.219 wt=10 nft=2 ws=16 nfs=2  rgt=200k  rgs=200k
 X2 n1 n2 gt2 gs2 vag vwell vddh vss spanstep_cell_tracked
-+  r1=2.000 r4=300.0 wt=500 nft=50 nfk=40 ws=30 nfs=3  rgt=30k   rgs=100k
++  r1=2.000 r4=300.0 wt=500 nft=20 nfk=16 ws=30 nfs=3  rgt=30k   rgs=100k
 X4 n2 n3 gt4 gs4 vag vwell vddh vss spanstep_cell_tracked
-+  r1=13.90 r4=51.31 wt=600 nft=60 nfk=15 ws=90 nfs=9  rgt=20k   rgs=60k
++  r1=13.90 r4=51.31 wt=600 nft=24 nfk=6  ws=90 nfs=9  rgt=20k   rgs=60k
 X3 n3 n4 gt3 gs3 vag vwell vddh vss spanstep_cell_tracked
-+  r1=6.090 r4=136.4 wt=600 nft=60 nfk=30 ws=60 nfs=6  rgt=20k   rgs=100k
++  r1=6.090 r4=136.4 wt=600 nft=24 nfk=12 ws=60 nfs=6  rgt=20k   rgs=100k
 X1 n4 n5 gt1 gs1 vag vwell vddh vss spanstep_cell_capped
 +  r1=2.000 r4=248.1 cs=12.09 wt=20 nft=2 ws=32 nfs=4  rgt=200k  rgs=200k
 
@@ -135,8 +135,8 @@ X1 n4 n5 gt1 gs1 vag vwell vddh vss spanstep_cell_capped
 * its shunt switch, gate on the line of the smaller one
 Xdum0 vag gt0 vwell vddh vss spanstep_dummy w=6   nf=1
 Xdum1 vag gt1 vwell vddh vss spanstep_dummy w=12  nf=1
-Xdum2 vag gs2 vwell vddh vss spanstep_dummy w=470 nf=47
-Xdum3 vag gs3 vwell vddh vss spanstep_dummy w=540 nf=54
-Xdum4 vag gs4 vwell vddh vss spanstep_dummy w=510 nf=51
+Xdum2 vag gs2 vwell vddh vss spanstep_dummy w=470 nf=20
+Xdum3 vag gs3 vwell vddh vss spanstep_dummy w=540 nf=20
+Xdum4 vag gs4 vwell vddh vss spanstep_dummy w=510 nf=20
 
 .ends spanstep_core

@@ -536,7 +536,8 @@ def draw_cell(canvas, cell, x0, rows):
     index = cell.index
 
     # through switch and its feeds
-    through = switch(canvas.moved(x0 + cell.through_x, -cell.rings_t.hvi.y2), cell.through, cell.finger_t)
+    through = switch(canvas.moved(x0 + cell.through_x, rows.through - cell.rings_t.hvi.y1), cell.through, cell.finger_t)
+    top = rows.through + cell.through_height
     pins = {"gate": through["gate"][0], "pwell": through["pwell"], "nwell": through["nwell"]}
     if cell.tracked:
         pins["gatek"] = through["gate"][1]
@@ -561,15 +562,14 @@ def draw_cell(canvas, cell, x0, rows):
     kind, width, length = cell.r1
     if cell.tracked:
         bus_k = through["near"][1]
-        r1_x, r1_y = (bus_a.right + bus_k.left) / 2 - length / 2, R1_LIFT
+        r1_x, r1_y = (bus_a.right + bus_k.left) / 2 - length / 2, top + R1_LIFT
     else:
         r1_x, r1_y = x0 + cell.r1_x, bus_a.top - width
     head_a, head_b = resistor(canvas.moved(r1_x, r1_y), kind, width, length)
     if cell.tracked:
         for head in (head_a, head_b):
             canvas.stack(head, "met1", "met2")
-        # jogs halfway between the buses and the hvi edge at y = 0
-        jog_y = snap(bus_a.top / 2)
+        jog_y = snap((bus_a.top + top) / 2)
         for head, bus in ((head_a, bus_a), (head_b, bus_k)):
             drop(canvas, head, bus, jog_y)
     else:
@@ -659,7 +659,7 @@ def draw(path):
     layout.dbu = 0.001
     canvas = Canvas(layout, layout.create_cell("spanstep_core"))
 
-    # rows, from the top edge of the through switches at y = 0
+    # rows, from the top edge of the tallest through switch at y = 0
     rows = SimpleNamespace()
     arm_width = max(cell.arm[1] for cell in cells)
     r4_width = max(cell.r4[1] for cell in cells)
@@ -669,7 +669,9 @@ def draw(path):
     rows.vwell_top = snap(1.0 + top_bank + 2.5)
     rows.vddh_top = rows.vwell_top + 3.0
     rows.top = rows.vddh_top + 2.0
-    rows.chain = snap(-max(cell.through_height + ROW_GAP + cell.reach_up for cell in cells))
+    # through switches bottom-aligned, the tallest with its top at y = 0
+    rows.through = -max(cell.through_height for cell in cells)
+    rows.chain = snap(rows.through - ROW_GAP - max(cell.reach_up for cell in cells))
     rows.r4 = snap(rows.chain - arm_width / 2 - ROW_GAP - r4_width / 2)
     rows.switches = snap(rows.r4 - r4_width / 2 - 3.0)
     rows.join = snap(rows.switches - max(cell.bottom_height for cell in cells) - 1.0 - bottom_bank - 1.0)
