@@ -79,7 +79,7 @@ Xra    a m     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
 Xrb    m b     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
 Xr1    a b     sky130_fd_pr__res_generic_po w=10 l={r1*10/48.2}
 Xcs    p m     sky130_fd_pr__cap_mim_m3_1 w={cs} l={cs}
-Xrf    m p vss sky130_fd_pr__res_high_po w=0.35 l=22
+Xrf    m p vss sky130_fd_pr__res_high_po w=0.35 l=19
 Xr4    p x     sky130_fd_pr__res_generic_po w=2  l={r4*2/48.2}
 Xthru  a b gt vwell vddh vss spanstep_switch w={wt} nf={nft} rgate={rgt}
 Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
