@@ -12,24 +12,14 @@ from typing import NamedTuple
 import numpy as np
 from scipy.optimize import least_squares
 
-from spanstep import measure, network, parasitics, sizing
+from spanstep import measure, model, parasitics, sizing
+from spanstep.model import (BITS, CHAIN_BITS, CODES, DUMMY_NAMES, PAD_F, STATES, SWITCH_NAMES, SwitchSet,
+                            load_switches)
 
 DATA = Path(__file__).resolve().parent / "data"
 CORE = Path(__file__).resolve().parent.parent / "design" / "core.sp"
 CENTRE_HZ = 2.45e9
 STEP_DB = measure.STEP_DB
-BITS = 5
-CODES = 2**BITS
-
-# cells along the chain from n0 to n5, by bit
-CHAIN_BITS = (0, 2, 4, 3, 1)
-# cells whose through switch carries a Ron-tracking device (a three-port)
-TRACKED_BITS = (2, 3, 4)
-# gate line of each charge dummy; a dummy on gs is on while its cell is inserted
-DUMMY_LINES = {0: "gt", 1: "gt", 2: "gs", 3: "gs", 4: "gs"}
-SWITCH_NAMES = tuple(f"t{bit}" for bit in range(BITS)) + tuple(f"s{bit}" for bit in range(BITS))
-DUMMY_NAMES = tuple(f"d{bit}" for bit in range(BITS))
-STATES = ("on", "off")
 
 # res_generic_po as the kit computes it
 DESIGN_SHEET_OHM = 48.2
@@ -99,128 +89,6 @@ def mim_farad(width_um, length_um, corner):
 
 
 # ------------------------------------------------------------------------------
-# Switch data
-# ------------------------------------------------------------------------------
-def read_table(path, complex_names):
-    """Frequency and complex columns of a wrdata file, after any # lines at its top."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"missing file {path}")
-    lines = path.read_text(encoding="ascii", errors="strict").splitlines()
-    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    while numbered and numbered[0][1][0].startswith("#"):
-        numbered.pop(0)
-    if len(numbered) < 2:
-        raise ValueError(f"{path}: no data below the header")
-
-    header = [name.lower() for name in numbered[0][1]]
-    if header[0] != "frequency":
-        raise ValueError(f"{path}: first column is {header[0]!r}, not frequency")
-    rows = []
-    for number, fields in numbered[1:]:
-        if len(fields) != len(header):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: garbled line {lines[number - 1].strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: NaN or infinity")
-        rows.append(values)
-    data = np.array(rows)
-
-    frequency = data[:, 0]
-    if np.any(frequency <= 0.0) or np.any(np.diff(frequency) <= 0.0):
-        raise ValueError(f"{path}: frequency is not positive and strictly ascending")
-    columns = {}
-    for name in complex_names:
-        where = [index for index, field in enumerate(header) if field == name]
-        if len(where) != 2 or where[1] != where[0] + 1:
-            raise ValueError(f"{path}: column {name} appears {len(where)} times, 2 expected")
-        columns[name] = data[:, where[0]] + 1j * data[:, where[1]]
-    return frequency, columns
-
-
-def _matrix(values):
-    """Square Y matrix from its entries in column order (y11, y21, y12, y22, ...)."""
-    size = math.isqrt(len(values))
-    if size * size != len(values) or size < 2:
-        raise ValueError(f"{len(values)} parameters make no square Y matrix")
-    rows = [[values[column * size + row] for column in range(size)] for row in range(size)]
-    return np.stack([np.stack(row, axis=-1) for row in rows], axis=-2)
-
-
-class SwitchSet:
-    """Switch n-ports and dummy one-ports of one corner, by name and state.
-
-    An n-port is given by its Y entries in column order: (y11, y21, y12, y22)
-    for a switch, nine for a tracked through switch (a, b, k), or (y11, y21)
-    for a symmetric switch, each a scalar or one value per frequency.
-    """
-
-    def __init__(self, frequency, two_ports, dummies):
-        self.frequency = np.asarray(frequency, dtype=float)
-        shape = self.frequency.shape
-        self.two_ports = {}
-        self.dummies = {}
-        for name in SWITCH_NAMES:
-            for state in STATES:
-                if (name, state) not in two_ports:
-                    raise ValueError(f"no two-port for switch {name} {state}")
-                values = [np.broadcast_to(np.asarray(value, dtype=complex), shape)
-                          for value in two_ports[name, state]]
-                if len(values) == 2:
-                    values += values[::-1]
-                if len(values) not in (4, 9):
-                    raise ValueError(f"switch {name} {state} needs 2, 4 or 9 parameters")
-                self.two_ports[name, state] = _matrix(values)
-            if self.two_ports[name, "on"].shape != self.two_ports[name, "off"].shape:
-                raise ValueError(f"switch {name} has different port counts on and off")
-        for name in DUMMY_NAMES:
-            for state in STATES:
-                if (name, state) not in dummies:
-                    raise ValueError(f"no admittance for dummy {name} {state}")
-                value = np.asarray(dummies[name, state], dtype=complex)
-                self.dummies[name, state] = np.broadcast_to(value, shape)
-
-    def tracked(self, bit):
-        return self.two_ports[f"t{bit}", "on"].shape[-1] == 3
-
-    def index(self, hz):
-        """Index of a frequency that the data holds."""
-        where = np.nonzero(np.isclose(self.frequency, hz, rtol=1e-9, atol=0.0))[0]
-        if where.size != 1:
-            raise ValueError(f"switch data holds no point at {hz:g} Hz")
-        return int(where[0])
-
-
-def load_switches(folder):
-    folder = Path(folder)
-    frequency = None
-    two_ports, dummies = {}, {}
-
-    def checked(path, names):
-        nonlocal frequency
-        points, columns = read_table(path, names)
-        if frequency is None:
-            frequency = points
-        elif points.shape != frequency.shape or not np.allclose(points, frequency, rtol=1e-9, atol=0.0):
-            raise ValueError(f"{path}: frequency points differ from the other files")
-        return columns
-
-    for name in SWITCH_NAMES:
-        ports = 3 if name in tuple(f"t{bit}" for bit in TRACKED_BITS) else 2
-        keys = tuple(f"y{row}{column}" for column in range(1, ports + 1) for row in range(1, ports + 1))
-        for state in STATES:
-            columns = checked(folder / f"switch_{name}_{state}.txt", keys)
-            two_ports[name, state] = tuple(columns[key] for key in keys)
-    for name in DUMMY_NAMES:
-        for state in STATES:
-            dummies[name, state] = checked(folder / f"dummy_{name}_{state}.txt", ("y11",))["y11"]
-    return SwitchSet(frequency, two_ports, dummies)
-
-
-# ------------------------------------------------------------------------------
 # Chain
 # ------------------------------------------------------------------------------
 @dataclass(frozen=True)
@@ -231,7 +99,7 @@ class Chain:
     corner: Corner
     lbond: float = 1e-9
     arm: float = 50.0
-    pad_f: float = network.PAD_F
+    pad_f: float = PAD_F
     plate_f: float = 120e-15
     block_um: float | None = 100.0
     middle_f: float = 15e-15
@@ -240,170 +108,59 @@ class Chain:
     dummies: bool = True
     # side in um of the square MIM in series with R4, by bit; None for none
     shunt_cap_um: tuple = (None,) * BITS
-    # extracted (node, node or None for ground, farad) among rf_in, rf_out,
-    # n0 to n5 and the middle nodes m<bit>
+    # extracted (node, node or None for ground, farad) among the named nodes
+    # of spanstep/parasitics.py
     extra_f: tuple = ()
 
 
-class Nodal:
-    """Admittance matrices over (codes, frequencies); node None is ground."""
-
-    def __init__(self, nodes, shape):
-        self.index = {name: number for number, name in enumerate(nodes)}
-        self.y = np.zeros(shape + (len(nodes), len(nodes)), dtype=complex)
-
-    def two_port(self, a, b, y, codes=None):
-        """Two-port y[..., 2, 2] from a (port 1) to b, only in the codes of the mask."""
-        self.n_port((a, b), y, codes)
-
-    def n_port(self, nodes, y, codes=None):
-        """N-port y[..., n, n] on the nodes in port order, only in the codes of the mask."""
-        head = (Ellipsis,) if codes is None else (codes, slice(None))
-        if y.shape[-1] != len(nodes):
-            raise ValueError(f"a {y.shape[-1]}-port placed on {len(nodes)} nodes")
-        ends = [None if node is None else self.index[node] for node in nodes]
-        if all(end is None for end in ends):
-            raise ValueError("an n-port needs at least one node")
-        for row, i in enumerate(ends):
-            for column, j in enumerate(ends):
-                if i is not None and j is not None:
-                    self.y[head + (i, j)] += y[..., row, column]
-
-    def branch(self, a, b, admittance, codes=None):
-        admittance = np.asarray(admittance, dtype=complex)
-        y = np.empty(admittance.shape + (2, 2), dtype=complex)
-        y[..., 0, 0] = y[..., 1, 1] = admittance
-        y[..., 0, 1] = y[..., 1, 0] = -admittance
-        self.two_port(a, b, y, codes)
-
-    def ports(self, first, second):
-        """Two-port Y seen at two nodes with every other node left free."""
-        outer = [self.index[first], self.index[second]]
-        inner = [number for number in range(self.y.shape[-1]) if number not in outer]
-        y_oo = self.y[..., outer, :][..., :, outer]
-        y_oi = self.y[..., outer, :][..., :, inner]
-        y_io = self.y[..., inner, :][..., :, outer]
-        y_ii = self.y[..., inner, :][..., :, inner]
-        return y_oo - y_oi @ np.linalg.solve(y_ii, y_io)
+def shunt_series(side, omega, corner):
+    """MIM of a capped cell with its feed across it, per frequency; None for no MIM."""
+    if side is None:
+        return None
+    feed = 1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio)
+    return 1.0 / (1j * omega * mim_farad(side, side, corner) + feed)
 
 
-def _inserted(codes, bit):
-    return ((np.asarray(codes) >> bit) & 1).astype(bool)
-
-
-def shunt_impedance(r4, side, omega, corner):
-    """R4, with the MIM of a capped cell and its feed across it in series, per frequency."""
-    impedance = np.full(np.shape(omega), poly_ohm(r4, SHUNT_WIDTH_UM, corner), dtype=complex)
-    if side is not None:
-        feed = 1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio)
-        impedance += 1.0 / (1j * omega * mim_farad(side, side, corner) + feed)
-    return impedance
-
-
-def _stamp_switch(nodal, nodes, switches, name, inserted_on, inserted, points):
-    """Switch on where inserted equals inserted_on, off elsewhere."""
-    for state, mask in (("on", inserted == inserted_on), ("off", inserted != inserted_on)):
-        if not np.any(mask):
-            continue
-        nodal.n_port(nodes, switches.two_ports[name, state][points], mask)
-
-
-def core_y(chain, r1, r4, codes, points):
-    """Y matrix at rf_in and rf_out of the core, shape (codes, points, 2, 2)."""
-    return core_nodal(chain, r1, r4, codes, points).ports("rf_in", "rf_out")
-
-
-def core_nodal(chain, r1, r4, codes, points):
-    """Nodal admittance of the whole core, every node kept."""
+def core(chain, r1, r4):
+    """Model core of a chain, with the poly and MIM values of its corner."""
     corner = chain.corner
-    frequency = chain.switches.frequency[points]
-    omega = 2.0 * np.pi * frequency
-    codes = np.asarray(codes)
+    omega = 2.0 * np.pi * chain.switches.frequency
 
-    vag = "vag" if chain.vag_blocks is not None else None
-    chain_nodes = [f"n{number}" for number in range(BITS + 1)]
-    nodes = ["rf_in", "rf_out"] + chain_nodes
-    nodes += [f"{kind}{bit}" for bit in CHAIN_BITS for kind in ("m", "x")]
-    nodes += [f"k{bit}" for bit in CHAIN_BITS if chain.switches.tracked(bit)]
-    if vag is not None:
-        nodes.append(vag)
-    nodal = Nodal(nodes, (codes.size, frequency.size))
+    def ohm(value):
+        return np.full(omega.shape, value, dtype=complex)
 
-    # port sides, DC blocks and feeds
-    for port, inner in (("rf_in", "n0"), ("rf_out", "n5")):
-        nodal.branch(port, None, 1j * omega * chain.plate_f)
-        if chain.block_um is None:
-            nodal.branch(port, inner, np.full(frequency.shape, 1e6))
-        else:
-            block = mim_farad(chain.block_um, chain.block_um, corner)
-            nodal.branch(port, inner, 1j * omega * block)
-    if chain.feed_ohm is not None:
-        nodal.branch("n0", None, np.full(frequency.shape, 1.0 / (chain.feed_ohm * corner.xhigh_ratio)))
-        if vag is not None:
-            nodal.branch(vag, None, np.full(frequency.shape, 1.0 / (chain.feed_ohm * corner.xhigh_ratio)))
-    if vag is not None:
-        bank = chain.vag_blocks * mim_farad(100.0, 100.0, corner)
-        nodal.branch(vag, None, 1j * omega * bank)
+    cells = []
+    for bit in range(BITS):
+        arm = ohm(poly_ohm(chain.arm, ARM_WIDTH_UM[bit], corner))
+        bridge = ohm(poly_ohm(r1[bit], BRIDGE_WIDTH_UM, corner))
+        shunt = ohm(poly_ohm(r4[bit], SHUNT_WIDTH_UM, corner))
+        cells.append(model.Cell(arm, arm, bridge, shunt, shunt_series(chain.shunt_cap_um[bit], omega, corner)))
 
-    # cells
-    for position, bit in enumerate(CHAIN_BITS):
-        a, b = chain_nodes[position], chain_nodes[position + 1]
-        middle, shunt = f"m{bit}", f"x{bit}"
-        inserted = _inserted(codes, bit)
-        arm = 1.0 / poly_ohm(chain.arm, ARM_WIDTH_UM[bit], corner)
-        nodal.branch(a, middle, np.full(frequency.shape, arm))
-        nodal.branch(middle, b, np.full(frequency.shape, arm))
-        through = (a, b, f"k{bit}") if chain.switches.tracked(bit) else (a, b)
-        nodal.branch(a, through[-1], np.full(frequency.shape, 1.0 / poly_ohm(r1[bit], BRIDGE_WIDTH_UM, corner)))
-        nodal.branch(middle, shunt, 1.0 / shunt_impedance(r4[bit], chain.shunt_cap_um[bit], omega, corner))
-        nodal.branch(middle, None, 1j * omega * chain.middle_f)
-        _stamp_switch(nodal, through, chain.switches, f"t{bit}", False, inserted, points)
-        _stamp_switch(nodal, (shunt, vag), chain.switches, f"s{bit}", True, inserted, points)
+    block = None
+    if chain.block_um is not None:
+        block = 1.0 / (1j * omega * mim_farad(chain.block_um, chain.block_um, corner))
+    feed = None if chain.feed_ohm is None else ohm(chain.feed_ohm * corner.xhigh_ratio)
+    vag = None
+    if chain.vag_blocks is not None:
+        vag = 1.0 / (1j * omega * chain.vag_blocks * mim_farad(100.0, 100.0, corner))
+        if feed is not None:
+            vag = model.parallel(vag, feed)
 
-    # capacitance read back from the extracted core
-    for first, second, value in chain.extra_f:
-        nodal.branch(first, second, 1j * omega * value)
-
-    # charge dummies on vag
-    if chain.dummies and vag is not None:
-        for bit, line in DUMMY_LINES.items():
-            inserted = _inserted(codes, bit) == (line == "gs")
-            for state, mask in (("on", inserted), ("off", ~inserted)):
-                if np.any(mask):
-                    nodal.branch(vag, None, chain.switches.dummies[f"d{bit}", state][points], mask)
-
-    return nodal
+    estimates = [("rf_in", None, chain.plate_f), ("rf_out", None, chain.plate_f)]
+    estimates += [(f"m{bit}", None, chain.middle_f) for bit in range(BITS)]
+    capacitance = model.place_capacitance(estimates + list(chain.extra_f))
+    return model.Core(chain.switches, tuple(cells), (block, block), feed, vag, chain.dummies, capacitance)
 
 
 def chain_s(chain, r1, r4, codes=range(CODES), points=None):
     """S-parameters of the codes with the ports, shape (codes, points, 2, 2)."""
-    if points is None:
-        points = np.arange(chain.switches.frequency.size)
-    points = np.atleast_1d(points)
-    frequency = chain.switches.frequency[points]
-    core = network.from_y(core_y(chain, r1, r4, np.arange(CODES)[list(codes)], points))
-    return network.to_s(network.with_ports(frequency, core, chain.lbond, chain.pad_f))
+    return model.state_s(core(chain, r1, r4), chain.lbond, codes, points, chain.pad_f)
 
 
 def cell_match(chain, bit, r1, r4, point):
     """|S11| and |S22| of one inserted cell alone between 50 ohm ports."""
-    corner = chain.corner
-    omega = 2.0 * np.pi * chain.switches.frequency[[point]]
-    vag = "vag" if chain.vag_blocks is not None else None
-    through = ("a", "b", "k") if chain.switches.tracked(bit) else ("a", "b")
-    nodes = ["a", "b", "m", "x"] + list(through[2:]) + ([vag] if vag else [])
-    nodal = Nodal(nodes, (1, 1))
-    arm = 1.0 / poly_ohm(chain.arm, ARM_WIDTH_UM[bit], corner)
-    nodal.branch("a", "m", np.array([arm]))
-    nodal.branch("m", "b", np.array([arm]))
-    nodal.branch("a", through[-1], np.array([1.0 / poly_ohm(r1, BRIDGE_WIDTH_UM, corner)]))
-    nodal.branch("m", "x", 1.0 / shunt_impedance(r4, chain.shunt_cap_um[bit], omega, corner))
-    nodal.branch("m", None, 1j * omega * chain.middle_f)
-    if vag is not None:
-        nodal.branch(vag, None, 1j * omega * chain.vag_blocks * mim_farad(100.0, 100.0, corner))
-    nodal.n_port(through, chain.switches.two_ports[f"t{bit}", "off"][[point]])
-    nodal.two_port("x", vag, chain.switches.two_ports[f"s{bit}", "on"][[point]])
-    s = network.to_s(network.from_y(nodal.ports("a", "b")))[0, 0]
+    alone = core(replace(chain, dummies=False), np.full(BITS, r1), np.full(BITS, r4))
+    s = model.cell_alone_s(alone, bit, [point])[0]
     return abs(s[0, 0]), abs(s[1, 1])
 
 
@@ -671,12 +428,25 @@ def step_change_db(chain, r1, r4, scale=1.1, tracking=True, hz=CENTRE_HZ):
 
 
 def node_capacitance_f(chain, r1, r4, code=0, hz=CENTRE_HZ):
-    """Capacitance to ground of each chain node in one code, other nodes moving with it."""
+    """Capacitance to ground of each chain node in one code, every other node moving with it.
+
+    With every node at one level, only what reaches ground is left: a through
+    switch's row of its n-port at each end, and the placed capacitance.
+    """
     point = chain.switches.index(hz)
-    nodal = core_nodal(chain, r1, r4, np.array([code]), np.array([point]))
     omega = 2.0 * np.pi * chain.switches.frequency[point]
+    capacitance = core(chain, r1, r4).capacitance
+    nodes = [capacitance.ports[0]] + [0.0] * (BITS + 1) + [capacitance.ports[1]]
+    for position, bit in enumerate(CHAIN_BITS):
+        for first, second, farad in capacitance.cells[position]:
+            if second is None and first in ("a", "b"):
+                nodes[position + 1 + (first == "b")] += farad
+        state = "off" if (code >> bit) & 1 else "on"
+        rows = np.sum(chain.switches.two_ports[f"t{bit}", state][point], axis=-1)
+        nodes[position + 1] += float(np.imag(rows[0])) / omega
+        nodes[position + 2] += float(np.imag(rows[1])) / omega
     names = ["rf_in"] + [f"n{number}" for number in range(BITS + 1)] + ["rf_out"]
-    return {name: float(np.imag(np.sum(nodal.y[0, 0, nodal.index[name], :])) / omega) for name in names}
+    return dict(zip(names, nodes))
 
 
 # ------------------------------------------------------------------------------

@@ -110,8 +110,8 @@ def read(path):
     return subckts
 
 
-def flatten(subckts, name, params=None, nets=None, prefix=""):
-    """Kit devices under subcircuit name, with evaluated parameters."""
+def flatten(subckts, name, params=None, nets=None, prefix="", skip=()):
+    """Kit devices under subcircuit name, with evaluated parameters, leaving out subcircuits in skip."""
     subckt = subckts[name]
     scope = dict(subckt.defaults)
     scope.update(params or {})
@@ -126,6 +126,8 @@ def flatten(subckts, name, params=None, nets=None, prefix=""):
         mapped = [nets[node] if node in nets else f"{prefix}{node}" for node in nodes]
         values = {key: value(text, scope) for key, text in texts.items()}
         path = prefix + element
+        if model in skip:
+            continue
         if model in subckts:
             child = subckts[model]
             if len(child.ports) != len(nodes):
@@ -133,7 +135,7 @@ def flatten(subckts, name, params=None, nets=None, prefix=""):
             unknown = set(values) - set(child.defaults)
             if unknown:
                 raise ValueError(f"{path}: {model} has no parameter {sorted(unknown)}")
-            devices += flatten(subckts, model, values, dict(zip(child.ports, mapped)), path + ".")
+            devices += flatten(subckts, model, values, dict(zip(child.ports, mapped)), path + ".", skip)
         elif model.startswith(KIT):
             devices.append(Device(path, model[len(KIT):], mapped, values))
         else:
