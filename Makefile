@@ -9,7 +9,8 @@ KLAYOUT    ?= klayout
 SIGNOFF    ?= signoff
 BUILD      := build
 
-.PHONY: all rtl venv carriers layout extracted picture test sparam signoff transition-plot switch-data sizing crossings mismatch-corners clean
+.PHONY: all rtl venv carriers layout extracted picture test sparam signoff transition-plot switch-data sizing crossings mismatch-corners \
+        model-tables clean
 
 all: rtl venv carriers layout extracted
 
@@ -187,6 +188,26 @@ mismatch-corners: all
 $(MISMATCH_RUNS):
 	$(SIGNOFF) sim signoff/spanstep.toml sparam --corner $(notdir $@) \
 	  --samples $(MISMATCH_SAMPLES) -j 2 --out $@ || [ $$? -eq 1 ]
+
+# ------------------------------------------------------------------------------
+# Model over the band at every corner
+# ------------------------------------------------------------------------------
+# Each corner's model bench run leaves the parameters it simulated in its run
+# folder, and the tables and Touchstone files are made from those.
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+MODEL_RUNS    := $(foreach corner,$(MODEL_CORNERS),$(BUILD)/model/$(corner))
+
+.PHONY: $(MODEL_RUNS)
+
+model-tables: all
+	rm -rf $(MODEL_RUNS) $(BUILD)/model/touchstone
+	$(MAKE) $(MODEL_RUNS)
+	$(BUILD)/venv/bin/python -m spanstep.model_tables --doc doc/model_tables.rst \
+	  --touchstone $(BUILD)/model/touchstone \
+	  $(foreach corner,$(MODEL_CORNERS),$(BUILD)/model/$(corner)/spec/model/$(corner))
+
+$(MODEL_RUNS):
+	$(SIGNOFF) sim signoff/spanstep.toml model --corner $(notdir $@) -j 1 --out $@ || [ $$? -eq 1 ]
 
 # ------------------------------------------------------------------------------
 # Cleaning

@@ -203,6 +203,31 @@ def phase_spread_deg(frequency, s, reference_hz=REFERENCE_HZ):
     return float(np.max(phase) - np.min(phase))
 
 
+def signed_worst(error):
+    """Code and signed value of the largest error in magnitude."""
+    error = _real(error, "error", minimum_size=2)
+    code = int(np.argmax(np.abs(error)))
+    return code, float(error[code])
+
+
+def agreement_figures(model_error, transistor_error):
+    """Model against transistors, each an error per code at one frequency."""
+    model_error = _real(model_error, "model error", minimum_size=2)
+    transistor_error = _real(transistor_error, "transistor error", minimum_size=2)
+    if model_error.size != transistor_error.size:
+        raise ValueError(f"{model_error.size} model codes against {transistor_error.size} transistor codes")
+    model_code, model_worst = signed_worst(model_error)
+    transistor_code, transistor_worst = signed_worst(transistor_error)
+    return {
+        "agreement_db": abs(model_worst - transistor_worst),
+        "model_error_worst_db": model_worst,
+        "transistor_error_worst_db": transistor_worst,
+        "model_worst_code": model_code,
+        "transistor_worst_code": transistor_code,
+        "state_difference_db": float(np.max(np.abs(model_error - transistor_error))),
+    }
+
+
 def sparam_figures(frequency, s, reference_hz=REFERENCE_HZ):
     s = _s_set(s, minimum_codes=2)
     return {

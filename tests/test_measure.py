@@ -116,6 +116,44 @@ def test_phase_spread_against_code_zero():
     assert spread == pytest.approx(120.0, abs=1e-9)
 
 
+# model against transistors: the worst state of each, its signed error
+AGREEMENT_CASES = [
+    # model worst is code 2 (-0.30), transistor worst code 1 (-0.35)
+    ([0.0, 0.10, -0.30, 0.20], [0.0, -0.35, 0.10, 0.05], 0.05, 2, 1, 0.45),
+    # a positive worst beats a smaller negative one
+    ([0.0, -0.20, 0.25, 0.05], [0.0, 0.10, -0.15, 0.32], 0.07, 2, 3, 0.40),
+]
+
+
+@pytest.mark.parametrize("model_error, transistor_error, agreement, model_code, transistor_code, largest",
+                         AGREEMENT_CASES)
+def test_agreement_takes_each_worst_state(model_error, transistor_error, agreement, model_code,
+                                          transistor_code, largest):
+    figures = measure.agreement_figures(model_error, transistor_error)
+    assert figures["agreement_db"] == pytest.approx(agreement)
+    assert figures["model_worst_code"] == model_code
+    assert figures["transistor_worst_code"] == transistor_code
+    assert figures["model_error_worst_db"] == pytest.approx(model_error[model_code])
+    assert figures["transistor_error_worst_db"] == pytest.approx(transistor_error[transistor_code])
+    assert figures["state_difference_db"] == pytest.approx(largest)
+
+    swapped = measure.agreement_figures(transistor_error, model_error)
+    assert swapped["agreement_db"] == pytest.approx(agreement)
+    assert swapped["model_worst_code"] == transistor_code
+    assert swapped["transistor_worst_code"] == model_code
+
+
+@pytest.mark.parametrize("model_error, transistor_error, message", [
+    ([0.0, 0.1, 0.2], [0.0, 0.1], "codes"),
+    ([0.0, np.nan], [0.0, 0.1], "NaN"),
+    ([0.0], [0.0], "at least 2"),
+    (None, [0.0, 0.1], "missing"),
+])
+def test_agreement_rejects(model_error, transistor_error, message):
+    with pytest.raises(ValueError, match=message):
+        measure.agreement_figures(model_error, transistor_error)
+
+
 def test_sparam_figures_names():
     figures = measure.sparam_figures(FREQUENCY, s_set(ideal_loss(32)))
     assert list(figures) == [
