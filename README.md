@@ -61,7 +61,8 @@ whole run of `.ci/run` (`signoff run signoff/spanstep.toml` and
 transient benches' probe, 3.3 kohm chain and vag feeds". The RF core is
 simulated from its extracted layout (Magic, fingers merged) in every bench,
 and the driver, clamp and bias blocks from their schematics with junction
-areas and estimated wire loads. There is no model yet.
+areas and estimated wire loads. The model bench was added after that run, so
+its row is not in this table (doc/model_tables.rst gives it at every corner).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -109,8 +110,11 @@ make test
 (`.ci/run`). Two longer records stay outside CI and rewrite their tables in
 doc/design_notes.rst: `make crossings` runs the block benches at the crossing
 corners of benches/crossings.toml, and `make mismatch-corners` runs the 20
-mismatch samples of the sparam bench at ss_hot and ff_cold. The project needs
-these tools on the machine: `signoff` (the project's sign-off command),
+mismatch samples of the sparam bench at ss_hot and ff_cold. `make
+model-tables`, also outside CI, runs the model bench at every corner and writes
+the model's noise figure and insertion phase of every state into
+doc/model_tables.rst, with Touchstone files under build/model/touchstone. The
+project needs these tools on the machine: `signoff` (the project's sign-off command),
 ngspice 45 with its XSPICE d_cosim bridge, Icarus Verilog, Magic, GNU make
 and Python 3.11 with venv. The Python packages are numpy, scipy, scikit-rf,
 pytest and matplotlib, installed into build/venv from PyPI. The core is drawn by
@@ -132,7 +136,7 @@ The repository is laid out as below.
 | layout/ | the klayout.db script that draws the core, and its picture script |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice testbenches and the bench carrier generator |
-| spanstep/ | sizing function and correction, cascade, measurements |
+| spanstep/ | sizing function and correction, cascade model and its bench, measurements |
 | tests/ | pytest tests, with inputs in tests/cases |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review record, design notes and the plots of the transition window and the core's layout |
+| doc/ | design review record, design notes, model tables and the plots of the transition window and the core's layout |
