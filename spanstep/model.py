@@ -226,7 +226,7 @@ class Cell:
     shunt_series: object = None
 
 
-# names of a cell's own nodes, and of the same nodes along the chain
+# a cell's own nodes, in the order of its nodal matrix
 CELL_NODES = ("a", "b", "vag", "m", "k", "p", "x")
 
 
