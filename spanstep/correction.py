@@ -30,7 +30,7 @@ TNOM_C = 27.0
 # arm width by bit: narrow in the tracked cells, whose arms load the chain,
 # and 10 um under the capped cells' MIM
 ARM_WIDTH_UM = {0: 10.0, 1: 10.0, 2: 4.0, 3: 4.0, 4: 4.0}
-# res_high_po w=1 l=60 across the MIM of a capped cell
+# res_high_po w=0.35 l=19 across the MIM of a capped cell (19.9 kohm at tt)
 SHUNT_FEED_OHM = 20e3
 BRIDGE_WIDTH_UM = 10.0
 SHUNT_WIDTH_UM = 2.0
