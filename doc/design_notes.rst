@@ -34,7 +34,7 @@ to within 0.1 mV (switch bench at tt).
 Two mismatch samples of the sparam bench at tt gave codes 2, 4 and 16 about
 10 dB too high. Their operating points had vbias near 1e9 V or -4 kV. The
 res_xhigh_po model scales its body resistance by
-1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2) with bp2 negative, so its
+``1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)`` with bp2 negative, so its
 resistance reaches zero at a few tens of volts across a short resistor and
 at a few kV across a long one. Newton's method can settle on such a root.
 The 10 kohm chain and vag feeds (3 um of res_xhigh_po) were the weakest
@@ -417,17 +417,82 @@ extracted core.
 
 The cascade of attempt 3 predicted 0.010 dB and 10.25 dB, so it still
 leaves out capacitance that the extraction holds (wiring over the wells and
-to the gate lines, which the read-back drops, and the arms' poly). The values
-of attempt 2 are kept. Return loss at 0.5 nH and the error margin at 0.5 nH
-stay on the pending list with these figures. The next step is less wiring
-capacitance on the chain (narrower chain metal, buses off the wells) or
-narrower through switches, refitted on the extracted core.
+to the gate lines, which the read-back dropped, and the arms' poly). The
+values of attempt 2 were kept.
 
-Of the design targets, the whole CI run on the extracted core meets the
-reference loss of at most 3.0 dB (2.75 dB, ss_hot with 0.5 nH) and the dip of
-at most 0.05 dB (0.0012 dB, ff_hot). It misses the error margin of 0.1 dB and
-the return loss of 12 dB (the figures above), and the power-down attenuation
-of 7.3 dB at ss_hot and ss_cold (7.23 and 7.26 dB, limit 7.0 dB).
+Scaling the extracted capacitance in a copy of the netlist then showed that
+every femtofarad from a chain or middle node to ground costs about 0.006 dB
+of return loss in code 0 at ss_hot with 0.5 nH, wherever it sits, and that
+13% less well capacitance gains 0.21 dB. The later attempts therefore removed
+wiring and well area, each judged by the sparam bench at ss_cold and ss_hot
+with 0.5 nH on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst error margin
+     - Worst return loss
+   * - 4
+     - chain and vertical wires narrowed to 1 um (not kept)
+     - -0.062 dB (ss_cold, 0.5 nH)
+     - 9.35 dB (ss_hot, 0.5 nH)
+   * - 5
+     - R1 of the tracked cells above the gap between the a and k buses, arm b
+       straight up to the source bus, no k line
+     - -0.039 dB (ss_cold, 0.5 nH)
+     - 9.60 dB (ss_hot, 0.5 nH)
+   * - 6
+     - DC blocks' bottom plate 1 um beyond the top plate (not kept, rf_in
+       gained 4.3 fF and n0 lost 1 fF)
+     - -0.041 dB (ss_cold, 0.5 nH)
+     - 9.57 dB (ss_hot, 0.5 nH)
+   * - 7
+     - R1 of the capped cells beside the through switch, no R1 row, chain row
+       9.85 um closer to the switches, switches bottom-aligned
+     - -0.030 dB (ss_cold, 0.5 nH)
+     - 9.71 dB (ss_hot, 0.5 nH)
+   * - 8
+     - through switches of the 1, 2 and 4 dB cells in 25 um fingers, which
+       cuts their p-wells by 14% and deep n-wells by 19%
+     - +0.003 dB (ss_cold, 0.5 nH)
+     - 9.96 dB (ss_hot, 0.5 nH)
+   * - 9
+     - charge dummies of those cells in 20 fingers, so the cells are narrower
+     - +0.008 dB (ss_cold, 0.5 nH)
+     - 10.04 dB (ss_hot, 0.5 nH)
+   * - 10
+     - R1, R4 and MIM refitted with ``python -m spanstep.correction
+       --extracted`` (not kept)
+     - -0.043 dB (ss_cold, 0.5 nH)
+     - 10.04 dB (ss_hot, 0.5 nH)
+   * - 11
+     - MIM feed of the capped cells as res_high_po w 0.35 l 19 (about
+       19.9 kohm as before), so its return line to the middle node is shorter
+     - +0.023 dB (ss_cold, 0.5 nH)
+     - 10.15 dB (ss_hot, 0.5 nH)
+
+Attempt 11 is kept. The wiring from the chain and middle nodes to ground fell
+from 257 to 173 fF, of which about 15 fF on each of n0 and n5 is the DC
+blocks' top-plate fringe, and the core's area from 197 130 to 158 226 um2.
+The cascade of attempt 10 predicted +0.062 dB and 10.68 dB, so it still left
+out the chain's coupling to the wells and gates. Wire resistance is not
+extracted. In the tracked cells arm b's current now runs about 38 um along the
+2 um met2 source bus (about 2.4 ohm), where it ran through about 2.6 ohm of
+met3 chain wire before. The margins are thin (0.023 dB and 0.15 dB), so any
+later change of the chain wiring must be judged at ss_cold and ss_hot with
+0.5 nH first.
+
+The whole CI run on commit "Second circuit fault: the 0.25 dB bridge typed a
+decade high, caught by the insertion-loss row and moving the model; RF rows
+off the pending list" confirmed attempt 11 at every corner and bond wire
+(error margin 0.023 dB at ss_cold, return loss 10.31 and 10.15 dB at ss_hot,
+both with 0.5 nH). Of the design targets, that run meets the reference loss of
+at most 3.0 dB (2.57 dB, ss_hot with 0.5 nH), the dip of at most 0.05 dB
+(0.0009 dB, ff_cold) and the power-down attenuation of 7.3 dB (7.36 dB,
+ss_hot). It misses the error margin of 0.1 dB and the return loss of 12 dB
+(the figures above), which are targets and not limits.
 
 1.19 Chain level after a code change
 -------------------------------------
@@ -463,6 +528,50 @@ within a few periods. At tt, ff_cold and ff_hot the worst period follows the
 6.05 us edge. Both are far under the 0.1 dB limit, so the window was kept as
 it is. The settled losses of codes 15 and 16 in the transition bench agree
 with the sparam runs at 2.45 GHz within 0.005 dB at every corner.
+
+1.22 Model against the transistors
+----------------------------------
+
+The first model bench read 0.101 dB of agreement at tt and 0.113 dB at
+ss_hot, against 0.1 dB. The extraction read-back had dropped two groups of
+capacitance. Inside the cells it missed 13 to 32 fF from each tracking
+device's bridge end (k) to the cell's output node, 2 to 7 fF across each off
+shunt switch and 7 to 14 fF across each series MIM. At the switches it missed
+15 to 22 fF from each drain or source bus to the switch's own gate bar. The
+read-back now names k, p, x and vag in every cell, the model places their
+capacitance in its cell, and the model bench adds the extracted wiring at
+each switch's gate, tracking gate, p-well and deep n-well to its copy of the
+switch bench. The agreement is now 0.004 to 0.009 dB at the five corners
+(``make model-tables``, section 2 of doc/model_tables.rst). About 0.013 dB of
+the first figure at tt came from the switch bench's area-rule wells, which
+are 4 to 6% under Magic's.
+
+Taking vag as each cell's own return through the bank moved code 31 by
+0.022 dB at tt with 1 nH, so every cell is a three-port (a, b, vag) and the
+cascade carries vag beside the chain into the bank. The kit's switch model
+expects junction perimeters that include the gate edges, which the pd and ps
+of design/core.sp leave out. That drops about 13 fF of sidewall capacitance
+on the 600 um switch and moved the agreement by 0.002 dB, so the netlist was
+left as it is.
+
+With the extracted capacitance in the cascade, ``python -m
+spanstep.correction --extracted`` no longer converges within its 300
+evaluations and exits with an error. With 1500 it converged after 455 s with
+a 0.25 dB cell MIM of 81 um, which was not taken. ``make sizing``, which fits
+on the schematic estimates, is unchanged and takes 15 to 26 s.
+
+1.23 Redrawn core
+-----------------
+
+The redraw of section 1.18 (attempts 5 to 11) met two failures. In the capped
+cell the via stack on R1's far head and the met2 to met3 joint of the b line
+overlapped on different cut grids, which broke via2.1a_b and via2.2. That head
+now goes up to met2 only and the joint carries met2 to met3. The switch data
+in spanstep/data were stale before the redraw (``make switch-data`` on the
+netlist of that time changed all 150 files, for example the real part of
+d0's y11 from 1.53e-5 to 2.65e-5 S), and they were regenerated with the new
+fingers. The layout fault patch was remade for the new drawing and still
+drops the via stack on R1's near head in every cell.
 
 2. Switch figures
 =================
@@ -517,7 +626,12 @@ reference loss over 2.9 dB. R1 is held at 2 ohm or more, the shortest bridge
 that a 10 um wide res_generic_po with full contact rows gives. The values
 below are those of design/core.sp, written by ``python -m spanstep.correction
 --write`` on the switch data of the drawn wells, with the arms of the tracked
-cells then narrowed to 4 um (section 1.18).
+cells then narrowed to 4 um (section 1.18). Since then the through switches of
+the 1, 2 and 4 dB cells were redrawn in 25 um fingers, and on their new switch
+data ``make sizing`` fits R4 of 308.2 and 231.5 ohm in the 0.25 and 0.5 dB
+cells and R1 of 6.60 and 13.69 ohm in the 2 and 4 dB cells. The core keeps the
+values below, because they meet every RF row on the extracted core and a refit
+there lowered the margin (section 1.18, attempt 10).
 
 .. list-table::
    :header-rows: 1
@@ -565,9 +679,8 @@ cells then narrowed to 4 um (section 1.18).
      - none
      - 150
 
-The cascade agrees with the sparam bench within 0.003 dB of margin at every
-condition. The step change of each cell for 10% more Ron at tt, 1 nH and
-2.45 GHz is listed below, with the tracking devices moving with Ron and with
+The step change of each cell for 10% more Ron at tt, 1 nH and 2.45 GHz, from
+``make sizing`` on the switch data of the 25 um fingers, is listed below, with the tracking devices moving with Ron and with
 them held as fixed resistors. In the first netlist every step moved by about
 -1.4% for 10% of Ron (DR13).
 
@@ -578,20 +691,20 @@ them held as fixed resistors. In the first netlist every step moved by about
      - Tracking held (dB)
      - Tracking moving (dB)
    * - 0.25
-     - -0.0027
-     - -0.0023
+     - -0.0016
+     - -0.0012
    * - 0.5
-     - -0.0061
      - -0.0054
+     - -0.0047
    * - 1
-     - -0.0295
-     - +0.0115
+     - -0.0299
+     - +0.0117
    * - 2
-     - -0.0483
-     - +0.0079
+     - -0.0482
+     - +0.0080
    * - 4
-     - -0.0977
-     - -0.0062
+     - -0.0978
+     - -0.0054
 
 The capacitance to ground of each chain node in code 0 at tt, with every
 other node moving with it, is printed by ``make sizing`` as listed below. rf_in
@@ -616,17 +729,17 @@ through the arms.
    * - Capacitance (fF)
      - 120.0
      - 2.5
-     - 30.0
-     - 81.4
-     - 73.4
-     - 52.5
+     - 25.8
+     - 70.1
+     - 63.5
+     - 46.2
      - 4.7
      - 120.0
 
-The inner nodes n1 to n4 hold 237 fF of switch and well capacitance, against
-0.49 pF in the first netlist. The drawn core adds its wiring to these (section
-1.18), which ``python -m spanstep.correction --extracted build/layout/spanstep_core.spice``
-reads back into the cascade.
+The inner nodes n1 to n4 hold 206 fF of switch and well capacitance (237 fF
+before the 25 um fingers), against 0.49 pF in the first netlist. The drawn
+core adds its wiring to these (section 1.18). The model bench reads that
+wiring back from the extraction into the cascade (section 1.22).
 
 4. Bench run time
 =================

@@ -40,7 +40,7 @@ The findings from the first review are listed in the table below.
        its cell's two switches, chain and vag fed through 3.3 kohm from a
        decoupled vbias
      - sequence bench prints chain_shift_mv 1 us after 31 to 0, 15 to 16 and
-       PD release at every corner (at most 10.4 mV, ss_hot, extracted core)
+       PD release at every corner (at most 10.3 mV, ss_hot, extracted core)
    * - DR3
      - with 6 pF DC blocks and 0.4 pF per port, return loss at lbond 0.5 nH
        is about 9 dB
@@ -70,9 +70,10 @@ The findings from the first review are listed in the table below.
      - medium
      - switch bench gives each switch as a two-port in both states with its
        feeds and wells, and the cascade uses those
-     - the sizing cascade agrees with an ngspice run of the core within
-       0.025 dB over all 32 codes at tt, ss_hot and ff_cold; the model bench
-       against sparam is still to come
+     - the model bench at every corner of the whole sign-off holds the
+       cascade's worst-state error to the transistors' at 2.45 GHz with the
+       extracted core (model_agreement, 0.004 to 0.009 dB in ``make
+       model-tables``)
    * - DR7
      - once the core is drawn, Magic keeps every finger as a device and the
        powerdown run grows from 8 minutes to about an hour a corner
@@ -132,11 +133,12 @@ the table below.
      - the capacitance budget misses 10 dB return loss at lbond 0.5 nH once
        DC blocks and real cells are in the cascade
      - high
-     - charge dummies moved to vag and the inner capacitance cut to 237 fF
-       (see DR14)
+     - charge dummies moved to vag and the inner capacitance cut to 206 fF
+       (see DR14); chain wiring of the drawn core cut from 257 to 173 fF
+       (design_notes.rst 1.18)
      - sparam.rl_in_db and rl_out_db at lbond 0.5 and 2 nH, at least
-       11.42 dB (ss_hot, 0.5 nH) on the schematic and 9.29 dB on the
-       extracted core, which stays on the pending list
+       11.42 dB (ss_hot, 0.5 nH) on the schematic and 10.15 dB on the
+       extracted core
 
 4. Review of the first whole-macro netlist
 ==========================================
@@ -161,10 +163,9 @@ listed in the table below.
        cells inside the through switch's p-well; values fitted minimax over
        corners and bond wires
      - ``make sizing`` prints each cell's step change for 10% more Ron
-       (4 dB cell -0.0977 dB held, -0.0062 dB tracked); sparam.error_margin_db
-       at every corner, worst 0.048 dB on the schematic and -0.067 dB (ss_cold,
-       0.5 nH) on the extracted core, on the pending list
-       with three recorded attempts
+       (4 dB cell -0.0978 dB held, -0.0054 dB tracked); sparam.error_margin_db
+       at every corner, worst 0.048 dB on the schematic and 0.023 dB (ss_cold,
+       0.5 nH) on the extracted core
    * - DR14
      - the bond wire moves every step by a fixed fraction, -0.23 dB at
        0.5 nH and +0.47 dB at 2 nH for code 31 at tt, from 0.49 pF between
@@ -172,21 +173,21 @@ listed in the table below.
      - high
      - charge dummies moved to vag, wells at Magic's area rule, ports and
        inner nodes fitted together minimax over 0.5 to 2 nH; inner nodes now
-       hold 237 fF
+       hold 206 fF
      - sparam error and return-loss rows at both bond wires; node
        capacitances in design_notes.rst section 3
    * - DR15
      - return loss at 0.5 nH is 9.39 to 9.99 dB
      - high
-     - as DR14
+     - as DR14, and less chain wiring in the drawn core
      - sparam.rl_in_db and rl_out_db, at least 11.42 dB on the schematic and
-       9.29 dB on the extracted core (pending)
+       10.15 dB on the extracted core
    * - DR16
      - power-down attenuation is 7.09 dB at ss_hot, because code 31 reads
        0.65 dB low there
      - medium
      - follows DR13
-     - powerdown.pd_atten_min_db at every corner (7.23 dB worst, ss_hot,
+     - powerdown.pd_atten_min_db at every corner (7.36 dB worst, ss_hot,
        extracted core)
    * - DR17
      - the 15 to 16 dip is one carrier period after bit 4's driver switches

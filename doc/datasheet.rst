@@ -1,0 +1,585 @@
+==================================================
+spanstep 5-bit digital step attenuator, SKY130
+==================================================
+
+1. Description
+==============
+
+spanstep is a 5-bit digital step attenuator macro for the 2.4 GHz receive
+chain, on SKY130 (sky130A). It sets 0 to 7.75 dB in 0.25 dB steps from 2.4 to
+2.5 GHz between 50 ohm ports, with no trim. The RF path is a chain of five
+bridged-T cells of res_generic_po (0.25, 1, 4, 2 and 0.5 dB in chain order)
+between two 20 pF MIM DC blocks. Every switch is an nfet_g5v0d10v5 in deep
+n-well with its gate, p-well and deep n-well fed through high-value poly, so
+it floats at RF and holds +22 dBm without compressing by 1 dB. The 1, 2 and 4
+dB cells carry an always-on tracking device in their bridge, so that their
+steps hold over the corners. The 0.25 and 0.5 dB cells are switched shunts
+with a MIM in series with the shunt resistor.
+
+Each bit has a cross-coupled level shifter and gate driver from the 1.8 V
+control pins to the 3.3 V rail. A power-down clamp on the 3.3 V rail forces
+the maximum attenuation while PD is high or while the 1.8 V rail is absent,
+and its PD level shifter is preset to that state while vdd18 is missing, so
+the macro wakes in a defined state. The drivers draw only leakage in either
+state, and the whole macro draws 158 nA from both rails at tt. A synthesisable
+sequencer applies the bits that raise attenuation before those that lower
+it, so that no code change passes through less attenuation than either end.
+
+1.1 Block diagram
+-----------------
+
+The macro's blocks and signals are shown below.
+
+::
+
+            vddh (3.0 to 3.6 V, always present)
+              |
+   pd ----> spanstep_clamp ---- hold, hold_b ----+
+   vdd18 -->   (PD shifter with preset,          |
+               vdd18 detector)                   v
+   d0..d4 ---------------------------------> spanstep_driver x5 -- gt0..4, gs0..4 --+
+                                                                                    |
+              spanstep_bias -- vbias (1.2 V), vwell (0.6 V) --+                     |
+                                                              v                     v
+   rf_in --| 20 pF |-- 0.25 dB -- 1 dB -- 4 dB -- 2 dB -- 0.5 dB --| 20 pF |-- rf_out
+                         (bridged-T cells, spanstep_core, vag bank)
+
+   code[4:0] --> spanstep_seq (1.8 V logic, 20 MHz) --> d0..d4
+
+1.2 Core layout
+---------------
+
+The RF core is drawn by layout/core.py and is clean in DRC and matched in LVS
+(``signoff run signoff/core.toml``). Its picture is made by ``make picture``.
+
+.. image:: core_layout.png
+   :width: 100%
+
+2. Pins
+=======
+
+The macro's pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Domain
+     - Function
+   * - rf_in
+     - RF
+     - 50 ohm input, AC coupled inside the core, 1.2 V DC inside the block
+   * - rf_out
+     - RF
+     - 50 ohm output, AC coupled inside the core
+   * - d0 to d4
+     - vdd18
+     - attenuation bits, d0 = 0.25 dB to d4 = 4 dB, high inserts the cell
+   * - pd
+     - vdd18
+     - power-down, high forces the maximum state (7.75 dB)
+   * - vdd18
+     - 1.8 V
+     - control supply, may be absent
+   * - vddh
+     - 3.3 V
+     - switch, clamp and bias supply, must stay present
+   * - vss
+     - ground
+     - substrate and RF ground
+
+The sequencer's pins are listed below. It is placed in the 1.8 V domain ahead
+of d0 to d4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 20 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, low active, sets d to 11111
+   * - code[4:0]
+     - input
+     - requested attenuation, 0.25 dB per count
+   * - d[4:0]
+     - output
+     - applied bits, to d0 to d4 of the macro
+   * - busy
+     - output
+     - high while a change is in progress
+
+3. Absolute maximum ratings
+===========================
+
+Stress beyond the recommended operating conditions was not simulated, so no
+absolute maximum ratings are given apart from the RF input level below. The
+switches, the level shifters' output stages and the clamp are 5 V devices
+(g5v0d10v5), and the input inverters and the PD input are 1.8 V devices
+(01v8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Parameter
+     - Value
+     - Basis
+   * - RF input power, any state, 2.45 GHz
+     - +22 dBm
+     - top of the compression sweep, simulated at every corner with vddh
+       at 3.0 V
+
+4. Recommended operating conditions
+===================================
+
+The macro is specified over the conditions below. Every corner of section 5
+lies inside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdd18
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - vddh
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Frequency
+     - 2.4
+     -
+     - 2.5
+     - GHz
+   * - Bond wire at each port (Q 20), with a 100 fF pad
+     - 0.5
+     - 1.0
+     - 2.0
+     - nH
+   * - Sequencer clock
+     -
+     - 20
+     - 20
+     - MHz
+
+5. Electrical characteristics
+=============================
+
+The table below gives each figure at its worst corner. The corners are tt
+(1.8 V, 3.3 V, 27 C), ss at -40 and 85 C with 1.62 V, 3.0 V and high
+passives, and ff at -40 and 85 C with 1.98 V, 3.6 V and low passives, each
+with 1 nH bond wires unless a bond wire is named. RF figures are taken with
+a 50 ohm source and load outside the bond wire and pad. The source column
+says whether a figure comes from the extracted core (Magic extraction of the
+drawn core, fingers merged, with the drivers, clamp and bias as transistor
+schematics), the schematic or the model. Figures marked CI come from the
+whole run of ``.ci/run`` named in section 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 14 20 20
+
+   * - Parameter
+     - Limit
+     - Worst figure
+     - Where
+     - Source
+   * - Reference-state insertion loss, 2.5 GHz
+     - at most 3.5 dB
+     - 2.57 dB
+     - ss_hot, 0.5 nH
+     - extracted core, CI
+   * - Attenuation error margin to +/-(0.2 dB + 5% of setting), every state,
+       2.4 to 2.5 GHz
+     - at least 0 dB
+     - 0.023 dB
+     - ss_cold, 0.5 nH
+     - extracted core, CI
+   * - Error margin, 20 mismatch samples at tt
+     - at least 0 dB
+     - 0.130 dB
+     - tt, sample 17
+     - extracted core, CI
+   * - Input return loss, every state, 2.4 to 2.5 GHz
+     - at least 10 dB
+     - 10.31 dB
+     - ss_hot, 0.5 nH
+     - extracted core, CI
+   * - Output return loss, every state, 2.4 to 2.5 GHz
+     - at least 10 dB
+     - 10.15 dB
+     - ss_hot, 0.5 nH
+     - extracted core, CI
+   * - Input P1dB, code 0 and code 31, 2.45 GHz, vddh 3.0 V
+     - at least +10 dBm
+     - above +22 dBm
+     - every corner
+     - extracted core, CI (lower bound)
+   * - Static current, both rails, any code and power-down
+     - at most 400 nA at tt
+     - 158.1 nA
+     - tt
+     - extracted core, CI
+   * - Attenuation with PD high or vdd18 absent, 2.45 GHz
+     - at least 7.0 dB
+     - 7.36 dB
+     - ss_hot
+     - extracted core, CI
+   * - Settled attenuation of the applied codes, whole circuit with the
+       sequencer, margin to the error limit
+     - at least 0 dB
+     - 0.166 dB
+     - ss_cold
+     - extracted core, CI
+   * - Fall below the lesser state across 3.75 to 4.00 dB, 1 us window
+     - at most 0.1 dB
+     - 0.0009 dB
+     - ff_cold
+     - extracted core, CI
+   * - Model worst-state error against the transistors, 2.45 GHz
+     - within 0.1 dB
+     - 0.009 dB
+     - tt
+     - model and extracted core, CI
+   * - Noise figure, state 0 (state 31), 2.4 to 2.5 GHz
+     - none
+     - 2.04 dB (9.55 dB)
+     - ss_hot, 2.5 GHz
+     - model, make model-tables
+   * - Worst attenuation error (stretch goal)
+     - within 0.25 dB
+     - 0.408 dB
+     - ss_cold
+     - extracted core, CI (missed)
+   * - Insertion-phase spread over all states, 2.5 GHz (stretch goal)
+     - under 5 deg
+     - 6.39 deg
+     - ff_cold
+     - extracted core, CI (missed)
+
+Every limit is met at every corner and bond wire. The error margin and the
+return loss at 0.5 nH are the tightest, because the drawn core adds its chain
+wiring to the low-pass section that the bond wire and pad form with the
+chain. With 2 nH bond wires the worst margin is 0.053 dB (ff_cold) and the
+return loss at least 13.9 dB. The two stretch goals are missed.
+
+6. Power-up and power-down
+==========================
+
+hold is asserted while PD is high or while vdd18 is under the detector's trip
+level. While hold is asserted every driver inserts its cell, so the macro sits
+in the maximum state whatever d0 to d4 read. The PD shifter is preset to the
+hold state while vdd18 is absent, so on a rising vdd18 the macro leaves the
+maximum state only after vdd18 has passed the rising trip and PD reads low.
+vddh must be present before vdd18 and must stay present in power-down. The
+clamp's levels at each corner are given in the table below, from
+``signoff sim signoff/spanstep.toml clamp_block`` in the CI run (schematic of
+the clamp).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 14
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Trip, vdd18 falling (V)
+     - 1.098
+     - 1.140
+     - 0.974
+     - 1.229
+     - 1.072
+   * - Trip, vdd18 rising (V)
+     - 1.165
+     - 1.201
+     - 1.038
+     - 1.297
+     - 1.142
+   * - Release on a 10 us ramp to 1.62 V (V)
+     - 1.356
+     - 1.367
+     - 1.210
+     - 1.486
+     - 1.340
+   * - hold asserted after vdd18 is lost (ns)
+     - 663
+     - 825
+     - 825
+     - 531
+     - 617
+
+While PD is high the attenuation at 2.45 GHz stays at least 7.36 dB (ss_hot),
+with vdd18 nominal, at 0 V, ramping to 1.62 V in 10 us and dropping from code
+0 (powerdown bench, extracted core, CI). The port bias stays up in
+power-down, so the ports keep their DC level. vbias reads 1.09 to 1.31 V and
+vwell 0.55 to 0.66 V over the five corners, and the ladder draws 95 to 154 nA
+(``signoff sim signoff/spanstep.toml bias_block`` at each corner, schematic).
+
+7. Control
+==========
+
+7.1 Code table
+--------------
+
+Bit dk inserts the cell of 0.25 x 2^k dB. The nominal attenuation of each
+code, relative to code 0, is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - d4 to d0
+     - Code
+     - Attenuation (dB)
+     - Cells inserted
+     - Note
+   * - 00000
+     - 0
+     - 0
+     - none
+     - reference state
+   * - 00001
+     - 1
+     - 0.25
+     - 0.25 dB
+     -
+   * - 00010
+     - 2
+     - 0.50
+     - 0.5 dB
+     -
+   * - 00100
+     - 4
+     - 1.00
+     - 1 dB
+     -
+   * - 01000
+     - 8
+     - 2.00
+     - 2 dB
+     -
+   * - 10000
+     - 16
+     - 4.00
+     - 4 dB
+     -
+   * - 11111
+     - 31
+     - 7.75
+     - all
+     - maximum state, power-down and reset state
+
+Every other code is the sum of its bits.
+
+7.2 Sequencer timing
+--------------------
+
+The sequencer samples code on each rising clock edge. When code differs from
+d and no change is running, it sets d to d | code on that edge, which inserts
+the new cells and removes none, and raises busy. Eight edges later it sets d
+to code, which removes the cells that the new code does not hold, and lowers
+busy. A request that arrives while busy is high waits for the running change
+to end. At 20 MHz the falling bits follow the rising ones by 400 ns, which
+covers the gate lines' settling (at most 232 ns to within 10% at the far end,
+driver_block at the crossing corners). rst_n low sets d to 11111 and busy
+low at once, without a clock.
+
+8. Typical performance curves
+=============================
+
+Each curve below is drawn by ``make datasheet-plots`` from the run folders of
+a whole ``signoff run signoff/spanstep.toml`` (the CI run of section 11), on
+the extracted core. Each plot names its run and corner in its footnote.
+
+8.1 Attenuation of every state
+------------------------------
+
+.. image:: attenuation.png
+   :width: 100%
+
+8.2 Attenuation error against code
+----------------------------------
+
+The error is the attenuation relative to code 0 less code x 0.25 dB, taken
+at the frequency of largest magnitude in the band. The window of the
+specification is drawn.
+
+.. image:: error.png
+   :width: 100%
+
+8.3 Return loss
+---------------
+
+.. image:: return_loss.png
+   :width: 100%
+
+8.4 Insertion phase
+-------------------
+
+.. image:: phase.png
+   :width: 100%
+
+8.5 The 3.75 to 4.00 dB change
+------------------------------
+
+The change from code 15 to code 16 goes through code 31 while the rising bit
+is in and the falling bits wait, so the loss never falls below that of code
+15.
+
+.. image:: transition.png
+   :width: 100%
+
+8.6 Compression
+---------------
+
+Gain is plotted against available input power up to the top of the sweep.
+No corner compresses by 1 dB below +22 dBm, so each P1dB is a lower bound.
+
+.. image:: compression.png
+   :width: 100%
+
+9. Sequencer verification
+=========================
+
+The sequencer is checked in Icarus by a cocotb testbench around a reference
+model in Python (tb/reference.py) and by a reset test, and is taken through
+the PDK's stock OpenROAD flow on sky130_fd_sc_hd. The testbench runs directed
+changes (each bit alone, 15 to 16, 31 to 0) and 20 000 cycles of requests at
+random times from a fixed seed, with requests during busy and resets during a
+change. Every cycle it checks d and busy against the model, that the applied
+code never falls below the lesser of the old and new codes, that busy stays
+high for at most eight cycles and that the final bits equal the request. The
+reset test asserts rst_n with code and clk unknown, high-impedance, all ones
+and all zeros, and counts any unknown output bit after reset. The flow runs
+at 20 MHz with the slow corner at ss, -40 C, 1.60 V and the fast corner at
+ff, -40 C, 1.95 V (the nearest library supplies to 1.62 and 1.98 V) and a 5%
+derate. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Check
+     - Limit
+     - Result
+     - Run
+   * - Failed checks in the testbench
+     - 0
+     - 0
+     - logic bench, CI
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - logic bench, CI
+   * - Worst setup slack, slow corner
+     - at least 0 ns
+     - 36.757 ns
+     - flow bench, CI
+   * - Worst hold slack, fast corner
+     - at least 0 ns
+     - 0.281 ns
+     - flow bench, CI
+   * - Detailed-route violations
+     - 0
+     - 0
+     - flow bench, CI
+
+10. Noise figure and insertion phase
+====================================
+
+The cascade model (spanstep/model.py) gives each state's two-port from the
+switch n-ports and the resistor and MIM values that block benches simulate at
+the corner, with the capacitance of the extracted core, the DC blocks, the
+vag bank and the port networks, all cascaded in scikit-rf. Its worst-state
+error agrees with the transistors within 0.004 to 0.009 dB at 2.45 GHz at the
+five corners (model bench, CI). The noise figure of this passive network at
+290 K is the inverse of its available gain, so it follows the loss of each
+state. The figures below are model figures from ``make model-tables`` with
+1 nH bond wires, and doc/model_tables.rst lists every state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt, 2.45 GHz
+     - Worst
+     - Where
+   * - Noise figure, state 0
+     - 1.63 dB
+     - 2.04 dB
+     - ss_hot, 2.5 GHz
+   * - Noise figure, state 31
+     - 9.21 dB
+     - 9.55 dB
+     - ss_hot, 2.5 GHz
+   * - Insertion phase of state 0
+     - -40.3 deg
+     -
+     -
+   * - Phase relative to state 0, largest state
+     - +4.39 deg (state 28)
+     - +5.17 deg (state 28)
+     - ss_hot, 2.5 GHz
+
+11. Verification status
+=======================
+
+Every figure of sections 5, 6 and 9 marked CI comes from one whole run of
+``.ci/run`` in a fresh clone with an empty HOME, on commit "Second circuit
+fault: the 0.25 dB bridge typed a decade high, caught by the insertion-loss
+row and moving the model; RF rows off the pending list". Both configurations
+of that run ended SIGNOFF PASS: signoff/core.toml (the drawn core's DRC in
+KLayout and Magic, LVS, and its own loss row, 2.58 dB worst at ss_hot with
+0.5 nH) and signoff/spanstep.toml (every row of section 5 and the sequencer's
+rows). The four planted faults were caught in that run, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - clamp_preset_polarity
+     - preset device of the PD shifter gated from ok instead of nok, so hold
+       stays asserted once vdd18 is valid
+     - clamp release row, -1 against at least 0.9 at every corner
+   * - bridge_decade_slip
+     - bridge of the 0.25 dB cell typed 20.00 for 2.000 ohm
+     - insertion loss, 3.75 dB at ss_hot with 0.5 nH; the model's
+       reference loss rises by 1.0 dB (tests/test_faults.py)
+   * - sequencer_fall_first
+     - falling bits applied before the rising ones
+     - sequencer testbench, 22 604 failed checks
+   * - bridge_via_missing
+     - via stack missing on the near head of each bridge
+     - LVS of the core
+
+The curves of section 8 were drawn from the run folders of the same run.
+The clamp levels of section 6 come from its clamp_block runs. The block
+figures not held by a row (the bias levels, the gate-line settling) come from
+``signoff sim`` runs of the block benches named beside them.

@@ -56,43 +56,52 @@ The table below gives the worst figure of each row of the specification over
 the five corners (tt; ss at -40 and 85 C with 1.62 V, 3.0 V and passives
 high; ff at -40 and 85 C with 1.98 V, 3.6 V and passives low) and, where the
 row says so, both bond wires (0.5 and 2 nH). Every figure comes from the
-whole run of `.ci/run` (`signoff run signoff/spanstep.toml` and
-`signoff run signoff/core.toml`) on commit "Chain node n2 labelled for the
-transient benches' probe, 3.3 kohm chain and vag feeds". The RF core is
-simulated from its extracted layout (Magic, fingers merged) in every bench,
-and the driver, clamp and bias blocks from their schematics with junction
-areas and estimated wire loads. The model bench was added after that run, so
-its row is not in this table (doc/model_tables.rst gives it at every corner).
+whole run of `.ci/run` in a fresh clone (`signoff run signoff/core.toml` and
+`signoff run signoff/spanstep.toml`) on commit "Second circuit fault: the
+0.25 dB bridge typed a decade high, caught by the insertion-loss row and
+moving the model; RF rows off the pending list". The RF core is simulated
+from its extracted layout (Magic, fingers merged) in every bench, and the
+driver, clamp and bias blocks from their schematics with junction areas and
+estimated wire loads. Both configurations ended SIGNOFF PASS. doc/datasheet.rst
+gives the same figures with their curves.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Reference-state insertion loss, 2.5 GHz | at most 3.5 dB | 2.75 dB | ss_hot, 0.5 nH | met, extracted core (2.28 dB on the schematic) |
-| Core alone, reference-state loss (core.toml) | at most 3.5 dB | 2.76 dB | ss_hot, 0.5 nH | met, extracted core |
-| Attenuation error margin, 2.4 to 2.5 GHz | at least 0 dB | -0.067 dB | ss_cold, 0.5 nH | open, extracted core (0.048 dB worst on the schematic) |
-| Error margin, 20 mismatch samples at tt | at least 0 dB | 0.066 dB | tt, sample 19 | met, extracted core |
-| Input return loss | at least 10 dB | 9.39 dB | ss_hot, 0.5 nH | open, extracted core (11.52 dB on the schematic) |
-| Output return loss | at least 10 dB | 9.29 dB | ss_hot, 0.5 nH | open, extracted core (11.42 dB on the schematic) |
-| Input P1dB, reference state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every corner | met, lower bound (sweep top) |
-| Input P1dB, maximum state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every corner | met, lower bound (sweep top) |
-| Static current, both rails, tt 27 C | at most 400 nA | 158.2 nA | tt | met |
-| Attenuation with PD high or vdd18 absent | at least 7.0 dB | 7.23 dB | ss_hot | met (design target 7.3 dB missed at ss_hot and ss_cold) |
-| Settled function, whole circuit, tt | at least 0 dB margin | 0.183 dB | tt | met |
-| Settled function, whole circuit, corners | at least 0 dB margin | 0.098 dB | ss_cold | met |
-| Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.0012 dB | ff_hot | met |
-| Worst error (stretch), 1 nH | within 0.25 dB | 0.488 dB | ss_cold | stretch, missed |
-| Insertion-phase spread (stretch), 1 nH | under 5 deg | 6.50 deg | ff_cold | stretch, missed |
-| Chain DC shift 1 us after a change | target 20 mV | 10.4 mV | ss_hot | design target, met |
+| Reference-state insertion loss, 2.5 GHz | at most 3.5 dB | 2.57 dB | ss_hot, 0.5 nH | met, extracted core |
+| Core alone, reference-state loss (core.toml) | at most 3.5 dB | 2.58 dB | ss_hot, 0.5 nH | met, extracted core |
+| Attenuation error margin, 2.4 to 2.5 GHz | at least 0 dB | 0.023 dB | ss_cold, 0.5 nH | met, extracted core |
+| Error margin, 20 mismatch samples at tt | at least 0 dB | 0.130 dB | tt, sample 17 | met, extracted core |
+| Input return loss | at least 10 dB | 10.31 dB | ss_hot, 0.5 nH | met, extracted core |
+| Output return loss | at least 10 dB | 10.15 dB | ss_hot, 0.5 nH | met, extracted core |
+| Input P1dB, reference state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every corner | met, lower bound (sweep top), extracted core |
+| Input P1dB, maximum state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every corner | met, lower bound (sweep top), extracted core |
+| Static current, both rails, tt 27 C | at most 400 nA | 158.1 nA | tt | met, extracted core |
+| Attenuation with PD high or vdd18 absent | at least 7.0 dB | 7.36 dB | ss_hot | met, extracted core |
+| Settled function, whole circuit, tt | at least 0 dB margin | 0.198 dB | tt | met, extracted core |
+| Settled function, whole circuit, corners | at least 0 dB margin | 0.166 dB | ss_cold | met, extracted core |
+| Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.0009 dB | ff_cold | met, extracted core |
+| Model worst-state error against the transistors, 2.45 GHz | at most 0.1 dB | 0.009 dB | tt | met, model against the extracted core |
+| Sequencer testbench, failed checks | 0 | 0 | one run | met, RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 | one run | met, RTL in Icarus |
+| Sequencer setup slack, 20 MHz, 5% derate | at least 0 ns | 36.757 ns | slow corner | met, routed |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.281 ns | fast corner | met, routed |
+| Sequencer detailed-route violations | 0 | 0 | routed | met |
+| Worst error (stretch), 1 nH | within 0.25 dB | 0.408 dB | ss_cold | stretch, missed |
+| Insertion-phase spread (stretch), 1 nH | under 5 deg | 6.39 deg | ff_cold | stretch, missed |
+| Chain DC shift 1 us after a change | target 20 mV | 10.3 mV | ss_hot | design target, met |
 
 signoff's row lines read "on the schematic" for a configuration of kind
-models even where the core is simulated from its extraction, as here. The
-schematic figures in parentheses come from the sparam bench on the
-schematic core, with its wells at the extraction's area rule, before the core
-had its layout key (doc/design_notes.rst section 1.13).
+models even where the core is simulated from its extraction, as here. On the
+schematic core, before the core had its layout key, the worst error margin
+was 0.048 dB and the worst return loss 11.42 dB (doc/design_notes.rst section
+1.13). The drawn core needed its chain wiring cut to meet both rows, and
+their margins are thin (section 1.18).
 
 The drawn core is clean in KLayout's and Magic's DRC and matches its
-schematic in LVS (core.toml). The planted clamp fault and the planted layout
-fault are both caught in the same run. The open rows and every part not
-built yet stand in signoff/pending.
+schematic in LVS (core.toml). The four planted faults (the clamp preset
+polarity, the 0.25 dB bridge typed a decade high, the sequencer's falling
+bits first and a missing via on each bridge in the layout) are each caught in
+the same run. signoff/pending holds no row of the specification.
 
 ## 4. Set-up
 
@@ -113,12 +122,15 @@ corners of benches/crossings.toml, and `make mismatch-corners` runs the 20
 mismatch samples of the sparam bench at ss_hot and ff_cold. `make
 model-tables`, also outside CI, runs the model bench at every corner and writes
 the model's noise figure and insertion phase of every state into
-doc/model_tables.rst, with Touchstone files under build/model/touchstone. The
-project needs these tools on the machine: `signoff` (the project's sign-off command),
+doc/model_tables.rst, with Touchstone files under build/model/touchstone.
+`make datasheet-plots` draws the curves of doc/datasheet.rst from the run
+folders that a whole `signoff run signoff/spanstep.toml` leaves (RUNS names
+another run's spec folder). The project needs these tools on the machine:
+`signoff` (the project's sign-off command),
 ngspice 45 with its XSPICE d_cosim bridge, Icarus Verilog, Magic, OpenROAD
 and Yosys with the OpenROAD flow scripts in $FLOW_HOME, GNU make and Python
 3.11 with venv. The Python packages are numpy, scipy, scikit-rf, pytest,
-matplotlib and cocotb, installed into build/venv from PyPI. The core is drawn
+matplotlib (with Pillow) and cocotb, installed into build/venv from PyPI. The core is drawn
 by layout/core.py with the klayout.db module of the machine's $PYTHON_EXE, and
 checked with Magic and netgen through `signoff`.
 
@@ -147,4 +159,4 @@ The repository is laid out as below.
 | spanstep/ | sizing function and correction, cascade model and its bench, measurements |
 | tests/ | pytest tests, with inputs in tests/cases |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review record, design notes, model tables and the plots of the transition window and the core's layout |
+| doc/ | datasheet and its plots, design review record, design notes and model tables |
