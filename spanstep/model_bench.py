@@ -268,8 +268,7 @@ def main(argv=None):
         print(f"model bench: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {post.format_value(value)}")
+    post.print_figures(figures)
     return 0
 
 

@@ -259,6 +259,12 @@ def figures_for(arguments):
     return idle(folder)
 
 
+def print_figures(figures):
+    """Each figure as "name = value", the form that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {format_value(value)}")
+
+
 def main(argv=None):
     arguments = parse_arguments(argv)
 
@@ -269,8 +275,7 @@ def main(argv=None):
         print(f"post {arguments.bench}: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {format_value(value)}")
+    print_figures(figures)
     return 0
 
 
