@@ -745,10 +745,13 @@ wiring back from the extraction into the cascade (section 1.22).
 =================
 
 The time of each run in the whole CI run (``bash .ci/run`` in a fresh clone
-on 8 cores, commit "Chain node n2 labelled for the transient benches' probe,
-3.3 kohm chain and vag feeds", extracted core) is given below, from the run
-folders under build/signoff/spanstep/spec. Each run is one ngspice thread on
-an otherwise idle machine, so its time is its CPU time.
+on 8 cores with an empty HOME, commit "Second circuit fault: the 0.25 dB
+bridge typed a decade high, caught by the insertion-loss row and moving the
+model; RF rows off the pending list", extracted core) is given below. Each
+figure is the time from a run folder's deck to its last file under
+build/signoff/spanstep/spec. Each run is one ngspice thread, or one command,
+so its time is close to its CPU time, but eight runs shared the machine at
+once.
 
 .. list-table::
    :header-rows: 1
@@ -756,57 +759,68 @@ an otherwise idle machine, so its time is its CPU time.
    * - Bench
      - Runs in a whole sign-off
      - Time of one run
-     - CPU minutes in all
+     - Minutes in all
    * - sparam
      - 35 (5 corners with 3 bond wires, 20 mismatch samples)
-     - 4 s
-     - 2.3
+     - 3 to 13 s
+     - 3.8
    * - compression
      - 5
-     - 23 to 25 s
-     - 2.0
+     - 34 to 35 s
+     - 2.9
    * - idle
      - 1
-     - 8 s
-     - 0.1
+     - 12 s
+     - 0.2
    * - powerdown
      - 5
-     - 173 to 186 s
-     - 14.9
+     - 256 to 300 s
+     - 23.3
    * - sequence
      - 5
-     - 188 to 200 s
-     - 16.4
+     - 404 to 498 s
+     - 37.5
    * - transition
      - 5
-     - 250 to 268 s
-     - 21.6
+     - 619 to 704 s
+     - 55.2
    * - clamp_block
-     - 10 (5 corners, 5 more with the planted fault)
-     - 4 s
+     - 5
+     - 7 s
      - 0.6
-   * - core.toml (DRC, LVS, extraction, core bench, layout fault)
+   * - model (switch, passives and 32 codes at 2.45 GHz)
+     - 5
+     - 5 to 16 s
+     - 0.9
+   * - logic (cocotb bench and reset test)
      - 1
-     - about 30 s
-     - 0.5
+     - 3 s
+     - 0.1
+   * - flow (stock flow on every thread, slack and route)
+     - 1
+     - 138 s
+     - 2.3
 
-The transition bench, the longest, took 331 to 358 s a corner on the
-schematic core (commit 206b0bd, section 1.16) and takes 250 to 268 s on the
-extracted core with its fingers merged. The whole .ci/run took 9.1 minutes
-of wall time on 8 cores, 495 s of it in
-the specification check of signoff/spanstep.toml (report.json), and about 60
-CPU minutes in all: 57.3 minutes of simulation summed over the run folders
-and about 2 minutes of build, tests, DRC and LVS. On 2 cores that is about
-30 minutes. The same design, rerun in a fresh clone on the last commit, took
-14.6 minutes of wall time, 801 s in the specification check (report.json)
-and 91 minutes summed over the run folders. ngspice's own analysis time rose
-alike (transition 421 to 468 s a corner against 249 to 267 s), so the
-machine ran slower in that run, and both stay inside 30 minutes and 150 CPU
-minutes. About 70% of the CPU time of the transient benches goes into the
-res_xhigh_po model, whose voltage-dependent body needs about 14 Newton
-iterations per time point against 3.5 with plain resistors. The 1 us slice
-of powerdown on the schematic and on the merged and per-finger extracted
-netlists (DR7) is timed in doc/design_review.rst.
+The whole .ci/run took 21.1 minutes of wall time, 1107 s of it in the
+specification check of signoff/spanstep.toml and 76 s in its three planted
+faults (report.json), and 130.5 CPU minutes in all (user and system time of
+the whole run), of which the run folders above account for 127 minutes. Both
+stay inside 30 minutes and 150 CPU minutes, and on 2 cores the run would take
+about 65 minutes. The transient benches ran about 2.4 times longer than in
+the earlier whole run on commit "Chain node n2 labelled for the transient
+benches' probe, 3.3 kohm chain and vag feeds" (transition 250 to 268 s a
+corner, 9.1 minutes and about 60 CPU minutes in all). Run alone on the idle
+machine after the CI run, the transition bench took 345 s at tt on the same
+netlist (``signoff sim signoff/spanstep.toml transition --corner tt``), so
+sharing the cores with seven other runs and the flow's threads made each run
+about 1.8 times longer here. The earlier figures were taken with the same
+sharing, so either the machine ran slower this time or the redrawn core costs
+more per time point, and the two were not separated. About 70% of the CPU
+time of the transient benches goes into the res_xhigh_po model, whose
+voltage-dependent body needs about 14 Newton iterations per time point
+against 3.5 with plain resistors. The 1 us slice of powerdown on the
+schematic and on the merged and per-finger extracted netlists (DR7) is timed
+in doc/design_review.rst.
 
 5. Crossing corners
 ===================
