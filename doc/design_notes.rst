@@ -815,7 +815,13 @@ netlist (``signoff sim signoff/spanstep.toml transition --corner tt``), so
 sharing the cores with seven other runs and the flow's threads made each run
 about 1.8 times longer here. The earlier figures were taken with the same
 sharing, so either the machine ran slower this time or the redrawn core costs
-more per time point, and the two were not separated. About 70% of the CPU
+more per time point, and the two were not separated. A rerun of the whole
+.ci/run in a fresh clone on commit "Design notes: run time of the whole CI run
+with the model, logic and flow benches", whose design is the same, took 13.7
+minutes of wall time, 700 s in the specification check and 53 s in the
+faults, and 85.9 CPU minutes in all, with transition at 396 to 423 s a corner
+and every row's figure equal to four digits. The machine's speed therefore
+moves the whole run by about half. About 70% of the CPU
 time of the transient benches goes into the res_xhigh_po model, whose
 voltage-dependent body needs about 14 Newton iterations per time point
 against 3.5 with plain resistors. The 1 us slice of powerdown on the
