@@ -92,10 +92,7 @@ def with_wiring(deck, wiring):
 
 def passive_devices(core=CORE_NETLIST):
     """Resistors and MIMs of the core outside its switches and dummies."""
-    subckts = netlist.read(core)
-    if "spanstep_core" not in subckts:
-        raise ValueError(f"{core}: no subcircuit spanstep_core")
-    devices = [device for device in netlist.flatten(subckts, "spanstep_core", skip=SWITCH_SUBCKTS)
+    devices = [device for device in netlist.core_devices(core, skip=SWITCH_SUBCKTS).values()
                if device.model in model.RESISTOR_MODELS + (model.MIM_MODEL,)]
     if not devices:
         raise ValueError(f"{core}: no passives in spanstep_core")

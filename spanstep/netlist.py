@@ -143,8 +143,11 @@ def flatten(subckts, name, params=None, nets=None, prefix="", skip=()):
     return devices
 
 
-def core_devices(path, top="spanstep_core", instances=()):
-    """Devices of the top cell by path, after checking that every instance is there."""
+def core_devices(path, top="spanstep_core", instances=(), skip=()):
+    """Devices of the top cell by path, after checking that every instance is there.
+
+    Subcircuits named in skip are left out, as flatten does.
+    """
     subckts = read(path)
     if top not in subckts:
         raise ValueError(f"{path}: no subcircuit {top}")
@@ -152,4 +155,4 @@ def core_devices(path, top="spanstep_core", instances=()):
     missing = [name for name in instances if name not in present]
     if missing:
         raise ValueError(f"{path}: {top} has no {', '.join(missing)}")
-    return {device.path: device for device in flatten(subckts, top)}
+    return {device.path: device for device in flatten(subckts, top, skip=skip)}
