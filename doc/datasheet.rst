@@ -134,7 +134,7 @@ switches, the level shifters' output stages and the clamp are 5 V devices
    * - RF input power, any state, 2.45 GHz
      - +22 dBm
      - top of the compression sweep, simulated at every corner with vddh
-       at 3.0 V
+       at 3.0 V (extracted core, CI)
 
 4. Recommended operating conditions
 ===================================
@@ -292,9 +292,8 @@ in the maximum state whatever d0 to d4 read. The PD shifter is preset to the
 hold state while vdd18 is absent, so on a rising vdd18 the macro leaves the
 maximum state only after vdd18 has passed the rising trip and PD reads low.
 vddh must be present before vdd18 and must stay present in power-down. The
-clamp's levels at each corner are given in the table below, from
-``signoff sim signoff/spanstep.toml clamp_block`` in the CI run (schematic of
-the clamp).
+clamp's levels at each corner are given in the table below, from the
+clamp_block runs of the CI run of section 11 (schematic of the clamp).
 
 .. list-table::
    :header-rows: 1
@@ -404,8 +403,8 @@ to code, which removes the cells that the new code does not hold, and lowers
 busy. A request that arrives while busy is high waits for the running change
 to end. At 20 MHz the falling bits follow the rising ones by 400 ns, which
 covers the gate lines' settling (at most 232 ns to within 10% at the far end,
-driver_block at the crossing corners). rst_n low sets d to 11111 and busy
-low at once, without a clock.
+from the driver_block runs of ``make crossings`` on the schematic). rst_n low
+sets d to 11111 and busy low at once, without a clock.
 
 8. Typical performance curves
 =============================

@@ -85,10 +85,10 @@ gives the same figures with their curves.
 | Unknown outputs after reset | 0 | 0 | one run | met, RTL in Icarus |
 | Sequencer setup slack, 20 MHz, 5% derate | at least 0 ns | 36.757 ns | slow corner | met, routed |
 | Sequencer hold slack, 5% derate | at least 0 ns | 0.281 ns | fast corner | met, routed |
-| Sequencer detailed-route violations | 0 | 0 | routed | met |
-| Worst error (stretch), 1 nH | within 0.25 dB | 0.408 dB | ss_cold | stretch, missed |
-| Insertion-phase spread (stretch), 1 nH | under 5 deg | 6.39 deg | ff_cold | stretch, missed |
-| Chain DC shift 1 us after a change | target 20 mV | 10.3 mV | ss_hot | design target, met |
+| Sequencer detailed-route violations | 0 | 0 | routed | met, routed sequencer |
+| Worst error (stretch), 1 nH | within 0.25 dB | 0.408 dB | ss_cold | stretch, missed, extracted core |
+| Insertion-phase spread (stretch), 1 nH | under 5 deg | 6.39 deg | ff_cold | stretch, missed, extracted core |
+| Chain DC shift 1 us after a change | target 20 mV | 10.3 mV | ss_hot | design target, met, extracted core (sequence bench) |
 
 signoff's row lines read "on the schematic" for a configuration of kind
 models even where the core is simulated from its extraction, as here. On the
