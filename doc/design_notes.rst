@@ -820,8 +820,11 @@ more per time point, and the two were not separated. A rerun of the whole
 with the model, logic and flow benches", whose design is the same, took 13.7
 minutes of wall time, 700 s in the specification check and 53 s in the
 faults, and 85.9 CPU minutes in all, with transition at 396 to 423 s a corner
-and every row's figure equal to four digits. The machine's speed therefore
-moves the whole run by about half. About 70% of the CPU
+and every row's figure equal to four digits. A third run, on commit "Model
+bench reads the core's passives through netlist.core_devices instead of its
+own read and check", took 12.0 minutes, 607 s in the specification check and
+43 s in the faults, and 75.2 CPU minutes, again with the same figures. The
+machine's speed therefore moves the whole run by about half. About 70% of the CPU
 time of the transient benches goes into the res_xhigh_po model, whose
 voltage-dependent body needs about 14 Newton iterations per time point
 against 3.5 with plain resistors. The 1 us slice of powerdown on the
