@@ -10,7 +10,7 @@ SIGNOFF    ?= signoff
 BUILD      := build
 
 .PHONY: all rtl venv carriers layout extracted picture test sparam signoff logic flow transition-plot datasheet-plots \
-        switch-data sizing crossings mismatch-corners model-tables clean
+        switch-data sizing crossings mismatch-corners model-tables series-notes clean
 
 all: rtl venv carriers layout extracted
 
@@ -61,8 +61,10 @@ benches/carrier_transition.sp: benches/carrier.py Makefile
 # Drawn core and its picture
 # ------------------------------------------------------------------------------
 # The script reads every device size from the netlist, so a new size there
-# redraws the core. $(PYTHON_EXE) is the Python that carries klayout.db.
-LAYOUT_GDS := $(BUILD)/layout/spanstep_core.gds
+# redraws the core. $(PYTHON_EXE) is the Python that carries klayout.db. The
+# series resistance of the RF path is written beside the GDS as it is drawn.
+LAYOUT_GDS    := $(BUILD)/layout/spanstep_core.gds
+LAYOUT_SERIES := $(BUILD)/layout/spanstep_core.series
 
 layout: $(LAYOUT_GDS)
 
@@ -70,17 +72,25 @@ $(LAYOUT_GDS): layout/core.py design/core.sp spanstep/netlist.py spanstep/wells.
 	$(PYTHON_EXE) layout/core.py design/core.sp $@
 
 # Capacitance extraction with every switch as one device of m fingers, which
-# keeps the whole-macro transients near their schematic run time.
-LAYOUT_SPICE := $(BUILD)/layout/spanstep_core.spice
+# keeps the whole-macro transients near their schematic run time. The heads
+# and the drawn wiring of the RF path then go in as plain resistors.
+LAYOUT_MERGED := $(BUILD)/layout/spanstep_core.merged.spice
+LAYOUT_SPICE  := $(BUILD)/layout/spanstep_core.spice
 
 extracted: $(LAYOUT_SPICE)
 
-$(LAYOUT_SPICE): $(LAYOUT_GDS) layout/extract.tcl spanstep/merge.py
+$(LAYOUT_SPICE): $(LAYOUT_GDS) layout/extract.tcl spanstep/merge.py spanstep/series.py spanstep/parasitics.py \
+                 | $(BUILD)/venv/installed
 	cd $(BUILD)/layout && magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $(CURDIR)/layout/extract.tcl > magic_extract.log 2>&1
 	grep -q "exttospice finished" $(BUILD)/layout/magic_extract.log
-	$(PYTHON) -m spanstep.merge $(BUILD)/layout/spanstep_core.magic.spice design/core.sp spanstep_core $@
+	$(PYTHON) -m spanstep.merge $(BUILD)/layout/spanstep_core.magic.spice design/core.sp spanstep_core $(LAYOUT_MERGED)
+	$(BUILD)/venv/bin/python -m spanstep.series $(LAYOUT_MERGED) $(LAYOUT_SERIES) $@
+
+# Tables of the heads and drawn wiring in section 8 of the design notes
+series-notes: layout
+	$(BUILD)/venv/bin/python -m spanstep.notes series doc/design_notes.rst $(LAYOUT_SERIES)
 
 picture: doc/core_layout.png
 
@@ -114,6 +124,7 @@ sparam: all
 signoff: all
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/spanstep.toml
+	$(SIGNOFF) run signoff/crossings.toml
 
 # ------------------------------------------------------------------------------
 # Sequencer bench, reset test and flow

@@ -277,11 +277,14 @@ whole run of ``.ci/run`` named in section 11.
      - ff_cold
      - extracted core, CI (missed)
 
-Every limit is met at every corner and bond wire. The error margin and the
-return loss at 0.5 nH are the tightest, because the drawn core adds its chain
-wiring to the low-pass section that the bond wire and pad form with the
-chain. With 2 nH bond wires the worst margin is 0.053 dB (ff_cold) and the
-return loss at least 13.9 dB. The two stretch goals are missed.
+These figures come from the extraction with capacitance alone, at the five
+locked corners. On it every limit was met at those corners and both bond
+wires. The extraction now also carries the poly heads and the drawn wiring of
+the RF path, and on it the insertion loss, error, return loss and function
+rows miss their limits (5.03 dB, -0.856 dB, 7.58 dB and -0.582 dB at worst)
+at the locked corners and at the crossings of process and passives, which
+this table did not cover. Those rows stand in signoff/pending (section 11),
+and the core is being redrawn for them.
 
 6. Power-up and power-down
 ==========================
@@ -546,6 +549,16 @@ state. The figures below are model figures from ``make model-tables`` with
 
 11. Verification status
 =======================
+
+The macro is not signed off. Since the run below, the extracted core carries
+every res_generic_po head and every RF wire above 0.1 ohm as a plain resistor
+(design notes section 8), and a configuration of its own runs the RF rows at
+eight crossings of process and passives. On that netlist the whole sign-off
+ends SIGNOFF FAIL without the pending list and OPEN with it: the RF,
+mismatch and function rows, the core's own loss row and the planted fault on
+the insertion-loss row stand in signoff/pending with their figures. The rest
+of this section describes the last run that was signed off, on the
+extraction with capacitance alone.
 
 Every figure of sections 5, 6 and 9 marked CI comes from one whole run of
 ``.ci/run`` in a fresh clone with an empty HOME, on commit "Second circuit

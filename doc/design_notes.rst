@@ -573,6 +573,29 @@ d0's y11 from 1.53e-5 to 2.65e-5 S), and they were regenerated with the new
 fingers. The layout fault patch was remade for the new drawing and still
 drops the via stack on R1's near head in every cell.
 
+1.24 Poly heads and drawn wiring
+--------------------------------
+
+The extraction carried Magic's capacitance alone, so nothing simulated the
+contact resistance of the res_generic_po heads (the kit's model has none) or
+the resistance of the drawn metal and vias on the RF path. Both now go into
+the extracted netlist as plain resistors (section 8). With them the
+reference-state loss at tt and 0.5 nH rose from 2.09 to 4.62 dB, the worst
+error margin over the locked corners fell to -0.856 dB (ff_cold, 2 nH) and
+the return loss to 7.58 dB (ss_hot, 0.5 nH), in ``signoff run
+signoff/spanstep.toml``. The reference path carries about 10.7 ohm of heads
+and 33.5 ohm of wiring, mostly in 1.5 um met3 lines, 2 um met2 buses, 1.5 um
+joints and the 2 um vag line, and the 2 and 4 um resistors' heads (14.5 and
+6.6 ohm a head) move with rcp1 over the corners. The rows stand in
+signoff/pending until the core is redrawn for them.
+
+The model bench's agreement first read 0.091 dB at tt on this netlist. The
+tracking device's source wire ran separately to the chain node, while the
+model's three-port switch joins it to the through switch's source, so the
+model counted the shared source bus twice in the bridge. The tracking
+device's source now lands behind the through switch's wire in the netlist as
+well, and the agreement is 0.010 to 0.012 dB over the corners.
+
 2. Switch figures
 =================
 
@@ -1222,3 +1245,328 @@ first layout), which points to a perimeter term that the rule leaves out.
      - 144.9
      - 130.4
 
+8. Series resistance of the drawn core
+======================================
+
+The extracted core carries capacitance only, and res_generic_po has no head in
+the kit's model (rsh·l/w). layout/core.py therefore records every series
+resistance of the RF path from the shapes that it draws, and writes it to
+build/layout/spanstep_core.series beside the GDS, which it leaves unchanged.
+spanstep/series.py then places each value in the merged extraction as a plain
+resistor, and ``make layout extracted`` leaves the result in
+build/layout/spanstep_core.spice, which every whole-macro bench and the core's
+own row simulate. All values are typical. Cut and sheet resistance are read
+from the kit's res_typical__cap_typical.spice (rcp1 145.28 ohm a poly licon,
+rcl1 9.3 ohm an mcon, rcvia 4.5, rcvia2 and rcvia3 3.41 ohm a cut; rl1 12.2,
+rm1 and rm2 0.125, rm3 and rm4 0.047 ohm/sq). signoff refuses a parameter
+expression in a project extraction, so the corner spread of rcp1 (25 to 243
+ohm) is not in the netlist. The model carries it instead: a head is the poly
+contacts alone (rcp1 over the licon count), and the model bench scales it by
+rcp1 of the corner's r+c file and mrcp1's temperature coefficient. The head's
+mcon and everything above it count as wiring at the typical value, although
+the kit's corner files move the cut resistance by up to a factor of 3.
+
+Each device terminal moves to an inner node and is joined to its net through
+``Rhead_<device>_<node>`` (a generic head) and ``Rwire_<device>_<node>`` (its
+metal and cuts). A chain node n0 to n5 is split by ``Rwire_chain_n<k>``, the
+trunk that carries the current of the cells on both sides. The cell before the
+node (at n0 the input DC block and the chain feed) keeps the extracted net and
+its capacitors, and the cell after it (at n5 the output DC block) moves to the
+new net. The vag line is split the same way at each cell's shunt tap by
+``Rwire_vag_<k>``, with the first vag capacitor and the vag feed on the
+extracted net. A tracking device's source joins its through switch's source
+behind that switch's wire, because the two share the source bus. Every head
+is inserted, and every wire above 0.1 ohm.
+
+The heads are listed below in ohm, one column per cell in chain order. Both
+heads of a resistor are drawn alike, with two columns of licon in 1 um of
+head, so a 10 um wide resistor has 58 cuts a head and a 2 um one 10.
+
+.. begin make series-notes heads
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element, node
+     - X0
+     - X2
+     - X4
+     - X3
+     - X1
+   * - Xra, a
+     - 2.50
+     - 6.60
+     - 6.60
+     - 6.60
+     - 2.50
+   * - Xra, m
+     - 2.50
+     - 6.60
+     - 6.60
+     - 6.60
+     - 2.50
+   * - Xrb, m
+     - 2.50
+     - 6.60
+     - 6.60
+     - 6.60
+     - 2.50
+   * - Xrb, b
+     - 2.50
+     - 6.60
+     - 6.60
+     - 6.60
+     - 2.50
+   * - Xr1, a
+     - 2.50
+     - 2.50
+     - 2.50
+     - 2.50
+     - 2.50
+   * - Xr1, b or k
+     - 2.50
+     - 2.50
+     - 2.50
+     - 2.50
+     - 2.50
+   * - Xr4, m or p
+     - 14.53
+     - 14.53
+     - 14.53
+     - 14.53
+     - 14.53
+   * - Xr4, x
+     - 14.53
+     - 14.53
+     - 14.53
+     - 14.53
+     - 14.53
+
+.. end make series-notes heads
+
+The wiring at each device terminal is given in the table below in ohm. A
+value in parentheses is at or below 0.1 ohm and is not inserted. X0 and X1 are
+the capped cells, whose R1 ends on b and whose R4 starts on p. The last row is
+the series resistance of the reference-state path without Ron and the
+resistors' bodies: the through switch's wiring in a tracked cell, and R1's
+heads and wiring in a capped cell, whose light switch carries little of the
+current.
+
+.. begin make series-notes wiring
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element, node
+     - X0
+     - X2
+     - X4
+     - X3
+     - X1
+   * - Xra, a
+     - 0.48
+     - 1.08
+     - 1.09
+     - 1.08
+     - 0.48
+   * - Xra, m
+     - 0.18
+     - 0.45
+     - 0.45
+     - 0.45
+     - 0.18
+   * - Xrb, m
+     - 0.18
+     - 0.45
+     - 0.45
+     - 0.45
+     - 0.18
+   * - Xrb, b
+     - 0.47
+     - 4.33
+     - 3.85
+     - 4.33
+     - 0.47
+   * - Xr1, a
+     - 3.88
+     - 5.17
+     - 5.32
+     - 5.42
+     - 4.03
+   * - Xr1, b or k
+     - 2.02
+     - 1.72
+     - 1.57
+     - 1.67
+     - 2.64
+   * - Xr4, m or p
+     - 4.06
+     - 1.98
+     - 1.98
+     - 1.98
+     - 4.05
+   * - Xr4, x
+     - 2.53
+     - 2.53
+     - 2.53
+     - 2.53
+     - 2.53
+   * - Xthru.Xm, a
+     - 5.00
+     - 3.03
+     - 3.06
+     - 3.06
+     - 5.41
+   * - Xthru.Xm, b
+     - 2.62
+     - 2.62
+     - 1.90
+     - 2.35
+     - 2.74
+   * - Xthru.Xk, k
+     - none
+     - 0.85
+     - 1.51
+     - 0.93
+     - none
+   * - Xthru.Xk, b
+     - none
+     - 0.54
+     - 1.29
+     - 0.71
+     - none
+   * - Xshunt.Xm, x
+     - 1.50
+     - 1.73
+     - 0.70
+     - 0.90
+     - 1.14
+   * - Xshunt.Xm, vag
+     - 6.61
+     - 5.40
+     - 4.59
+     - 4.91
+     - 5.32
+   * - Xdum.Xd.Xm, vag
+     - 5.70
+     - 4.90
+     - 5.03
+     - 4.92
+     - 5.80
+   * - reference path
+     - 10.90
+     - 5.65
+     - 4.96
+     - 5.41
+     - 11.68
+
+.. end make series-notes wiring
+
+The trunks of the chain nodes and the segments of the vag line are given
+below in ohm. The rows run from the input DC block's landing to the first
+cell's a tap (chain n0), from each cell's b tap to the next cell's a tap, and
+from the last cell to the output DC block (chain n5). vag 0 runs from the
+first vag capacitor to the first cell's shunt tap, vag 1 to 4 between the
+shunt taps, and vag 5 on to the second vag capacitor.
+
+.. begin make series-notes trunks
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain trunk
+     - Ohm
+     - vag segment
+     - Ohm
+   * - chain n0
+     - 0.61
+     - vag 0
+     - 1.21
+   * - chain n1
+     - 0.75
+     - vag 1
+     - 1.23
+   * - chain n2
+     - 1.12
+     - vag 2
+     - 1.48
+   * - chain n3
+     - 1.14
+     - vag 3
+     - 1.78
+   * - chain n4
+     - 1.01
+     - vag 4
+     - 1.98
+   * - chain n5
+     - 0.99
+     - vag 5
+     - 1.34
+
+.. end make series-notes trunks
+
+The tables are written by ``make series-notes`` from the series file of the
+current drawing. The wiring is dominated by the vertical chain lines (1.5 um
+of met3, up to 1.2 ohm each), the 2 um met2 drain and source buses (up to 2.6
+ohm where a current runs along the whole bus), the 1.5 um met2 to met3 joints
+(nine via2, 0.38 ohm) and the 2 um vag line. In the capped cells R1 is reached
+from the a line along the whole a bus (1.9 ohm), so their 2 ohm bridge is
+about 12 ohm with its heads and wiring.
+
+The following approximations were made:
+
+* Current that enters a finger stripe, a bus or a bus extension evenly along
+  its length and leaves at one end sees one third of the end-to-end
+  resistance, and one twelfth where it leaves at the middle (the shunt
+  switches' x bus). A single current entering a bus at one point sees the
+  whole length to the exit.
+* Each finger's current runs in its own stripe, so a stripe between two
+  fingers of a device counts with twice the current of an edge stripe. The li
+  of a stripe is taken in parallel with its met1 along the contacted length.
+* A segment that two branches of one side of a node share (the a line and
+  its joint, shared by the through switch and R1, and the source bus between
+  the through switch and arm b) is given in full to each branch, as if it
+  carried that branch's current alone. In either state nearly all of the
+  current takes one of the two branches. The tracking device's source lands
+  on the through switch's side of their shared bus, as the model's three-port
+  switch joins them.
+* The spreading inside the heads' and MIM's plates is left out, except the
+  met1 of the capped cells' R1 heads, which their via stack covers only in
+  part (one third of the uncovered length is counted).
+* The met1 tab and via stack from a capped cell's middle node to its MIM's
+  bottom plate are counted in R4's p branch, which is in series with them.
+* A charge dummy's drain and source sides are taken in parallel. Its current
+  is small, so it also takes the vag row back to its cell's shunt tap, which
+  the vag segment counts again.
+* Wires are taken at their centre-line length, and each stack at its cuts in
+  parallel.
+
+The figures below come from ``signoff sim signoff/spanstep.toml sparam
+--corner tt`` on the extraction without (capacitance only) and with the heads
+and wiring. With them, the reference-state loss, the error margin and the
+return loss miss their limits at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Capacitance only
+     - With heads and wiring
+   * - Reference-state loss, 0.5 nH (dB)
+     - 2.089
+     - 4.624
+   * - Reference-state loss, 2 nH (dB)
+     - 1.587
+     - 3.713
+   * - Error margin, 0.5 nH (dB)
+     - 0.123
+     - -0.277
+   * - Error margin, 2 nH (dB)
+     - 0.072
+     - -0.595
+   * - Worst error margin, 20 mismatch samples, 1 nH (dB)
+     - 0.130
+     - -0.419
+   * - Input and output return loss, 0.5 nH (dB)
+     - 10.59 and 10.49
+     - 8.61 and 8.19

@@ -12,7 +12,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.optimize import least_squares
 
-from spanstep import measure, model, parasitics, sizing
+from spanstep import measure, model, model_bench, netlist, parasitics, sizing
 from spanstep.model import (BITS, CHAIN_BITS, CODES, DUMMY_NAMES, PAD_F, STATES, SWITCH_NAMES, SwitchSet,
                             load_switches)
 
@@ -27,13 +27,19 @@ POLY_DW_UM = 0.056
 POLY_TC1 = 8.916e-4
 POLY_TC2 = 8.443e-7
 TNOM_C = 27.0
-# arm width by bit: narrow in the tracked cells, whose arms load the chain,
-# and 10 um under the capped cells' MIM
-ARM_WIDTH_UM = {0: 10.0, 1: 10.0, 2: 4.0, 3: 4.0, 4: 4.0}
 # res_high_po w=0.35 l=19 across the MIM of a capped cell (19.9 kohm at tt)
 SHUNT_FEED_OHM = 20e3
-BRIDGE_WIDTH_UM = 10.0
-SHUNT_WIDTH_UM = 2.0
+
+
+class Widths(NamedTuple):
+    """Drawn widths of a cell's res_generic_po, um."""
+
+    arm: float
+    bridge: float
+    shunt: float
+
+
+DEFAULT_WIDTHS = (Widths(10.0, 10.0, 2.0),) * 2 + (Widths(4.0, 10.0, 2.0),) * 3
 
 # fitting weights, per dB of step error and per unit of reflection
 # A weaker match weight lets the fit raise R1 far above its ideal value, which
@@ -64,16 +70,53 @@ class Corner:
     mim_dw_um: float
     xhigh_ratio: float
     lbond: float = 1e-9
+    # poly contact resistance over the typical value that the extraction carries
+    contact_scale: float = 1.0
 
 
-# width bias is the kit's poly_dw plus four times its polycd
-CORNERS = {
-    "tt":      Corner("tt",      3.3,  27.0, 48.2, POLY_DW_UM,         2.00e-15, 0.150, 1.00),
-    "ss_cold": Corner("ss_cold", 3.0, -40.0, 55.6, POLY_DW_UM + 0.022, 2.23e-15, 0.245, 1.15),
-    "ss_hot":  Corner("ss_hot",  3.0,  85.0, 55.6, POLY_DW_UM + 0.022, 2.23e-15, 0.245, 1.15),
-    "ff_cold": Corner("ff_cold", 3.6, -40.0, 42.1, POLY_DW_UM - 0.022, 1.78e-15, 0.055, 0.85),
-    "ff_hot":  Corner("ff_hot",  3.6,  85.0, 42.1, POLY_DW_UM - 0.022, 1.78e-15, 0.055, 0.85),
+# The kit's combined models: sw_rp1 with the width bias poly_dw + 4 polycd of
+# parameters_res_*, sw_cap_mim_ca and sw_cap_mim_dw of parameters_cap_*, and
+# rcp1 of each rescap file with mrcp1's tc1rcgp and tc2rcgp about 30 C.
+POLY = {"nom": (48.2, POLY_DW_UM, 1.00), "high": (55.6, POLY_DW_UM + 0.022, 1.15),
+        "low": (42.1, POLY_DW_UM - 0.022, 0.85)}
+MIM = {"nom": (2.00e-15, 0.150), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
+CONTACT_OHM = {("nom", "nom"): 145.28, ("high", "high"): 213.88, ("high", "low"): 243.28,
+               ("low", "high"): 25.28, ("low", "low"): 61.28}
+CONTACT_TC = (1.249e-3, -6.647e-6)
+CONTACT_TREF_C = 30.0
+
+
+def passive_corner(name, vddh, temperature, res="nom", cap="nom"):
+    """Corner of the passives at one temperature, from the kit's res and cap corner."""
+    sheet, bias, xhigh = POLY[res]
+    mim_ca, mim_dw = MIM[cap]
+    delta = temperature - CONTACT_TREF_C
+    heat = 1.0 + CONTACT_TC[0] * delta + CONTACT_TC[1] * delta**2
+    contact = CONTACT_OHM[res, cap] / CONTACT_OHM["nom", "nom"] * heat
+    return Corner(name, vddh, temperature, sheet, bias, mim_ca, mim_dw, xhigh, contact_scale=contact)
+
+
+# locked corners, then crossings of process and passives, each as (process
+# corner of the switch data, res, cap)
+CORNER_CONDITIONS = {
+    "tt":                   ("tt",      "nom",  "nom"),
+    "ss_cold":              ("ss_cold", "high", "high"),
+    "ss_hot":               ("ss_hot",  "high", "high"),
+    "ff_cold":              ("ff_cold", "low",  "low"),
+    "ff_hot":               ("ff_hot",  "low",  "low"),
+    "ss_cold_rc_low":       ("ss_cold", "low",  "low"),
+    "ss_hot_rc_low":        ("ss_hot",  "low",  "low"),
+    "ff_cold_rc_high":      ("ff_cold", "high", "high"),
+    "ff_hot_rc_high":       ("ff_hot",  "high", "high"),
+    "ff_cold_r_high_c_low": ("ff_cold", "high", "low"),
+    "ff_hot_r_high_c_low":  ("ff_hot",  "high", "low"),
+    "ss_cold_r_low_c_high": ("ss_cold", "low",  "high"),
+    "ss_hot_r_low_c_high":  ("ss_hot",  "low",  "high"),
 }
+PROCESS = {"tt": (3.3, 27.0), "ss_cold": (3.0, -40.0), "ss_hot": (3.0, 85.0), "ff_cold": (3.6, -40.0),
+           "ff_hot": (3.6, 85.0)}
+CORNERS = {name: passive_corner(name, *PROCESS[process], res, cap)
+           for name, (process, res, cap) in CORNER_CONDITIONS.items()}
 
 
 def poly_ohm(value, width_um, corner):
@@ -111,6 +154,13 @@ class Chain:
     # extracted (node, node or None for ground, farad) among the named nodes
     # of spanstep/parasitics.py
     extra_f: tuple = ()
+    # drawn heads at the typical contact resistance, which the corner scales,
+    # and wiring, each as (instance path, ohm), and the switches' wiring
+    heads_ohm: tuple = ()
+    wires_ohm: tuple = ()
+    wiring: model.Wiring = model.Wiring()
+    # drawn widths by bit
+    widths: tuple = DEFAULT_WIDTHS
 
 
 def shunt_series(side, omega, corner):
@@ -129,27 +179,39 @@ def core(chain, r1, r4):
     def ohm(value):
         return np.full(omega.shape, value, dtype=complex)
 
+    added = {}
+    for path, value in chain.heads_ohm:
+        added[path] = added.get(path, 0.0) + value * corner.contact_scale
+    for path, value in chain.wires_ohm:
+        added[path] = added.get(path, 0.0) + value
+
+    def drawn(value, width, path):
+        return ohm(poly_ohm(value, width, corner) + added.get(path, 0.0))
+
     cells = []
     for bit in range(BITS):
-        arm = ohm(poly_ohm(chain.arm, ARM_WIDTH_UM[bit], corner))
-        bridge = ohm(poly_ohm(r1[bit], BRIDGE_WIDTH_UM, corner))
-        shunt = ohm(poly_ohm(r4[bit], SHUNT_WIDTH_UM, corner))
-        cells.append(model.Cell(arm, arm, bridge, shunt, shunt_series(chain.shunt_cap_um[bit], omega, corner)))
+        cells.append(model.Cell(
+            drawn(chain.arm, chain.widths[bit].arm, f"X{bit}.Xra"), drawn(chain.arm, chain.widths[bit].arm, f"X{bit}.Xrb"),
+            drawn(r1[bit], chain.widths[bit].bridge, f"X{bit}.Xr1"), drawn(r4[bit], chain.widths[bit].shunt, f"X{bit}.Xr4"),
+            shunt_series(chain.shunt_cap_um[bit], omega, corner),
+        ))
 
     block = None
     if chain.block_um is not None:
         block = 1.0 / (1j * omega * mim_farad(chain.block_um, chain.block_um, corner))
     feed = None if chain.feed_ohm is None else ohm(chain.feed_ohm * corner.xhigh_ratio)
-    vag = None
+
+    # half the bank at each end of the vag line, the feed at the input end
+    vag = vag_input = None
     if chain.vag_blocks is not None:
-        vag = 1.0 / (1j * omega * chain.vag_blocks * mim_farad(100.0, 100.0, corner))
-        if feed is not None:
-            vag = model.parallel(vag, feed)
+        vag = 1.0 / (1j * omega * chain.vag_blocks / 2 * mim_farad(100.0, 100.0, corner))
+        vag_input = vag if feed is None else model.parallel(vag, feed)
 
     estimates = [("rf_in", None, chain.plate_f), ("rf_out", None, chain.plate_f)]
     estimates += [(f"m{bit}", None, chain.middle_f) for bit in range(BITS)]
     capacitance = model.place_capacitance(estimates + list(chain.extra_f))
-    return model.Core(chain.switches, tuple(cells), (block, block), feed, vag, chain.dummies, capacitance)
+    return model.Core(chain.switches, tuple(cells), (block, block), feed, vag, chain.dummies, capacitance,
+                      chain.wiring, vag_input)
 
 
 def chain_s(chain, r1, r4, codes=range(CODES), points=None):
@@ -213,8 +275,11 @@ def correct(chain, hz=CENTRE_HZ, bit_weight=BIT_WEIGHT, match_weight=MATCH_WEIGH
     ]
 
 
-def condition_chains(folder=DATA, conditions=None, shunt_cap_um=(None,) * BITS, extra_f=()):
+def condition_chains(folder=DATA, conditions=None, shunt_cap_um=(None,) * BITS, extra_f=(), drawn=None,
+                     widths=DEFAULT_WIDTHS):
+    """Chains of the conditions; drawn is the Drawn resistance of an extraction, if any."""
     conditions = MINIMAX_CONDITIONS if conditions is None else conditions
+    drawn = drawn or Drawn()
     switches = {}
     chains = []
     for condition in conditions:
@@ -223,12 +288,39 @@ def condition_chains(folder=DATA, conditions=None, shunt_cap_um=(None,) * BITS, 
         chains.append(Chain(
             switches[condition.switches], CORNERS[condition.passives], lbond=condition.lbond,
             shunt_cap_um=tuple(shunt_cap_um), extra_f=tuple(extra_f),
+            heads_ohm=drawn.heads, wires_ohm=drawn.wires, wiring=drawn.wiring, widths=tuple(widths),
         ))
     return chains
 
 
+class Drawn(NamedTuple):
+    """Heads and wiring of an extraction, as Chain takes them."""
+
+    heads: tuple = ()
+    wires: tuple = ()
+    wiring: model.Wiring = model.Wiring()
+
+
+def drawn_resistance(path):
+    """Heads and wiring of an extracted core."""
+    entries = parasitics.series_resistance(path)
+    heads, _ = model_bench.drawn_wiring([entry for entry in entries if entry[0] == "head"])
+    wires, wiring = model_bench.drawn_wiring([entry for entry in entries if entry[0] == "wire"])
+    return Drawn(tuple(sorted(heads.items())), tuple(sorted(wires.items())), wiring)
+
+
+def reflection_change(chain, r1, r4, codes=range(CODES)):
+    """Change of each code's reflection from code 0's at the core's own ports, worst of both ports over the band.
+
+    The bond wires and pads are left out, so the figure is the chain's own.
+    """
+    s = chain_s(replace(chain, lbond=0.0, pad_f=0.0), r1, r4, codes=[0, *codes])
+    change = np.maximum(np.abs(s[1:, :, 0, 0] - s[0, :, 0, 0]), np.abs(s[1:, :, 1, 1] - s[0, :, 1, 1]))
+    return np.max(change, axis=-1)
+
+
 def margins(chains, r1, r4):
-    """Error margin, worst return loss and reference loss at 2.5 GHz of each chain."""
+    """Error margin, worst return loss, reference loss at 2.5 GHz and largest reflection change of each chain."""
     rows = []
     limit = window_db(np.arange(1, CODES))[:, np.newaxis]
     for chain in chains:
@@ -239,6 +331,7 @@ def margins(chains, r1, r4):
             float(np.min(limit - np.abs(error))),
             float(-20.0 * np.log10(np.max(reflection))),
             float(-20.0 * np.log10(np.abs(s[0, -1, 1, 0]))),
+            float(np.max(reflection_change(chain, r1, r4))),
         ))
     return np.array(rows)
 
@@ -301,10 +394,10 @@ class Condition(NamedTuple):
     lbond: float
 
 
-# every corner of the Ron spread at both ends of the bond wire range
+# every locked corner and crossing at both ends of the bond wire range and 1 nH
 MINIMAX_CONDITIONS = tuple(
-    Condition(f"{corner}_lbond_{label}", corner, corner, lbond)
-    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+    Condition(f"{corner}_lbond_{label}", process, corner, lbond)
+    for corner, (process, _, _) in CORNER_CONDITIONS.items()
     for label, lbond in (("0n5", 0.5e-9), ("1n", 1e-9), ("2n", 2e-9))
 )
 
@@ -345,6 +438,18 @@ def read_core_values(path):
         match = VALUES.match(lines[number])
         values[bit] = (float(match.group(2)), float(match.group(4)))
     return values
+
+
+def read_widths(path):
+    """Drawn widths of the arms, bridge and shunt resistor of each cell, by bit."""
+    devices = netlist.core_devices(path, instances=[f"X{bit}" for bit in range(BITS)])
+    widths = []
+    for bit in range(BITS):
+        arm, other = (devices[f"X{bit}.{name}"].params["w"] for name in ("Xra", "Xrb"))
+        if arm != other:
+            raise ValueError(f"cell X{bit}: its arms are {arm} and {other} um wide")
+        widths.append(Widths(arm, devices[f"X{bit}.Xr1"].params["w"], devices[f"X{bit}.Xr4"].params["w"]))
+    return tuple(widths)
 
 
 def read_shunt_caps(path):
@@ -427,6 +532,18 @@ def step_change_db(chain, r1, r4, scale=1.1, tracking=True, hz=CENTRE_HZ):
     return steps[1] - steps[0]
 
 
+def step_change_contacts_db(chain, r1, r4, scale=1.5, hz=CENTRE_HZ):
+    """Change of each cell's step at hz when the poly contacts of every head grow by the scale."""
+    point = chain.switches.index(hz)
+    codes = [0] + [2**bit for bit in range(BITS)]
+    moved = replace(chain, corner=replace(chain.corner, contact_scale=chain.corner.contact_scale * scale))
+    steps = []
+    for each in (chain, moved):
+        loss = measure.attenuation_db(chain_s(each, r1, r4, codes=codes, points=[point]))[:, 0]
+        steps.append(loss[1:] - loss[0])
+    return steps[1] - steps[0]
+
+
 def node_capacitance_f(chain, r1, r4, code=0, hz=CENTRE_HZ):
     """Capacitance to ground of each chain node in one code, every other node moving with it.
 
@@ -464,19 +581,32 @@ def print_table(cells):
 
 def print_margins(conditions, rows):
     print()
-    print(f"{'condition':<20}{'margin_db':>11}{'rl_db':>8}{'il_db':>8}")
-    for condition, (margin, return_loss, loss) in zip(conditions, rows):
-        print(f"{condition.name:<20}{margin:>11.3f}{return_loss:>8.2f}{loss:>8.2f}")
+    print(f"{'condition':<34}{'margin_db':>11}{'rl_db':>8}{'il_db':>8}{'reflection_change':>19}")
+    for condition, (margin, return_loss, loss, change) in zip(conditions, rows):
+        print(f"{condition.name:<34}{margin:>11.3f}{return_loss:>8.2f}{loss:>8.2f}{change:>19.3f}")
+
+
+def print_states(chain, r1, r4, hz=CENTRE_HZ):
+    """Error of every state at hz beside its reflection change at the core's ports."""
+    point = chain.switches.index(hz)
+    error = code_errors(chain, r1, r4, [point])[:, 0]
+    change = reflection_change(chain, r1, r4)
+    print()
+    print(f"error at {hz / 1e9:g} GHz and reflection change from code 0 (core ports, band), tt, 1 nH")
+    print(f"{'code':<6}{'error_db':>10}{'reflection_change':>19}")
+    for code in range(1, CODES):
+        print(f"{code:<6}{error[code]:>10.3f}{change[code - 1]:>19.3f}")
 
 
 def print_sensitivity(chain, r1, r4):
     held = step_change_db(chain, r1, r4, tracking=False)
     tracked = step_change_db(chain, r1, r4, tracking=True)
+    contacts = step_change_contacts_db(chain, r1, r4)
     print()
-    print("step change for 10% more Ron, tt, 1 nH, 2.45 GHz")
-    print(f"{'cell':<6}{'step_db':>9}{'tracking_held_db':>18}{'tracking_moves_db':>19}")
+    print("step change for 10% more Ron and for 50% more poly contact resistance, tt, 1 nH, 2.45 GHz")
+    print(f"{'cell':<6}{'step_db':>9}{'tracking_held_db':>18}{'tracking_moves_db':>19}{'contacts_db':>13}")
     for bit, loss in enumerate(sizing.CELL_LOSSES_DB):
-        print(f"X{bit:<5}{loss:>9.2f}{held[bit]:>18.4f}{tracked[bit]:>19.4f}")
+        print(f"X{bit:<5}{loss:>9.2f}{held[bit]:>18.4f}{tracked[bit]:>19.4f}{contacts[bit]:>13.4f}")
 
 
 def print_capacitance(chain, r1, r4):
@@ -502,9 +632,12 @@ def main(argv=None):
     try:
         sides = read_shunt_caps(arguments.core)
         extra = ()
+        drawn = None
         if arguments.extracted:
             extra = tuple(parasitics.chain_capacitance(arguments.extracted, CHAIN_BITS))
-        chains = condition_chains(arguments.data, shunt_cap_um=sides, extra_f=extra)
+            drawn = drawn_resistance(arguments.extracted)
+        chains = condition_chains(arguments.data, shunt_cap_um=sides, extra_f=extra, drawn=drawn,
+                                  widths=read_widths(arguments.core))
         if extra:
             chains = [replace(chain, plate_f=0.0, middle_f=0.0) for chain in chains]
         start = read_core_values(arguments.core)
@@ -523,9 +656,10 @@ def main(argv=None):
         print(f"correction: error: {error}", file=sys.stderr)
         return 1
 
-    print("fit: minimax over the five corners with lbond 0.5, 1 and 2 nH, 2.4 to 2.5 GHz")
+    print("fit: minimax over the locked corners and the crossings with lbond 0.5, 1 and 2 nH, 2.4 to 2.5 GHz")
     print_table(cells)
     print_margins(MINIMAX_CONDITIONS, rows)
+    print_states(centre, r1, r4)
     print_sensitivity(centre, r1, r4)
     print_capacitance(centre, r1, r4)
     return 0

@@ -22,6 +22,13 @@ GRID_POINTS = 64
 MAX_SAMPLE_STEP = 1.0 / 8.0
 PERIOD_SLACK = 1e-3
 
+DRIVER_BITS = 5
+GATE_LOW_FRACTION = 0.1
+GATE_HIGH_FRACTION = 0.9
+HOLD_LINES = ("supply", "hold") + tuple(
+    f"{line}{bit}" for line in ("gt", "gs") for bit in range(DRIVER_BITS)
+)
+
 NAME_PATTERN = re.compile(r"[A-Za-z0-9_]+")
 
 
@@ -33,11 +40,11 @@ class CompressionPoint(NamedTuple):
 # ------------------------------------------------------------------------------
 # Input checks
 # ------------------------------------------------------------------------------
-def _real(values, name, minimum_size=1):
+def _real(values, name, minimum_size=1, dtype=float):
     if values is None:
         raise ValueError(f"{name} is missing")
     try:
-        array = np.asarray(values, dtype=float)
+        array = np.asarray(values, dtype=dtype)
     except (TypeError, ValueError):
         raise ValueError(f"{name} is not numeric") from None
     if array.ndim != 1:
@@ -431,6 +438,56 @@ def powerdown_figures(time, vsrc, vout, windows, carrier_hz=CARRIER_HZ):
 
     figures = {f"pd_atten_{name}_db": value for name, value in attenuation.items()}
     figures["pd_atten_min_db"] = min(attenuation.values())
+    return figures
+
+
+def _checked_s21(values, name, size=None):
+    s21 = _real(None if values is None else np.atleast_1d(values), f"{name} S21", dtype=complex)
+    if size is not None and s21.size != size:
+        raise ValueError(f"{name} S21 has {s21.size} points, the reference has {size}")
+    if np.any(s21 == 0.0):
+        raise ValueError(f"{name} S21 is zero, attenuation is infinite")
+    return s21
+
+
+def check_hold_levels(levels, name):
+    """Fails unless hold is asserted and every gate line is in the inserted state."""
+    if not isinstance(levels, dict):
+        raise ValueError(f"{name} levels must be a mapping of line names to volts")
+    volts = {line: real_number(levels.get(line), f"{name} {line}") for line in HOLD_LINES}
+    supply = volts["supply"]
+    if supply <= 0.0:
+        raise ValueError(f"{name}: vddh reads {supply:g} V")
+
+    low = GATE_LOW_FRACTION * supply
+    high = GATE_HIGH_FRACTION * supply
+    for line, level in volts.items():
+        if line.startswith("gt") and level > low:
+            raise ValueError(f"{name}: {line} at {level:.3f} V, above {low:.3f} V, the clamp did not hold")
+        if (line == "hold" or line.startswith("gs")) and level < high:
+            raise ValueError(f"{name}: {line} at {level:.3f} V, below {high:.3f} V, the clamp did not hold")
+
+
+def pd_static_figures(reference_s21, cases):
+    """Attenuation of each case against the reference, the least over frequency.
+
+    cases maps a name to (S21, levels), levels giving supply, hold, gt0 to gt4
+    and gs0 to gs4 in volts at the case's operating point.
+    """
+    reference = _checked_s21(reference_s21, "reference")
+    cases = dict(cases)
+    if not cases:
+        raise ValueError("no power-down case")
+
+    attenuation = {}
+    for name, (s21, levels) in cases.items():
+        _name(name, "case")
+        s21 = _checked_s21(s21, name, reference.size)
+        check_hold_levels(levels, name)
+        attenuation[name] = float(np.min(20.0 * np.log10(np.abs(reference) / np.abs(s21))))
+
+    figures = {"pd_atten_db": min(attenuation.values())}
+    figures.update({f"pd_atten_{name}_db": value for name, value in attenuation.items()})
     return figures
 
 

@@ -285,12 +285,54 @@ def place_capacitance(capacitors, chain_bits=CHAIN_BITS):
 
 
 @dataclass(frozen=True)
+class Wiring:
+    """Resistance of the drawn wiring that the cells' elements leave out, ohm.
+
+    ports: (switch, node, ohm) at a switch terminal, the switch named t<bit>,
+    k<bit> (tracking device), s<bit> or d<bit> (charge dummy) and the node as
+    its cell names it (a, b, k, x, vag). chain: (n<k>, ohm), a trunk that
+    splits chain node n<k> between the cell before it and the cell after.
+    vag: (segment, ohm) of the vag line, segment 0 from the input-side bank to
+    the first cell and segment BITS from the last cell to the output-side bank.
+    """
+
+    ports: tuple = ()
+    chain: tuple = ()
+    vag: tuple = ()
+
+    def __post_init__(self):
+        for *_, ohm in self.ports + self.chain + self.vag:
+            if not (np.isfinite(ohm) and ohm > 0.0):
+                raise ValueError(f"series resistance {ohm} is not finite and positive")
+        keys = [entry[:-1] for entry in self.ports]
+        if len(set(keys)) != len(keys):
+            raise ValueError("a switch terminal has two series resistances")
+        nodes = [node for node, _ in self.chain]
+        if len(set(nodes)) != len(nodes) or not set(nodes) <= {f"n{k}" for k in range(BITS + 1)}:
+            raise ValueError(f"chain trunks {nodes} are not distinct nodes n0 to n{BITS}")
+        segments = [segment for segment, _ in self.vag]
+        if len(set(segments)) != len(segments) or not set(segments) <= set(range(BITS + 1)):
+            raise ValueError(f"vag segments {segments} are not distinct segments 0 to {BITS}")
+
+    def port(self, switch, node):
+        return next((ohm for name, at, ohm in self.ports if (name, at) == (switch, node)), 0.0)
+
+    def trunk(self, node):
+        return next((ohm for name, ohm in self.chain if name == node), 0.0)
+
+    def segment(self, index):
+        return next((ohm for number, ohm in self.vag if number == index), 0.0)
+
+
+@dataclass(frozen=True)
 class Core:
     """Switch data and element impedances of the core at one corner.
 
     cells is by bit. A DC block of None is a short, a chain feed of None is
-    absent, and a vag of None grounds the shunt switches. vag is the bank's
-    impedance with its feed, to which the dummies are added by code.
+    absent, and a vag of None grounds the shunt switches. vag is the impedance
+    from the vag line's output end to ground, and vag_input that from its input
+    end (None leaves that end open). Each cell's charge dummy sits on vag at
+    the cell, in the state that its code gives it.
     """
 
     switches: SwitchSet
@@ -300,11 +342,13 @@ class Core:
     vag: object = None
     dummies: bool = True
     capacitance: Capacitance = field(default_factory=Capacitance)
+    wiring: Wiring = field(default_factory=Wiring)
+    vag_input: object = None
 
     def __post_init__(self):
         size = self.switches.frequency.shape
         elements = [value for cell in self.cells for value in vars(cell).values()]
-        elements += [*self.blocks, self.chain_feed, self.vag]
+        elements += [*self.blocks, self.chain_feed, self.vag, self.vag_input]
         for value in elements:
             if value is None:
                 continue
@@ -315,10 +359,18 @@ class Core:
             raise ValueError(f"{len(self.cells)} cells, {BITS} expected")
 
 
-def core_from_passives(switches, passives, capacitance=Capacitance()):
-    """Core with the resistor and MIM values of a passives bench, at the switch data's frequencies."""
+def core_from_passives(switches, passives, capacitance=Capacitance(), wiring=Wiring(), added_ohm=None):
+    """Core with the resistor and MIM values of a passives bench, at the switch data's frequencies.
+
+    added_ohm gives, by instance path, resistance in series with a resistor
+    of the passives (its heads and wiring).
+    """
     omega = 2.0 * np.pi * switches.frequency
     used = set()
+    added_ohm = dict(added_ohm or {})
+    unknown = sorted(set(added_ohm) - set(passives))
+    if unknown:
+        raise ValueError(f"series resistance for {', '.join(unknown)}, which the passives hold no value for")
 
     def value(path, kind):
         if path not in passives:
@@ -330,7 +382,7 @@ def core_from_passives(switches, passives, capacitance=Capacitance()):
         return number
 
     def resistor(path):
-        return np.full(omega.shape, value(path, "resistor"), dtype=complex)
+        return np.full(omega.shape, value(path, "resistor") + added_ohm.get(path, 0.0), dtype=complex)
 
     def mim(path):
         return 1.0 / (1j * omega * value(path, "mim"))
@@ -345,10 +397,11 @@ def core_from_passives(switches, passives, capacitance=Capacitance()):
             resistor(prefix + ARM_PATHS[0]), resistor(prefix + ARM_PATHS[1]), resistor(prefix + BRIDGE_PATH),
             resistor(prefix + SHUNT_PATH), series,
         ))
-    bank = parallel(*(mim(path) for path in VAG_BANK_PATHS), resistor(VAG_FEED_PATH))
+    # the input-side bank carries the vag feed
     core = Core(
-        switches, tuple(cells), tuple(mim(path) for path in BLOCK_PATHS), resistor(CHAIN_FEED_PATH), bank,
-        capacitance=capacitance,
+        switches, tuple(cells), tuple(mim(path) for path in BLOCK_PATHS), resistor(CHAIN_FEED_PATH),
+        mim(VAG_BANK_PATHS[1]), capacitance=capacitance, wiring=wiring,
+        vag_input=parallel(mim(VAG_BANK_PATHS[0]), resistor(VAG_FEED_PATH)),
     )
     unused = sorted(set(passives) - used)
     if unused:
@@ -468,19 +521,41 @@ def _eliminate(y, kept):
 def cell_y(core, position, inserted, points):
     """Y of the cell at a chain position over its nodes a, b and vag, per state and frequency.
 
-    Every element is stamped on the cell's own nodes (a, b, vag, m, k, p, x)
-    and the inner ones are then eliminated.
+    Every element is stamped on the cell's own nodes (a, b, vag, m, k, p, x),
+    a switch terminal behind its series wiring on a node of its own, and the
+    inner ones are then eliminated. A tracking device's port k carries the
+    wiring at both of its terminals, because the switch bench joins its b to
+    the through switch's.
     """
     bit = CHAIN_BITS[position]
     switches = core.switches
+    wiring = core.wiring
     cell = core.cells[bit]
     frequency = switches.frequency
     omega = 2.0 * np.pi * frequency[points]
     inserted = np.asarray(inserted)
     tracked = switches.tracked(bit)
     capped = cell.shunt_series is not None
+    nodes = list(CELL_NODES)
     a, b, vag, m, k, p, x = range(len(CELL_NODES))
-    y = np.zeros(inserted.shape + omega.shape + (len(CELL_NODES),) * 2, dtype=complex)
+    behind = []
+
+    def terminal(node, ohm):
+        """The node a switch terminal sits on, behind its wiring."""
+        if ohm == 0.0:
+            return node
+        nodes.append(f"{nodes[node]}'{len(nodes)}")
+        behind.append((node, len(nodes) - 1, ohm))
+        return len(nodes) - 1
+
+    through_ports = [terminal(a, wiring.port(f"t{bit}", "a")), terminal(b, wiring.port(f"t{bit}", "b"))]
+    if tracked:
+        through_ports.append(terminal(k, wiring.port(f"k{bit}", "k") + wiring.port(f"k{bit}", "b")))
+    shunt_ports = [terminal(x, wiring.port(f"s{bit}", "x")), terminal(vag, wiring.port(f"s{bit}", "vag"))]
+    dummy_port = terminal(vag, wiring.port(f"d{bit}", "vag"))
+    y = np.zeros(inserted.shape + omega.shape + (len(nodes),) * 2, dtype=complex)
+    for first, second, ohm in behind:
+        _stamp(y, first, second, 1.0 / ohm)
 
     # arms, bridge and shunt leg
     _stamp(y, a, m, 1.0 / _at(cell.arm_in, frequency, points))
@@ -495,8 +570,14 @@ def cell_y(core, position, inserted, points):
                         switches.two_ports[f"t{bit}", "on"][points])
     shunt_switch = _by_state(inserted, switches.two_ports[f"s{bit}", "on"][points],
                              switches.two_ports[f"s{bit}", "off"][points])
-    _stamp_n_port(y, (a, b, k) if tracked else (a, b), through)
-    _stamp_n_port(y, (x, vag), shunt_switch)
+    _stamp_n_port(y, through_ports, through)
+    _stamp_n_port(y, shunt_ports, shunt_switch)
+
+    # charge dummy on vag; one on gs is on while its cell is inserted
+    if core.dummies:
+        on = inserted == (DUMMY_LINES[bit] == "gs")
+        dummy = _by_state(on, switches.dummies[f"d{bit}", "on"][points], switches.dummies[f"d{bit}", "off"][points])
+        y[..., dummy_port, dummy_port] += dummy
 
     # capacitance of the layout, or its estimates
     absent = ([] if tracked else ["k"]) + ([] if capped else ["p"])
@@ -522,16 +603,20 @@ def cell_s(core, position, points):
 # Chain and ports
 # ------------------------------------------------------------------------------
 def vag_admittance(core, codes, points):
-    """Admittance from vag to ground per code and frequency: bank, feed, wiring and dummies."""
+    """Admittance from the vag line's output end to ground per code and frequency: bank and wiring."""
     frequency = core.switches.frequency
     y = 1.0 / _at(core.vag, frequency, points) + 2j * np.pi * frequency[points] * core.capacitance.vag
-    y = np.broadcast_to(y, (len(codes), len(points)))
-    if core.dummies:
-        for bit, line in DUMMY_LINES.items():
-            on = _inserted(codes, bit) == (line == "gs")
-            y = y + _by_state(on, core.switches.dummies[f"d{bit}", "on"][points],
-                              core.switches.dummies[f"d{bit}", "off"][points])
-    return y
+    return np.broadcast_to(y, (len(codes), len(points)))
+
+
+def trunk_s(chain_ohm, vag_ohm, shape):
+    """Four-port (a, vag, b, vag) of series resistance on the chain and on the vag line."""
+    s = np.zeros(shape + (4, 4), dtype=complex)
+    for first, second, ohm in ((0, 2, chain_ohm), (1, 3, vag_ohm)):
+        through = 2.0 * Z0_OHM / (ohm + 2.0 * Z0_OHM)
+        s[..., first, first] = s[..., second, second] = ohm / (ohm + 2.0 * Z0_OHM)
+        s[..., first, second] = s[..., second, first] = through
+    return s
 
 
 def _follow(chain, cell):
@@ -542,14 +627,15 @@ def _follow(chain, cell):
     return joined.reshape(shape[:-2] + joined.shape[-2:])
 
 
-def _end_vag(four_port, y_vag):
-    """Two-port (a, b) of a four-port (a, vag, b, vag) whose vag is open at a and into y_vag at b.
+def _end_vag(four_port, y_output, y_input=None):
+    """Two-port (a, b) of a four-port (a, vag, b, vag) whose vag ends into y_input at a and y_output at b.
 
-    A y_vag of None grounds vag.
+    A y_output of None grounds vag, and a y_input of None leaves its end open.
     """
     head = four_port.shape[:-2]
-    ending = -np.ones(head + (1, 1), dtype=complex) if y_vag is None else one_port(y_vag)
-    two_port = _connect(four_port, 1, np.ones(head + (1, 1), dtype=complex), 0)
+    start = np.ones(head + (1, 1), dtype=complex) if y_input is None else one_port(y_input)
+    ending = -np.ones(head + (1, 1), dtype=complex) if y_output is None else one_port(y_output)
+    two_port = _connect(four_port, 1, start, 0)
     return _connect(two_port, 2, ending, 0)
 
 
@@ -558,23 +644,45 @@ def core_s(core, codes, points):
 
     The shunt switches of all five cells and the dummies share vag, so each
     cell is a three-port (a, b, vag) and the cascade carries vag beside the
-    chain into the bank. With vag taken instead as each cell's own return
-    through the bank, code 31 moved by 0.022 dB at tt with 1 nH.
+    chain from one bank to the other. With vag taken instead as each cell's
+    own return through the bank, code 31 moved by 0.022 dB at tt with 1 nH.
+    A trunk of the chain or a segment of the vag line between two cells is a
+    series stage of the cascade.
     """
     codes = np.asarray(codes)
+    shape = (len(codes), len(points))
+    wiring = core.wiring
     chain = None
-    for position, bit in enumerate(CHAIN_BITS):
+    for position, bit in enumerate(CHAIN_BITS + (None,)):
+        trunk = wiring.trunk(f"n{position}"), wiring.segment(position)
+        if trunk != (0.0, 0.0):
+            stage = trunk_s(*trunk, shape)
+            chain = stage if chain is None else _follow(chain, stage)
+        if bit is None:
+            break
         states = cell_s(core, position, points)[_inserted(codes, bit).astype(int)]
         chain = states if chain is None else _follow(chain, states)
-    return _end_vag(chain, None if core.vag is None else vag_admittance(core, codes, points))
+    if core.vag is None:
+        return _end_vag(chain, None)
+    y_input = None
+    if core.vag_input is not None:
+        y_input = np.broadcast_to(1.0 / _at(core.vag_input, core.switches.frequency, points), shape)
+    return _end_vag(chain, vag_admittance(core, codes, points), y_input)
 
 
 def cell_alone_s(core, bit, points):
-    """S of one inserted cell alone between the 50 ohm ports, without dummies, per frequency."""
+    """S of one inserted cell alone between the 50 ohm ports, without dummies, per frequency.
+
+    Both banks are taken at the cell, without the vag line between them.
+    """
     inserted = cell_s(core, CHAIN_BITS.index(bit), points)[1]
     if core.vag is None:
         return _end_vag(inserted, None)
-    return _end_vag(inserted, 1.0 / _at(core.vag, core.switches.frequency, points))
+    frequency = core.switches.frequency
+    y = 1.0 / _at(core.vag, frequency, points)
+    if core.vag_input is not None:
+        y = y + 1.0 / _at(core.vag_input, frequency, points)
+    return _end_vag(inserted, y)
 
 
 def state_s(core, lbond, codes=range(CODES), points=None, pad_f=PAD_F):

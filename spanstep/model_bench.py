@@ -26,7 +26,15 @@ ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 CONTROL = re.compile(r"^\s*\.control\b", re.IGNORECASE)
 SIMULATOR_ERROR = re.compile(r"\berror\b|aborted|no such vector|can't open|cannot open", re.IGNORECASE)
 CONDITION_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
-CONDITION_NAMES = ("corner", "lbond", "netlist")
+CONDITION_NAMES = ("corner", "lbond", "netlist", "head_scale")
+
+# kit files that the sign-off header includes, and the parameters taken from them
+RESCAP = re.compile(r"^\s*\.include\s+[\"']?(\S*/rescap/res_\w+__cap_\w+?)(__lin)?\.spice[\"']?\s*$",
+                    re.IGNORECASE)
+RESISTOR_MODELS = re.compile(r"^\s*\.include\s+[\"']?(\S*/models_resistors\.spice)[\"']?\s*$", re.IGNORECASE)
+TYPICAL_RESCAP = "res_typical__cap_typical.spice"
+# mrcp1, the kit's poly contact, is referred to 30 C
+HEAD_TREF_C = 30.0
 
 
 # ------------------------------------------------------------------------------
@@ -143,6 +151,93 @@ def passive_values(path, devices):
 
 
 # ------------------------------------------------------------------------------
+# Heads and wiring of the extraction
+# ------------------------------------------------------------------------------
+def kit_parameter(path, name):
+    """A number that a .param line of a kit file sets, as in "+ rcp1=145.28"."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"missing file {path}")
+    pattern = re.compile(rf"(?:^|[\s+]){re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*(?:$|;)", re.MULTILINE)
+    found = pattern.findall(path.read_text(errors="replace"))
+    if len(found) != 1:
+        raise ValueError(f"{path}: {name} is set {len(found)} times, once expected")
+    return post.parse_number(found[0], f"{path}: {name}")
+
+
+def header_files(header):
+    """The r+c parameter file and the resistor models that a sign-off header includes."""
+    header = Path(header)
+    if not header.is_file():
+        raise ValueError(f"missing file {header}")
+    rescap, resistors = set(), set()
+    for line in header.read_text().splitlines():
+        match = RESCAP.match(line)
+        if match:
+            rescap.add(Path(match.group(1) + ".spice"))
+        match = RESISTOR_MODELS.match(line)
+        if match:
+            resistors.add(Path(match.group(1)))
+    if len(rescap) != 1 or len(resistors) != 1:
+        raise ValueError(f"{header}: {len(rescap)} r+c files and {len(resistors)} resistor model files, one each expected")
+    return rescap.pop(), resistors.pop()
+
+
+def head_scale(header, temperature):
+    """Poly contact resistance at the header's r+c corner and a temperature, over the typical value.
+
+    The extraction carries every head at the typical rcp1, because a plain
+    number can't follow the corner there.
+    """
+    rescap, resistors = header_files(header)
+    typical = rescap.with_name(TYPICAL_RESCAP)
+    delta = temperature - HEAD_TREF_C
+    heat = 1.0 + kit_parameter(resistors, "tc1rcgp") * delta + kit_parameter(resistors, "tc2rcgp") * delta**2
+    return kit_parameter(rescap, "rcp1") / kit_parameter(typical, "rcp1") * heat
+
+
+SWITCH_DEVICES = {"Xthru.Xm": "t", "Xthru.Xk": "k", "Xshunt.Xm": "s"}
+DEVICE = re.compile(r"^X(\d)\.(Xra|Xrb|Xr1|Xr4|Xthru\.Xm|Xthru\.Xk|Xshunt\.Xm)$|^Xdum(\d)\.Xd\.Xm$")
+
+
+def drawn_wiring(entries, scale=1.0):
+    """Model's added resistance by passive and its wiring, from (kind, device, node, ohm) of the extraction.
+
+    Heads are multiplied by scale.
+    """
+    added, ports, chain, vag = {}, [], [], []
+    for kind, device, node, ohm in entries:
+        if kind not in ("head", "wire"):
+            raise ValueError(f"series resistance of unknown kind {kind!r} on {device}")
+        ohm = ohm * scale if kind == "head" else ohm
+        match = DEVICE.match(device)
+        if device == "chain":
+            chain.append((node, ohm))
+        elif device == "vag":
+            if not node.isdigit():
+                raise ValueError(f"vag segment {node!r} is not a number")
+            vag.append((int(node), ohm))
+        elif match and match.group(3) is not None:
+            ports.append((f"d{match.group(3)}", node, ohm))
+        elif match and match.group(2) in SWITCH_DEVICES:
+            ports.append((f"{SWITCH_DEVICES[match.group(2)]}{match.group(1)}", node, ohm))
+        elif match:
+            added[device] = added.get(device, 0.0) + ohm
+        else:
+            raise ValueError(f"the model has no place for series resistance on {device}")
+        if kind == "head" and not (match and match.group(2) in ("Xra", "Xrb", "Xr1", "Xr4")):
+            raise ValueError(f"a head on {device}, which is no generic resistor")
+
+    def summed(pairs):
+        total = {}
+        for *key, ohm in pairs:
+            total[tuple(key)] = total.get(tuple(key), 0.0) + ohm
+        return tuple((*key, ohm) for key, ohm in total.items())
+
+    return added, model.Wiring(summed(ports), summed(chain), summed(vag))
+
+
+# ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
 def check_log(path):
@@ -168,13 +263,14 @@ def simulate(folder, name, text):
 # ------------------------------------------------------------------------------
 # Run folder
 # ------------------------------------------------------------------------------
-def write_condition(folder, corner, lbond, cells):
-    lines = [f"corner = {corner}", f"lbond = {lbond:.6g}", f"netlist = {Path(cells).resolve()}"]
+def write_condition(folder, corner, lbond, cells, scale):
+    lines = [f"corner = {corner}", f"lbond = {lbond:.6g}", f"netlist = {Path(cells).resolve()}",
+             f"head_scale = {scale:.6g}"]
     (Path(folder) / "condition.txt").write_text("\n".join(lines) + "\n")
 
 
 def read_condition(path):
-    """Corner, bond wire and netlist of a model run."""
+    """Corner, bond wire, netlist and head scale of a model run."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"missing file {path}")
@@ -190,7 +286,10 @@ def read_condition(path):
     lbond = post.parse_number(values["lbond"], f"{path}: lbond")
     if not 0.0 < lbond < 1e-6:
         raise ValueError(f"{path}: lbond {lbond:g} H is out of range")
-    return values["corner"], lbond, Path(values["netlist"])
+    scale = post.parse_number(values["head_scale"], f"{path}: head_scale")
+    if not 0.05 < scale < 20.0:
+        raise ValueError(f"{path}: head scale {scale:g} is out of range")
+    return values["corner"], lbond, Path(values["netlist"]), scale
 
 
 def extracted(cells):
@@ -204,13 +303,18 @@ def capacitance_of(cells):
     return model.place_capacitance(parasitics.chain_capacitance(extracted(cells), model.CHAIN_BITS))
 
 
-def run_model(folder):
-    """Model core and bond wire of a model run, from the files it left."""
+def run_model(folder, corner_heads=False):
+    """Model core and bond wire of a model run, from the files it left.
+
+    The heads are those of the extraction, or with corner_heads those of the
+    run's corner.
+    """
     folder = Path(folder)
-    corner, lbond, cells = read_condition(folder / "condition.txt")
+    corner, lbond, cells, scale = read_condition(folder / "condition.txt")
     switches = model.load_switches(folder)
     passives = model.read_passives(folder / "passives.txt")
-    core = model.core_from_passives(switches, passives, capacitance_of(cells))
+    added, wiring = drawn_wiring(parasitics.series_resistance(cells), scale if corner_heads else 1.0)
+    core = model.core_from_passives(switches, passives, capacitance_of(cells), wiring, added)
     return corner, lbond, core
 
 
@@ -230,7 +334,7 @@ def model_error(core, lbond, hz=CENTRE_HZ):
     return measure.attenuation_error_db(model.state_s(core, lbond, points=[point]))[:, 0]
 
 
-def bench(folder, header, cells, corner, lbond):
+def bench(folder, header, cells, corner, lbond, temperature):
     folder = Path(folder)
     devices = passive_devices()
     wiring = parasitics.switch_wiring(extracted(cells), model.CHAIN_BITS)
@@ -239,10 +343,17 @@ def bench(folder, header, cells, corner, lbond):
     model.write_passives(folder / "passives.txt", passive_values(folder / "passives_ac.txt", devices),
                          f"passives of {CORE_NETLIST} from passives.sp at {corner}, 2.45 GHz")
     simulate(folder, "macro", prepare(MACRO_DECK, header, cells))
-    write_condition(folder, corner, lbond, cells)
+    write_condition(folder, corner, lbond, cells, head_scale(header, temperature))
 
+    # agreement with the heads that the transistors see, then the corner's
     _, _, core = run_model(folder)
-    return measure.agreement_figures(model_error(core, lbond), transistor_error(folder))
+    typical = model_error(core, lbond)
+    figures = measure.agreement_figures(typical, transistor_error(folder))
+    _, _, core = run_model(folder, corner_heads=True)
+    cornered = model_error(core, lbond)
+    figures["corner_heads_error_db"] = measure.signed_worst(cornered)[1]
+    figures["corner_heads_shift_db"] = float(np.max(np.abs(cornered - typical)))
+    return figures
 
 
 def main(argv=None):
@@ -253,14 +364,15 @@ def main(argv=None):
     )
     parser.parse_args(argv)
 
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_LBOND")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_LBOND", "SIGNOFF_TEMP")
     try:
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise ValueError(f"{', '.join(missing)} not set")
-        folder, header, cells, corner, lbond = (os.environ[name] for name in names)
+        folder, header, cells, corner, lbond, temperature = (os.environ[name] for name in names)
         lbond = post.parse_number(lbond, "SIGNOFF_LBOND")
-        figures = bench(folder, header, cells, corner, lbond)
+        temperature = post.parse_number(temperature, "SIGNOFF_TEMP")
+        figures = bench(folder, header, cells, corner, lbond, temperature)
     except (ValueError, OSError) as error:
         print(f"model bench: error: {error}", file=sys.stderr)
         return 1

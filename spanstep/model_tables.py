@@ -29,8 +29,11 @@ class CornerRun(NamedTuple):
 # Model runs
 # ------------------------------------------------------------------------------
 def corner_run(folder):
-    """Model S-parameters of every state over the band, and the bench's figures, from a model bench run."""
-    corner, lbond, core = model_bench.run_model(folder)
+    """Model S-parameters of every state over the band, and the bench's figures, from a model bench run.
+
+    The heads take the poly contact resistance of the run's corner.
+    """
+    corner, lbond, core = model_bench.run_model(folder, corner_heads=True)
     figures = notes.read_figures(Path(folder) / "command.log")
     missing = [name for name in AGREEMENT_FIGURES if name not in figures]
     if missing:

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from spanstep import series
+
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)")
 MISMATCH_ROW = "attenuation_error_mismatch"
 
@@ -114,6 +116,62 @@ def mismatch_table(folders):
     return list_table(["Corner", "Samples", "Worst error margin (dB)", "Where"], rows)
 
 
+# series resistance of the drawn core, by cell in chain order
+SERIES_CELLS = ("X0", "X2", "X4", "X3", "X1")
+SERIES_TERMINALS = (
+    ("Xra", "a"), ("Xra", "m"), ("Xrb", "m"), ("Xrb", "b"), ("Xr1", "a"), ("Xr1", "b or k"),
+    ("Xr4", "m or p"), ("Xr4", "x"), ("Xthru.Xm", "a"), ("Xthru.Xm", "b"), ("Xthru.Xk", "k"),
+    ("Xthru.Xk", "b"), ("Xshunt.Xm", "x"), ("Xshunt.Xm", "vag"),
+)
+
+
+def series_value(branches, kind, device, node):
+    """Resistance of a branch, trying each node of an "a or b" choice; None where absent."""
+    for choice in node.split(" or "):
+        branch = branches.get((kind, device, choice))
+        if branch is not None:
+            return branch.ohm
+    return None
+
+
+def series_tables(path):
+    """Heads, terminal wiring, trunks and the reference path of a series file, as three tables."""
+    branches = series.read_series(path)
+
+    def cell(value, threshold=0.0):
+        if value is None:
+            return "none"
+        return f"{value:.2f}" if value > threshold else f"({value:.2f})"
+
+    heads = [[f"{device}, {node}", *(cell(series_value(branches, "head", f"{name}.{device}", node))
+                                      for name in SERIES_CELLS)]
+             for device, node in SERIES_TERMINALS[:8]]
+    wires = [[f"{device}, {node}", *(cell(series_value(branches, "wire", f"{name}.{device}", node),
+                                          series.THRESHOLD) for name in SERIES_CELLS)]
+             for device, node in SERIES_TERMINALS]
+    wires.append(["Xdum.Xd.Xm, vag", *(cell(series_value(branches, "wire", f"Xdum{name[1]}.Xd.Xm", "vag"),
+                                             series.THRESHOLD) for name in SERIES_CELLS)])
+
+    # reference path: the through switch's wiring in a tracked cell, the
+    # bridge with its heads and wiring in a capped one
+    path_row = []
+    for name in SERIES_CELLS:
+        if ("wire", f"{name}.Xthru.Xk", "k") in branches:
+            parts = [series_value(branches, "wire", f"{name}.Xthru.Xm", node) for node in ("a", "b")]
+        else:
+            parts = [series_value(branches, kind, f"{name}.Xr1", node) for kind in ("head", "wire")
+                     for node in ("a", "b")]
+        path_row.append("none" if None in parts else f"{sum(parts):.2f}")
+    wires.append(["reference path", *path_row])
+
+    trunks = [[f"chain n{number}", cell(series_value(branches, "wire", "chain", f"n{number}"), series.THRESHOLD),
+               f"vag {number}", cell(series_value(branches, "wire", "vag", str(number)), series.THRESHOLD)]
+              for number in range(len(SERIES_CELLS) + 1)]
+    header = ["Element, node", *SERIES_CELLS]
+    return (list_table(header, heads), list_table(header, wires),
+            list_table(["Chain trunk", "Ohm", "vag segment", "Ohm"], trunks))
+
+
 # ------------------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------------------
@@ -132,20 +190,26 @@ def replace_between(text, name, body):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Rewrite a generated table of the design notes.")
-    parser.add_argument("table", choices=["crossings", "mismatch-corners"])
+    parser.add_argument("table", choices=["crossings", "mismatch-corners", "series"])
     parser.add_argument("document", help="design notes holding the markers")
-    parser.add_argument("sources", nargs="+", help="crossings: runs folder then corners; mismatch: run folders")
+    parser.add_argument("sources", nargs="+",
+                        help="crossings: runs folder then corners; mismatch: run folders; series: the series file")
     arguments = parser.parse_args(argv)
 
     try:
+        document = Path(arguments.document)
+        text = document.read_text()
         if arguments.table == "crossings":
             if len(arguments.sources) < 2:
                 raise ValueError("crossings needs a runs folder and at least one corner")
-            body = crossing_table(arguments.sources[0], arguments.sources[1:])
+            text = replace_between(text, "make crossings", crossing_table(arguments.sources[0], arguments.sources[1:]))
+        elif arguments.table == "mismatch-corners":
+            text = replace_between(text, "make mismatch-corners", mismatch_table(arguments.sources))
         else:
-            body = mismatch_table(arguments.sources)
-        document = Path(arguments.document)
-        text = replace_between(document.read_text(), f"make {arguments.table}", body)
+            if len(arguments.sources) != 1:
+                raise ValueError("series needs the one series file")
+            for name, body in zip(("heads", "wiring", "trunks"), series_tables(arguments.sources[0])):
+                text = replace_between(text, f"make series-notes {name}", body)
     except (OSError, ValueError) as error:
         print(f"notes: error: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 # ==============================================================================
 # parasitics.py   chain capacitance read back from the extracted core
 # ==============================================================================
+import re
 from collections import Counter
 from pathlib import Path
 from typing import NamedTuple
@@ -11,6 +12,12 @@ from spanstep import merge, netlist, post
 GATE_LINES = {f"{line}{bit}": bit for line in ("gt", "gs") for bit in range(5)}
 AC_GROUNDS = {"vss", "vddh", "vbias", "vwell"} | set(GATE_LINES)
 
+# inner nodes of the series resistors that spanstep/series.py inserts
+INNER = "sr_"
+SERIES_NAME = re.compile(r"r(head|wire)_(.+)_([^_]+)", re.IGNORECASE)
+SERIES_DEVICE = re.compile(r"X\d\.(Xra|Xrb|Xr1|Xr4|Xthru\.Xm|Xthru\.Xk|Xshunt\.Xm)|Xdum\d\.Xd\.Xm")
+SERIES_NODES = {"a", "b", "m", "k", "p", "x", "vag"}
+
 
 class Extraction(NamedTuple):
     capacitors: list    # (net, net, farad)
@@ -18,14 +25,19 @@ class Extraction(NamedTuple):
     mims: list          # (net, net)
     transistors: list   # (drain, gate, source, body)
     feeds: list         # high and extra-high poly (net, net)
+    series: list        # plain resistors (name, net, net, ohm), nets as written
 
 
 def read(path):
-    """Capacitors, resistors, MIMs and transistors of a flat extracted subcircuit."""
+    """Capacitors, resistors, MIMs and transistors of a flat extracted subcircuit.
+
+    A net that a plain series resistor joins to another is read as the net it
+    came from, so the devices sit on the extraction's own nets.
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"missing file {path}")
-    capacitors, resistors, mims, transistors, feeds = [], [], [], [], []
+    capacitors, resistors, mims, transistors, feeds, series = [], [], [], [], [], []
     inside = False
     for number, line in enumerate(merge.logical_lines(path.read_text()), 1):
         # Magic marks a capacitor on an undriven net with a trailing comment
@@ -41,6 +53,10 @@ def read(path):
             if len(fields) != 4:
                 raise ValueError(f"{path}:{number}: capacitor with {len(fields)} fields")
             capacitors.append((fields[1], fields[2], post.parse_number(fields[3], f"{path}:{number}")))
+        elif inside and word.startswith("r"):
+            if len(fields) != 4:
+                raise ValueError(f"{path}:{number}: resistor with {len(fields)} fields")
+            series.append((fields[0], fields[1], fields[2], post.parse_number(fields[3], f"{path}:{number}")))
         elif inside and word.startswith("x") and "sky130_fd_pr__res_generic_po" in fields:
             _, params = netlist.split_parameters(fields[3:])
             size = tuple(netlist.value(params[key], {}) for key in ("w", "l"))
@@ -53,7 +69,65 @@ def read(path):
             feeds.append((fields[1], fields[2]))
     if not capacitors or not resistors:
         raise ValueError(f"{path}: no capacitors or no poly resistors found")
-    return Extraction(capacitors, resistors, mims, transistors, feeds)
+    origin = origins(series, path)
+
+    def nets(items, count):
+        return [tuple(origin.get(net, net) for net in item[:count]) + tuple(item[count:]) for item in items]
+
+    return Extraction(nets(capacitors, 2), nets(resistors, 2), nets(mims, 2), nets(transistors, 4), nets(feeds, 2),
+                      series)
+
+
+def origins(series, where):
+    """Net of the extraction for every inner node of the series resistors.
+
+    Each group of nets joined by series resistors holds exactly one net that
+    is not an inner node.
+    """
+    parent = {}
+
+    def root(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
+    for _, first, second, _ in series:
+        parent[root(first)] = root(second)
+    groups = {}
+    for net in parent:
+        groups.setdefault(root(net), []).append(net)
+    origin = {}
+    for members in groups.values():
+        outer = [net for net in members if not net.startswith(INNER)]
+        if len(outer) != 1:
+            raise ValueError(f"{where}: series resistors join {len(outer)} extracted nets ({', '.join(sorted(members))})")
+        origin.update({net: outer[0] for net in members})
+    return origin
+
+
+def series_resistance(path):
+    """(kind, device, node, ohm) of every series resistor that spanstep/series.py inserted.
+
+    kind is head or wire. device is the schematic path ("X4.Xthru.Xm"), or
+    "chain" for a trunk of chain node n<k> and "vag" for segment k of the vag
+    line, whose node is then "n<k>" or "k".
+    """
+    found = []
+    for name, _, _, ohm in read(path).series:
+        match = SERIES_NAME.fullmatch(name)
+        if not match:
+            raise ValueError(f"{path}: {name} is no series resistor")
+        kind, device, node = match.group(1).lower(), match.group(2), match.group(3)
+        if kind == "wire" and device == "chain" and re.fullmatch(r"n\d", node):
+            pass
+        elif kind == "wire" and device == "vag" and re.fullmatch(r"\d", node):
+            pass
+        else:
+            device = device.replace("_", ".")
+            if not SERIES_DEVICE.fullmatch(device) or node not in SERIES_NODES:
+                raise ValueError(f"{path}: {name} names no device terminal")
+        found.append((kind, device, node, ohm))
+    return found
 
 
 def has_capacitors(path):
@@ -146,8 +220,9 @@ def chain_nodes(resistors, mims, chain_bits):
 
 def chain_capacitance(path, chain_bits):
     """(node, node or None, farad) of every capacitance among the named nodes and to AC ground."""
-    capacitors, resistors, mims, _, _ = read(path)
-    names = chain_nodes(resistors, mims, chain_bits)
+    extraction = read(path)
+    capacitors = extraction.capacitors
+    names = chain_nodes(extraction.resistors, extraction.mims, chain_bits)
     node = {net: name for name, net in names.items()}
     total = {}
     for first, second, value in capacitors:

@@ -12,6 +12,7 @@ import numpy as np
 from spanstep import measure
 
 CODES = 32
+PD_STATIC_CASES = ("high", "off")
 SCALE_FACTORS = {
     "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
     "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12,
@@ -180,6 +181,31 @@ def powerdown(folder, carrier_hz):
     return measure.powerdown_figures(columns["time"], columns["vsrc"], columns["vout"], windows, carrier_hz)
 
 
+def read_pd_point(folder, case, carrier_hz):
+    """S21 of one pd_static case, which the deck runs at the carrier alone."""
+    name = Path(folder) / f"pd_{case}.txt"
+    columns = read_columns(name, real_names=["frequency"], complex_names=["s11", "s21", "s12", "s22"])
+    if not np.allclose(columns["frequency"], carrier_hz, rtol=1e-9, atol=0.0):
+        raise ValueError(f"{name}: frequency is not the carrier, {carrier_hz:g} Hz")
+    return columns["s21"]
+
+
+def read_levels(folder, case):
+    name = Path(folder) / f"levels_{case}.txt"
+    columns = read_columns(name, real_names=measure.HOLD_LINES)
+    if columns["supply"].size != 1:
+        raise ValueError(f"{name}: {columns['supply'].size} operating points, 1 expected")
+    return {line: float(values[0]) for line, values in columns.items()}
+
+
+def pd_static(folder, carrier_hz):
+    reference = read_pd_point(folder, "ref", carrier_hz)
+    cases = {
+        case: (read_pd_point(folder, case, carrier_hz), read_levels(folder, case)) for case in PD_STATIC_CASES
+    }
+    return measure.pd_static_figures(reference, cases)
+
+
 def sequence(folder, carrier_hz):
     columns = read_columns(Path(folder) / "sequence.txt", real_names=["time", "vsrc", "vout", "vchain"])
     settled, shifts = read_code_segments(Path(folder) / "segments.txt", ["settled", "shift"])
@@ -224,7 +250,8 @@ def parse_arguments(argv):
         description="Print the figures of one bench from the files its deck wrote.",
     )
     parser.add_argument(
-        "bench", choices=["sparam", "compression", "powerdown", "sequence", "transition", "idle"]
+        "bench",
+        choices=["sparam", "compression", "powerdown", "pd_static", "sequence", "transition", "idle"],
     )
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--carrier", type=float, default=measure.CARRIER_HZ, help="carrier in Hz")
@@ -252,6 +279,8 @@ def figures_for(arguments):
         return compression(folder, arguments.carrier, arguments.periods_per_step, arguments.settle_periods)
     if arguments.bench == "powerdown":
         return powerdown(folder, arguments.carrier)
+    if arguments.bench == "pd_static":
+        return pd_static(folder, arguments.carrier)
     if arguments.bench == "sequence":
         return sequence(folder, arguments.carrier)
     if arguments.bench == "transition":

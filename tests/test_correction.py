@@ -88,10 +88,23 @@ def test_shunt_on_resistance_comes_off_r4():
 
 
 def test_poly_and_mim_follow_the_kit():
-    for name, corner in correction.CORNERS.items():
+    for name in KIT_POLY_OHM:
+        corner = correction.CORNERS[name]
         total = correction.poly_ohm(48.2, 2.0, corner) + correction.poly_ohm(48.2, 10.0, corner)
         assert total == pytest.approx(KIT_POLY_OHM[name], rel=2e-4)
         assert correction.mim_farad(100.0, 100.0, corner) == pytest.approx(KIT_MIM_F[name], rel=2e-4)
+    # a crossing takes its poly from one locked corner and its MIM from another
+    crossed = correction.CORNERS["ff_cold_r_high_c_low"]
+    assert correction.poly_ohm(48.2, 2.0, crossed) == correction.poly_ohm(48.2, 2.0, correction.CORNERS["ss_cold"])
+    assert correction.mim_farad(10.0, 10.0, crossed) == correction.mim_farad(10.0, 10.0, correction.CORNERS["ff_cold"])
+
+
+def test_contacts_follow_the_rescap_file_and_temperature():
+    # 243.28 / 145.28, and 1 + 1.249e-3 * (-70) - 6.647e-6 * 70^2 at -40 C
+    assert correction.CORNERS["ff_cold_r_high_c_low"].contact_scale == pytest.approx(1.674559 * 0.880000, abs=1e-5)
+    assert correction.CORNERS["ss_hot_r_low_c_high"].contact_scale == pytest.approx(
+        25.28 / 145.28 * (1 + 1.249e-3 * 55 - 6.647e-6 * 55**2), rel=1e-9)
+    assert correction.CORNERS["tt"].contact_scale == pytest.approx(1 - 1.249e-3 * 3 - 6.647e-6 * 9, rel=1e-9)
 
 
 def test_window_of_each_code():
@@ -179,7 +192,7 @@ def test_core_chain_matches_the_model():
         subckt = "spanstep_cell_capped" if capped else "spanstep_cell_tracked"
         body = text[text.index(f".subckt {subckt} "):text.index(f".ends {subckt}")]
         arm = re.search(r"(?m)^Xra\s+a m\s+sky130_fd_pr__res_generic_po w=(\S+) l=\{z0\*(\S+)/48.2\}", body)
-        assert float(arm.group(1)) == float(arm.group(2)) == correction.ARM_WIDTH_UM[bit]
+        assert arm.group(1) == arm.group(2)
         if bit in model.TRACKED_BITS:
             assert "spanstep_cell_tracked" in words and not capped
         else:
@@ -187,6 +200,16 @@ def test_core_chain_matches_the_model():
     for bit, line in model.DUMMY_LINES.items():
         words, _ = instance_parameters(text, f"Xdum{bit}")
         assert words[1:3] == ["vag", f"{line}{bit}"]
+
+
+def test_widths_come_from_the_netlist(tmp_path):
+    widths = correction.read_widths(CORE)
+    assert len(widths) == correction.BITS and all(min(width) > 1.0 for width in widths)
+    path = tmp_path / "core.sp"
+    text = CORE.read_text()
+    path.write_text(re.sub(r"(?m)^(Xrb\s+m b\s+sky130_fd_pr__res_generic_po w=)(\S+)", r"\g<1>7.5", text))
+    with pytest.raises(ValueError, match="arms are"):
+        correction.read_widths(path)
 
 
 def test_shunt_mim_matches_the_cell_cascade():
@@ -295,3 +318,33 @@ def test_core_without_a_cell_fails(tmp_path):
     path.write_text(re.sub(r"(?m)^X3 .*\n\+.*\n", "", text))
     with pytest.raises(ValueError, match="X3"):
         correction.read_core_values(path)
+
+
+def test_reflection_change_is_the_chains_own():
+    chain = bare_chain(switch_set())
+    r1, r4 = correction.ideal_values()
+    assert np.max(correction.reflection_change(chain, r1, r4)) < 1e-4
+    # 0.3 pF at n1 reflects about 0.11 in code 0; the cells that a code
+    # inserts mask it from one port or the other, the 4 dB cell most
+    loaded = correction.replace(chain, extra_f=(("n1", None, 0.3e-12),))
+    change = correction.reflection_change(loaded, r1, r4)
+    assert change[1 - 1] < 0.01
+    assert 0.05 < change[16 - 1] < 0.08
+    assert change[31 - 1] > change[16 - 1]
+
+
+def test_contact_sensitivity_follows_the_heads():
+    chain = bare_chain(switch_set())
+    r1, r4 = correction.ideal_values()
+    assert np.max(np.abs(correction.step_change_contacts_db(chain, r1, r4))) < 1e-9
+    # 2 ohm of heads on the 4 dB cell's R1 alone: 50% more adds 1 ohm to the
+    # bridge, and R1 alone off its matched value moves the step by about
+    # 4.343 / (50 + R1) dB an ohm
+    headed = correction.replace(chain, heads_ohm=(("X4.Xr1", 2.0),))
+    change = correction.step_change_contacts_db(headed, r1 - np.array([0, 0, 0, 0, 2.0]), r4)
+    assert change[4] == pytest.approx(4.343 / (50.0 + r1[4]), rel=0.05)
+    assert np.max(np.abs(change[:4])) < 1e-6
+    # on R4 the step falls instead, by about 4.343 Z0 / (R4 (R4 + Z0)) dB an ohm
+    shunted = correction.replace(chain, heads_ohm=(("X4.Xr4", 2.0),))
+    change = correction.step_change_contacts_db(shunted, r1, r4 - np.array([0, 0, 0, 0, 2.0]))[4]
+    assert change == pytest.approx(-4.343 * 50.0 / (r4[4] * (r4[4] + 50.0)), rel=0.05)

@@ -417,6 +417,78 @@ def test_powerdown_rejects(windows, message):
 
 
 # ------------------------------------------------------------------------------
+# Static power-down
+# ------------------------------------------------------------------------------
+def held_levels(supply=3.3, **changes):
+    levels = {"supply": supply, "hold": supply}
+    levels.update({f"gt{bit}": 0.0 for bit in range(5)})
+    levels.update({f"gs{bit}": supply for bit in range(5)})
+    levels.update(changes)
+    return levels
+
+
+def through(loss_db, phase_deg=0.0):
+    return np.array([10.0 ** (-loss_db / 20.0) * np.exp(1j * np.radians(phase_deg))])
+
+
+def test_pd_static_known_answer():
+    # 2 dB of reference loss, then 9.5 and 10.2 dB in the two cases
+    cases = {"high": (through(9.5, -40.0), held_levels()), "off": (through(10.2, 75.0), held_levels())}
+    figures = measure.pd_static_figures(through(2.0, -20.0), cases)
+    assert list(figures) == ["pd_atten_db", "pd_atten_high_db", "pd_atten_off_db"]
+    assert figures["pd_atten_high_db"] == pytest.approx(7.5, abs=1e-6)
+    assert figures["pd_atten_off_db"] == pytest.approx(8.2, abs=1e-6)
+    assert figures["pd_atten_db"] == pytest.approx(7.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("losses, lesser", [((9.5, 10.2), 7.5), ((10.2, 9.1), 7.1)])
+def test_pd_static_takes_the_lesser_case(losses, lesser):
+    cases = {name: (through(loss), held_levels()) for name, loss in zip(("high", "off"), losses)}
+    figures = measure.pd_static_figures(through(2.0), cases)
+    assert figures["pd_atten_db"] == pytest.approx(lesser, abs=1e-6)
+
+
+def test_pd_static_takes_the_least_frequency():
+    s21 = np.array([10.0 ** (-9.0 / 20.0), 10.0 ** (-9.6 / 20.0)])
+    figures = measure.pd_static_figures([0.8, 0.8], {"high": (s21, held_levels())})
+    assert figures["pd_atten_high_db"] == pytest.approx(9.0 + 20.0 * np.log10(0.8), abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "levels, message",
+    [
+        (held_levels(gt2=0.34), "gt2 at 0.340 V, above 0.330 V"),
+        (held_levels(supply=3.6, gt4=0.37), "gt4 at 0.370 V, above 0.360 V"),
+        (held_levels(gs0=2.96), "gs0 at 2.960 V, below 2.970 V"),
+        (held_levels(hold=1.5), "hold at 1.500 V"),
+        (held_levels(supply=0.0), "vddh reads 0 V"),
+        ({key: value for key, value in held_levels().items() if key != "gs3"}, "off gs3 is missing"),
+        (held_levels(gt1=float("nan")), "finite"),
+    ],
+)
+def test_pd_static_fails_when_the_clamp_did_not_hold(levels, message):
+    cases = {"high": (through(9.5), held_levels(gt2=0.32, gs0=2.98)), "off": (through(9.5), levels)}
+    with pytest.raises(ValueError, match=message):
+        measure.pd_static_figures(through(2.0), cases)
+
+
+@pytest.mark.parametrize(
+    "reference, cases, message",
+    [
+        (None, {"off": (through(9.5), held_levels())}, "reference S21 is missing"),
+        (through(2.0), {}, "no power-down case"),
+        (through(2.0), {"off": (np.array([0.0j]), held_levels())}, "zero"),
+        (through(2.0), {"off": (np.array([np.nan]), held_levels())}, "NaN"),
+        (through(2.0), {"off": (np.array([0.3, 0.3]), held_levels())}, "2 points"),
+        (through(2.0), {"a-b": (through(9.5), held_levels())}, "plain word"),
+        (through(2.0), {"off": (through(9.5), [3.3] * 12)}, "mapping"),
+    ],
+)
+def test_pd_static_rejects(reference, cases, message):
+    with pytest.raises(ValueError, match=message):
+        measure.pd_static_figures(reference, cases)
+
+# ------------------------------------------------------------------------------
 # Sequence
 # ------------------------------------------------------------------------------
 def sequence_trace(gains, chain_levels):

@@ -39,16 +39,20 @@ def tracked_switch(through_ohm, track_ohm):
     return tuple(y[row, column] for column in range(3) for row in range(3))
 
 
-def ideal_switches(tracking=None):
-    """Shorts when on, opens when off; tracking maps a bit to its tracking device's ohms."""
+def ideal_switches(tracking=None, through_ohm=None):
+    """Shorts when on, opens when off; tracking maps a bit to its tracking device's ohms.
+
+    through_ohm maps a bit to the on-resistance of its through switch.
+    """
     tracking = tracking or {}
+    through_ohm = through_ohm or {}
     two_ports = {}
     for bit in range(model.BITS):
         if bit in tracking:
             two_ports[f"t{bit}", "on"] = tracked_switch(SHORT_OHM, tracking[bit])
             two_ports[f"t{bit}", "off"] = tracked_switch(None, tracking[bit])
         else:
-            two_ports[f"t{bit}", "on"] = series_switch(SHORT_OHM)
+            two_ports[f"t{bit}", "on"] = series_switch(through_ohm.get(bit, SHORT_OHM))
             two_ports[f"t{bit}", "off"] = series_switch(None)
         two_ports[f"s{bit}", "on"] = series_switch(SHORT_OHM)
         two_ports[f"s{bit}", "off"] = series_switch(None)
@@ -152,6 +156,57 @@ def test_cells_share_vag(code):
     if code == 31:
         alone = 10.0 ** (-sum(sizing.CELL_LOSSES_DB) / 20.0)
         assert abs(20.0 * np.log10(abs(s[1, 0]) / alone)) > 0.1
+
+
+# ------------------------------------------------------------------------------
+# Drawn wiring
+# ------------------------------------------------------------------------------
+def test_wiring_at_a_switch_terminal_adds_to_its_channel():
+    wired = ideal_core(wiring=model.Wiring(ports=(("t4", "a", 3.0), ("t4", "b", 4.0))))
+    expected = model.state_s(ideal_core(switches=ideal_switches(through_ohm={4: 7.0})), 0.0, codes=[0], pad_f=0.0)
+    found = model.state_s(wired, 0.0, codes=[0], pad_f=0.0)
+    np.testing.assert_allclose(found, expected, atol=1e-6)
+    assert not np.allclose(found, model.state_s(ideal_core(), 0.0, codes=[0], pad_f=0.0), atol=1e-3)
+
+
+def test_chain_trunk_is_a_series_stage_at_its_node():
+    plain = ideal_core()
+    trunk = ideal_core(wiring=model.Wiring(chain=(("n0", 7.0),)))
+    points = [0, 1, 2]
+    expected = model.cascade(model.series(np.full(3, 7.0)), model.core_s(plain, [0, 21], points))
+    np.testing.assert_allclose(model.core_s(trunk, [0, 21], points), expected, atol=1e-9)
+    at_end = ideal_core(wiring=model.Wiring(chain=((f"n{model.BITS}", 7.0),)))
+    expected = model.cascade(model.core_s(plain, [0, 21], points), model.series(np.full(3, 7.0)))
+    np.testing.assert_allclose(model.core_s(at_end, [0, 21], points), expected, atol=1e-9)
+
+
+@pytest.mark.parametrize("code", [16, 31])
+def test_vag_line_segments_lie_between_the_banks(code):
+    left, right = np.full(3, 4.0 + 0j), np.full(3, 9.0 + 0j)
+    # the output bank cut off by its segment leaves the input bank alone, wherever it sits
+    cut = ideal_core(vag=right, vag_input=left, wiring=model.Wiring(vag=((model.BITS, 1e12),)))
+    alone = ideal_core(vag=left)
+    np.testing.assert_allclose(model.core_s(cut, [code], [1]), model.core_s(alone, [code], [1]), atol=1e-9)
+    cut = ideal_core(vag=right, vag_input=left, wiring=model.Wiring(vag=((0, 1e12),)))
+    alone = ideal_core(vag=right)
+    np.testing.assert_allclose(model.core_s(cut, [code], [1]), model.core_s(alone, [code], [1]), atol=1e-9)
+    both = ideal_core(vag=right, vag_input=left)
+    lumped = ideal_core(vag=model.parallel(left, right))
+    np.testing.assert_allclose(model.core_s(both, [code], [1]), model.core_s(lumped, [code], [1]), atol=1e-9)
+    # a segment in the middle of the line moves a shunt-state code
+    middle = ideal_core(vag=right, vag_input=left, wiring=model.Wiring(vag=((2, 500.0),)))
+    assert np.max(np.abs(model.core_s(middle, [code], [1]) - model.core_s(both, [code], [1]))) > 1e-3
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"ports": (("t4", "a", -1.0),)}, "finite and positive"),
+    ({"ports": (("t4", "a", 1.0), ("t4", "a", 2.0))}, "two series"),
+    ({"chain": (("n9", 1.0),)}, "distinct nodes"),
+    ({"vag": ((6, 1.0),)}, "distinct segments"),
+])
+def test_bad_wiring_fails(options, message):
+    with pytest.raises(ValueError, match=message):
+        model.Wiring(**options)
 
 
 # ------------------------------------------------------------------------------

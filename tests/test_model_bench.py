@@ -87,24 +87,87 @@ def test_passive_values_from_the_series_admittance(tmp_path):
 
 
 def test_condition_file_reads_back(tmp_path):
-    corner, lbond, cells = model_bench.read_condition(CASES / "condition.txt")
-    assert (corner, lbond, cells) == ("ss_hot", pytest.approx(2e-9), Path("cells.spice"))
-    model_bench.write_condition(tmp_path, "ff_cold", 0.5e-9, CASES / "cells.spice")
-    assert model_bench.read_condition(tmp_path / "condition.txt")[:2] == ("ff_cold", pytest.approx(0.5e-9))
+    corner, lbond, cells, scale = model_bench.read_condition(CASES / "condition.txt")
+    assert (corner, lbond, cells, scale) == ("ss_hot", pytest.approx(2e-9), Path("cells.spice"), pytest.approx(1.47))
+    model_bench.write_condition(tmp_path, "ff_cold", 0.5e-9, CASES / "cells.spice", 0.42)
+    back = model_bench.read_condition(tmp_path / "condition.txt")
+    assert (back[0], back[1], back[3]) == ("ff_cold", pytest.approx(0.5e-9), pytest.approx(0.42))
 
 
 @pytest.mark.parametrize("text, message", [
-    ("corner = tt\nlbond = 1n\nnetlist = a.spice\nlbond = 2n\n", "garbled"),
-    ("corner = tt\nlbond = one\nnetlist = a.spice\n", "not a number"),
-    ("corner = tt\nlbond = 1\nnetlist = a.spice\n", "out of range"),
-    ("corner = tt\nnetlist = a.spice\n", "no lbond"),
-    ("corner tt\nlbond = 1n\nnetlist = a.spice\n", "garbled"),
+    ("corner = tt\nlbond = 1n\nnetlist = a.spice\nhead_scale = 1\nlbond = 2n\n", "garbled"),
+    ("corner = tt\nlbond = one\nnetlist = a.spice\nhead_scale = 1\n", "not a number"),
+    ("corner = tt\nlbond = 1\nnetlist = a.spice\nhead_scale = 1\n", "out of range"),
+    ("corner = tt\nnetlist = a.spice\nhead_scale = 1\n", "no lbond"),
+    ("corner = tt\nlbond = 1n\nnetlist = a.spice\n", "no head_scale"),
+    ("corner = tt\nlbond = 1n\nnetlist = a.spice\nhead_scale = 300\n", "out of range"),
+    ("corner tt\nlbond = 1n\nnetlist = a.spice\nhead_scale = 1\n", "garbled"),
 ])
 def test_garbled_condition_fails(tmp_path, text, message):
     path = tmp_path / "condition.txt"
     path.write_text(text)
     with pytest.raises(ValueError, match=message):
         model_bench.read_condition(path)
+
+
+# ------------------------------------------------------------------------------
+# Heads and wiring
+# ------------------------------------------------------------------------------
+def header(tmp_path, rescap):
+    kit = CASES / "rescap"
+    path = tmp_path / "header.spice"
+    path.write_text(f".include {kit / 'models_resistors.spice'}\n"
+                    f".include {kit / rescap}.spice\n.include {kit / rescap}__lin.spice\n")
+    return path
+
+
+def test_head_scale_follows_the_corner_and_temperature(tmp_path):
+    # 243.28 / 145.28 at 30 C, and 1 - 1.249e-3 * 70 - 6.647e-6 * 70^2 at -40 C
+    assert model_bench.head_scale(header(tmp_path, "res_high__cap_low"), 30.0) == pytest.approx(1.674559, abs=1e-6)
+    assert model_bench.head_scale(header(tmp_path, "res_high__cap_low"), -40.0) == pytest.approx(
+        1.674559 * 0.880000, abs=1e-5)
+    assert model_bench.head_scale(header(tmp_path, "res_typical__cap_typical"), 85.0) == pytest.approx(
+        1.0 + 1.249e-3 * 55 - 6.647e-6 * 55**2, abs=1e-9)
+
+
+def test_head_scale_needs_its_files(tmp_path):
+    with pytest.raises(ValueError, match="missing file"):
+        model_bench.head_scale(tmp_path / "absent.spice", 27.0)
+    bare = tmp_path / "bare.spice"
+    bare.write_text(".include /kit/models_fet.spice\n")
+    with pytest.raises(ValueError, match="0 r\\+c files"):
+        model_bench.head_scale(bare, 27.0)
+    garbled = tmp_path / "rescap" / "res_typical__cap_typical.spice"
+    garbled.parent.mkdir()
+    garbled.write_text(".param\n+ rcp1=145.28\n+ rcp1=150\n")
+    path = tmp_path / "twice.spice"
+    path.write_text(f".include {CASES / 'rescap' / 'models_resistors.spice'}\n.include {garbled}\n")
+    with pytest.raises(ValueError, match="rcp1 is set 2 times"):
+        model_bench.head_scale(path, 27.0)
+
+
+def test_drawn_wiring_goes_to_its_elements():
+    entries = [("head", "X4.Xr4", "m", 2.0), ("head", "X4.Xr4", "x", 2.5), ("wire", "X4.Xr4", "x", 0.5),
+               ("wire", "X4.Xthru.Xm", "a", 0.7), ("wire", "X4.Xthru.Xk", "b", 0.2), ("wire", "X1.Xshunt.Xm", "vag", 0.3),
+               ("wire", "Xdum2.Xd.Xm", "vag", 0.4), ("wire", "chain", "n3", 0.25), ("wire", "vag", "5", 1.5)]
+    added, wiring = model_bench.drawn_wiring(entries, scale=2.0)
+    # heads scale, wiring stays
+    assert added == {"X4.Xr4": pytest.approx(9.5)}
+    assert wiring.port("t4", "a") == pytest.approx(0.7) and wiring.port("k4", "b") == pytest.approx(0.2)
+    assert wiring.port("s1", "vag") == pytest.approx(0.3) and wiring.port("d2", "vag") == pytest.approx(0.4)
+    assert wiring.trunk("n3") == pytest.approx(0.25) and wiring.segment(5) == pytest.approx(1.5)
+    assert wiring.port("t4", "b") == 0.0
+
+
+@pytest.mark.parametrize("entry, message", [
+    (("wire", "X7.Xrc", "a", 1.0), "no place"),
+    (("head", "X4.Xthru.Xm", "a", 1.0), "no generic resistor"),
+    (("lump", "X4.Xra", "a", 1.0), "unknown kind"),
+    (("wire", "vag", "left", 1.0), "not a number"),
+])
+def test_drawn_wiring_refuses_what_it_cannot_place(entry, message):
+    with pytest.raises(ValueError, match=message):
+        model_bench.drawn_wiring([entry])
 
 
 def test_simulator_error_fails_the_run(tmp_path):

@@ -165,3 +165,46 @@ def test_mismatch_command_writes_each_corner(tmp_path):
     shutil.copy(CASES / "values.csv", folder / "values.csv")
     assert notes.main(["mismatch-corners", str(document), str(tmp_path / "ss_hot")]) == 0
     assert "   * - ss_hot\n     - 3\n     - -0.045\n     - ss_hot sample 3\n" in document.read_text()
+
+
+# ------------------------------------------------------------------------------
+# Series resistance tables
+# ------------------------------------------------------------------------------
+SERIES_CASE = Path(__file__).resolve().parent / "cases" / "series" / "chain.series"
+
+
+def table_rows(text):
+    """Rows of a list-table as lists of cells."""
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[7:])
+    return rows
+
+
+def test_series_tables_take_each_cell_in_chain_order():
+    heads, wiring, trunks = (table_rows(table) for table in notes.series_tables(SERIES_CASE))
+    assert heads[0] == ["Element, node", "X0", "X2", "X4", "X3", "X1"]
+    assert heads[1] == ["Xra, a", "none", "none", "2.50", "none", "7.00"]
+    # R1's far head is on k in a tracked cell and on b in a capped one
+    assert heads[6][1:] == ["none", "none", "3.00", "none", "2.60"]
+    wires = {row[0]: row[1:] for row in wiring}
+    # at or below 0.1 ohm in parentheses, as left out of the netlist
+    assert wires["Xthru.Xk, b"] == ["none", "none", "(0.10)", "none", "none"]
+    assert wires["Xdum.Xd.Xm, vag"][2] == "5.00" and wires["Xdum.Xd.Xm, vag"][4] == "5.80"
+    # through switch of the tracked cell, bridge with its heads in the capped one
+    assert wires["reference path"][2] == "4.90"
+    assert wires["reference path"][4] == f"{0.05 + 2.6 + 3.8 + 2.4:.2f}"
+    assert trunks[3] == ["chain n2", "(0.05)", "vag 2", "1.10"]
+    assert trunks[4] == ["chain n3", "none", "vag 3", "none"]
+
+
+def test_series_tables_need_their_file(tmp_path):
+    with pytest.raises(ValueError, match="missing file"):
+        notes.series_tables(tmp_path / "absent.series")
+    garbled = tmp_path / "garbled.series"
+    garbled.write_text("head X4.Xra a two\n")
+    with pytest.raises(ValueError, match="not a resistance"):
+        notes.series_tables(garbled)

@@ -36,6 +36,11 @@ EXPECTED = {
         "pd_atten_ramp_db": 7.0,
         "pd_atten_min_db": 7.0,
     }),
+    "pd_static": ([], 1e-6, {
+        "pd_atten_db": 7.5,
+        "pd_atten_high_db": 7.5,
+        "pd_atten_off_db": 8.2,
+    }),
     "sequence": ([], 0.01, {
         "function_margin_db": 0.1625,
         "chain_shift_up_mv": 12.0,
@@ -159,6 +164,18 @@ def test_sequence_refuses_a_dip_line(tmp_path, monkeypatch, capsys):
     assert "expected a settled or shift line" in err
 
 
+def test_pd_static_lesser_case_in_either_order(tmp_path, monkeypatch, capsys):
+    folder = copy_case("pd_static", tmp_path)
+    high = (folder / "pd_high.txt").read_text()
+    (folder / "pd_high.txt").write_text((folder / "pd_off.txt").read_text())
+    (folder / "pd_off.txt").write_text(high)
+    code, out, err = run_main(monkeypatch, capsys, "pd_static", folder=folder)
+    assert code == 0, err
+    figures = parse_figures(out)
+    assert figures["pd_atten_db"] == pytest.approx(7.5, abs=1e-6)
+    assert figures["pd_atten_high_db"] == pytest.approx(8.2, abs=1e-6)
+    assert figures["pd_atten_off_db"] == pytest.approx(7.5, abs=1e-6)
+
 # ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------
@@ -264,6 +281,43 @@ def test_bad_segment_fails(tmp_path, monkeypatch, capsys, bench, line):
     assert out == ""
     assert err.startswith(f"post {bench}: error: ")
 
+
+def change_value(path, column, text):
+    lines = path.read_text().splitlines()
+    fields = lines[1].split()
+    fields[lines[0].split().index(column)] = text
+    lines[1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize(
+    "name, column, text, message",
+    [
+        ("levels_off.txt", "gt0", "0.34", "gt0 at 0.340 V, above 0.330 V"),
+        ("levels_high.txt", "gs2", "2.96", "gs2 at 2.960 V, below 2.970 V"),
+        ("levels_high.txt", "hold", "0.0", "hold at 0.000 V"),
+        ("levels_high.txt", "gt3", "abc", "garbled line"),
+        ("pd_off.txt", "s21", "1.0x", "garbled line"),
+        ("pd_ref.txt", "frequency", "2.4e9", "not the carrier"),
+    ],
+)
+def test_pd_static_bad_value_fails(tmp_path, monkeypatch, capsys, name, column, text, message):
+    folder = copy_case("pd_static", tmp_path)
+    change_value(folder / name, column, text)
+    code, out, err = run_main(monkeypatch, capsys, "pd_static", folder=folder)
+    assert code != 0
+    assert out == ""
+    assert message in err
+
+
+@pytest.mark.parametrize("name", ["pd_ref.txt", "pd_high.txt", "levels_off.txt"])
+def test_pd_static_missing_file_fails(tmp_path, monkeypatch, capsys, name):
+    folder = copy_case("pd_static", tmp_path)
+    (folder / name).unlink()
+    code, out, err = run_main(monkeypatch, capsys, "pd_static", folder=folder)
+    assert code != 0
+    assert out == ""
+    assert f"missing file {folder / name}" in err
 
 def test_missing_folder_fails(tmp_path):
     result = run_post("idle")

@@ -52,56 +52,63 @@ The macro's ports are listed below.
 
 ## 3. Results
 
-The table below gives the worst figure of each row of the specification over
-the five corners (tt; ss at -40 and 85 C with 1.62 V, 3.0 V and passives
-high; ff at -40 and 85 C with 1.98 V, 3.6 V and passives low) and, where the
-row says so, both bond wires (0.5 and 2 nH). Every figure comes from the
-whole run of `.ci/run` in a fresh clone (`signoff run signoff/core.toml` and
-`signoff run signoff/spanstep.toml`) on commit "Second circuit fault: the
-0.25 dB bridge typed a decade high, caught by the insertion-loss row and
-moving the model; RF rows off the pending list". The RF core is simulated
-from its extracted layout (Magic, fingers merged) in every bench, and the
-driver, clamp and bias blocks from their schematics with junction areas and
-estimated wire loads. Both configurations ended SIGNOFF PASS. doc/datasheet.rst
-gives the same figures with their curves.
+The table below gives the worst figure of each row of the specification from
+the whole sign-off on the commit that brought the poly heads and the drawn
+wiring into the extraction (`signoff run` of signoff/spanstep.toml,
+signoff/core.toml and signoff/crossings.toml). Three sets of conditions were
+run. The five locked corners (tt; ss at -40 and 85 C with 1.62 V, 3.0 V and
+passives high; ff at -40 and 85 C with 1.98 V, 3.6 V and passives low) run
+every row, at both bond wires (0.5 and 2 nH) where the row says so. Eight
+crossings of process and passives (slow transistors with low passives, fast
+with high, and the kit's mixed files, res high with cap low at ff and res low
+with cap high at ss, each at both temperatures) run the RF rows at both bond
+wires in signoff/crossings.toml. The mismatch rows run 20 fixed-seed samples
+at tt (the specification's row) and at ss_cold and ff_cold with both bond
+wires (a project row). The transient benches run at the locked corners only.
+
+The RF core is simulated from its extracted layout in every bench: Magic's
+capacitance, each switch's fingers merged, and every res_generic_po head and
+every RF wire above 0.1 ohm as a plain resistor at its typical value (design
+notes section 8). The driver, clamp and bias blocks are simulated from their
+schematics with junction areas and estimated wire loads. With the heads and
+wiring in the netlist the RF rows miss their limits, because the core was
+sized and drawn without them. They stand in signoff/pending with these
+figures, and the core is being redrawn and refitted for them. The macro is
+not signed off.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Reference-state insertion loss, 2.5 GHz | at most 3.5 dB | 2.57 dB | ss_hot, 0.5 nH | met, extracted core |
-| Core alone, reference-state loss (core.toml) | at most 3.5 dB | 2.58 dB | ss_hot, 0.5 nH | met, extracted core |
-| Attenuation error margin, 2.4 to 2.5 GHz | at least 0 dB | 0.023 dB | ss_cold, 0.5 nH | met, extracted core |
-| Error margin, 20 mismatch samples at tt | at least 0 dB | 0.130 dB | tt, sample 17 | met, extracted core |
-| Input return loss | at least 10 dB | 10.31 dB | ss_hot, 0.5 nH | met, extracted core |
-| Output return loss | at least 10 dB | 10.15 dB | ss_hot, 0.5 nH | met, extracted core |
-| Input P1dB, reference state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every corner | met, lower bound (sweep top), extracted core |
-| Input P1dB, maximum state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every corner | met, lower bound (sweep top), extracted core |
-| Static current, both rails, tt 27 C | at most 400 nA | 158.1 nA | tt | met, extracted core |
-| Attenuation with PD high or vdd18 absent | at least 7.0 dB | 7.36 dB | ss_hot | met, extracted core |
-| Settled function, whole circuit, tt | at least 0 dB margin | 0.198 dB | tt | met, extracted core |
-| Settled function, whole circuit, corners | at least 0 dB margin | 0.166 dB | ss_cold | met, extracted core |
-| Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.0009 dB | ff_cold | met, extracted core |
-| Model worst-state error against the transistors, 2.45 GHz | at most 0.1 dB | 0.009 dB | tt | met, model against the extracted core |
-| Sequencer testbench, failed checks | 0 | 0 | one run | met, RTL in Icarus |
-| Unknown outputs after reset | 0 | 0 | one run | met, RTL in Icarus |
-| Sequencer setup slack, 20 MHz, 5% derate | at least 0 ns | 36.757 ns | slow corner | met, routed |
-| Sequencer hold slack, 5% derate | at least 0 ns | 0.281 ns | fast corner | met, routed |
-| Sequencer detailed-route violations | 0 | 0 | routed | met, routed sequencer |
-| Worst error (stretch), 1 nH | within 0.25 dB | 0.408 dB | ss_cold | stretch, missed, extracted core |
-| Insertion-phase spread (stretch), 1 nH | under 5 deg | 6.39 deg | ff_cold | stretch, missed, extracted core |
-| Chain DC shift 1 us after a change | target 20 mV | 10.3 mV | ss_hot | design target, met, extracted core (sequence bench) |
+| Reference-state insertion loss, 2.5 GHz | at most 3.5 dB | 5.03 dB | ss_hot, 0.5 nH | missed, pending |
+| Core alone, reference-state loss (core.toml) | at most 3.5 dB | 5.04 dB | ss_hot, 0.5 nH | missed, pending |
+| Attenuation error margin, 2.4 to 2.5 GHz | at least 0 dB | -0.856 dB | ff_cold, 2 nH | missed, pending |
+| Error margin, 20 mismatch samples at tt | at least 0 dB | -0.419 dB | tt, sample 7 | missed, pending |
+| Error margin, 20 mismatch samples at ss_cold and ff_cold (project row) | at least 0 dB | -0.915 dB | ff_cold, 2 nH, sample 7 | missed, pending |
+| Input return loss | at least 10 dB | 7.80 dB | ss_hot, 0.5 nH | missed, pending |
+| Output return loss | at least 10 dB | 7.58 dB | ss_hot, 0.5 nH | missed, pending |
+| Crossings: insertion loss, error margin, return loss in and out | as above | 4.98 dB, -0.839 dB, 8.19 dB, 7.80 dB | ss_hot_rc_low, ss_cold_r_low_c_high | missed, pending |
+| Input P1dB, reference and maximum state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every locked corner | met, lower bound (sweep top) |
+| Static current, both rails, tt 27 C | at most 400 nA | 158.1 nA | tt | met |
+| Attenuation with PD high or vdd18 absent, transient at 1 nH | at least 7.0 dB | 7.87 dB | ss_hot | met |
+| Attenuation with PD high or vdd18 at 0 V, static, 0.5 and 2 nH (project row) | at least 7.0 dB | 7.79 dB | ss_hot, 0.5 nH | met, also at every crossing |
+| Settled function, whole circuit, tt | at least 0 dB margin | -0.363 dB | tt | missed, pending |
+| Settled function, whole circuit, corners | at least 0 dB margin | -0.582 dB | ff_cold | missed, pending |
+| Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.0076 dB | ss_hot | met |
+| Model worst-state error against the transistors, 2.45 GHz | at most 0.1 dB | 0.012 dB | ss_cold | met |
+| Sequencer testbench and reset test | 0 | 0 and 0 | one run | met, RTL in Icarus |
+| Sequencer setup and hold slack, 20 MHz, 5% derate | at least 0 ns | 36.757 and 0.281 ns | slow and fast corners | met, routed |
+| Sequencer detailed-route violations | 0 | 0 | routed | met |
+| Worst error (stretch), 1 nH | within 0.25 dB | 0.982 dB | ff_cold | stretch, missed |
+| Insertion-phase spread (stretch), 1 nH | under 5 deg | 7.96 deg | ff_cold | stretch, missed |
 
 signoff's row lines read "on the schematic" for a configuration of kind
-models even where the core is simulated from its extraction, as here. On the
-schematic core, before the core had its layout key, the worst error margin
-was 0.048 dB and the worst return loss 11.42 dB (doc/design_notes.rst section
-1.13). The drawn core needed its chain wiring cut to meet both rows, and
-their margins are thin (section 1.18).
+models even where the core is simulated from its extraction, as here.
 
 The drawn core is clean in KLayout's and Magic's DRC and matches its
-schematic in LVS (core.toml). The four planted faults (the clamp preset
-polarity, the 0.25 dB bridge typed a decade high, the sequencer's falling
-bits first and a missing via on each bridge in the layout) are each caught in
-the same run. signoff/pending holds no row of the specification.
+schematic in LVS (core.toml). Of the four planted faults, the clamp preset
+polarity, the sequencer's falling bits first and a missing via on each bridge
+in the layout are caught. The fourth, the 0.25 dB bridge typed a decade high,
+aims at the insertion-loss row, which misses without it, so it stands in
+signoff/pending until that row is met again.
 
 ## 4. Set-up
 
@@ -115,8 +122,8 @@ make sparam
 make test
 ```
 
-`make signoff` runs the whole sign-off, which CI runs on every landing
-(`.ci/run`). Two longer records stay outside CI and rewrite their tables in
+`make signoff` runs the whole sign-off of the three configurations, which CI
+runs on every landing (`.ci/run`). Two longer records stay outside CI and rewrite their tables in
 doc/design_notes.rst: `make crossings` runs the block benches at the crossing
 corners of benches/crossings.toml, and `make mismatch-corners` runs the 20
 mismatch samples of the sparam bench at ss_hot and ff_cold. `make
