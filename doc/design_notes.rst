@@ -854,6 +854,17 @@ against 3.5 with plain resistors. The 1 us slice of powerdown on the
 schematic and on the merged and per-finger extracted netlists (DR7) is timed
 in doc/design_review.rst.
 
+The whole .ci/run on commit "Poly heads and drawn wiring in the extracted
+core, crossing, mismatch-corner and bond-wire power-down rows; missed rows
+pending" (fresh clone, empty HOME, 8 cores) took 17.4 minutes of wall time
+and 113.5 CPU minutes (110.7 user, 2.8 system). report.json gives 837 s for
+the specification check of signoff/spanstep.toml and 68 s for its faults, 42
+s for signoff/crossings.toml (16 sparam and 24 pd_static runs) and 38 s for
+signoff/core.toml. Other simulations ran on the same machine during part of
+that run, so both figures are on the high side. The run adds 80 sparam runs
+of the mismatch-corner row and the crossings' runs to the earlier whole runs
+of section 4, and stays inside 30 minutes and 150 CPU minutes.
+
 5. Crossing corners
 ===================
 
