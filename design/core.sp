@@ -74,13 +74,13 @@ Xd     n n g vwell vddh vss spanstep_switch w={w} nf={nf} rgate=60k
 * the poly corner and Ron to first order. 20 kohm of high poly across the MIM
 * holds p at the chain's level, about 40 times its reactance.
 .subckt spanstep_cell_capped a b gt gs vag vwell vddh vss
-+ z0=50 r1=10 r4=100 cs=10 wt=100 nft=10 ws=20 nfs=2 rgt=20k rgs=60k
-Xra    a m     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
-Xrb    m b     sky130_fd_pr__res_generic_po w=10 l={z0*10/48.2}
-Xr1    a b     sky130_fd_pr__res_generic_po w=10 l={r1*10/48.2}
++ z0=50 r1=10 r4=100 cs=10 wt=100 nft=10 ws=20 nfs=2 rgt=20k rgs=60k wa=10 w1=10 w4=2
+Xra    a m     sky130_fd_pr__res_generic_po w={wa} l={z0*wa/48.2}
+Xrb    m b     sky130_fd_pr__res_generic_po w={wa} l={z0*wa/48.2}
+Xr1    a b     sky130_fd_pr__res_generic_po w={w1} l={r1*w1/48.2}
 Xcs    p m     sky130_fd_pr__cap_mim_m3_1 w={cs} l={cs}
 Xrf    m p vss sky130_fd_pr__res_high_po w=0.35 l=19
-Xr4    p x     sky130_fd_pr__res_generic_po w=2  l={r4*2/48.2}
+Xr4    p x     sky130_fd_pr__res_generic_po w={w4} l={r4*w4/48.2}
 Xthru  a b gt vwell vddh vss spanstep_switch w={wt} nf={nft} rgate={rgt}
 Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
 .ends spanstep_cell_capped
@@ -88,11 +88,11 @@ Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
 * Cell whose bridge runs through the tracking device of nfk fingers. Its arms
 * are 4 um wide, because wider ones loaded the chain with their poly.
 .subckt spanstep_cell_tracked a b gt gs vag vwell vddh vss
-+ z0=50 r1=10 r4=100 wt=100 nft=10 nfk=4 ws=20 nfs=2 rgt=20k rgs=60k
-Xra    a m     sky130_fd_pr__res_generic_po w=4 l={z0*4/48.2}
-Xrb    m b     sky130_fd_pr__res_generic_po w=4 l={z0*4/48.2}
-Xr1    a k     sky130_fd_pr__res_generic_po w=10 l={r1*10/48.2}
-Xr4    m x     sky130_fd_pr__res_generic_po w=2  l={r4*2/48.2}
++ z0=50 r1=10 r4=100 wt=100 nft=10 nfk=4 ws=20 nfs=2 rgt=20k rgs=60k wa=4 w1=10 w4=2
+Xra    a m     sky130_fd_pr__res_generic_po w={wa} l={z0*wa/48.2}
+Xrb    m b     sky130_fd_pr__res_generic_po w={wa} l={z0*wa/48.2}
+Xr1    a k     sky130_fd_pr__res_generic_po w={w1} l={r1*w1/48.2}
+Xr4    m x     sky130_fd_pr__res_generic_po w={w4} l={r4*w4/48.2}
 Xthru  a b k gt vwell vddh vss spanstep_tracked w={wt} nf={nft} nfk={nfk} rgate={rgt}
 Xshunt x vag gs vwell vddh vss spanstep_switch w={ws} nf={nfs} rgate={rgs}
 .ends spanstep_cell_tracked
@@ -121,15 +121,15 @@ Xvag2    vag vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * cells, largest step in the middle of the chain
 X0 n0 n1 gt0 gs0 vag vwell vddh vss spanstep_cell_capped
-+  r1=2.000 r4=405.8 cs=8.219 wt=10 nft=2 ws=16 nfs=2  rgt=200k  rgs=200k
++  r1=1.539 r4=283.4 cs=6.878 wt=10 nft=2 ws=16 nfs=2  rgt=200k  rgs=200k  wa=10 w1=13 w4=3
 X2 n1 n2 gt2 gs2 vag vwell vddh vss spanstep_cell_tracked
-+  r1=2.000 r4=300.0 wt=500 nft=20 nfk=16 ws=30 nfs=3  rgt=30k   rgs=100k
++  r1=1.516 r4=391.2 wt=500 nft=20 nfk=16 ws=30 nfs=3  rgt=30k   rgs=100k  wa=8 w1=20 w4=2
 X4 n2 n3 gt4 gs4 vag vwell vddh vss spanstep_cell_tracked
-+  r1=13.90 r4=51.31 wt=600 nft=24 nfk=6  ws=90 nfs=9  rgt=20k   rgs=60k
++  r1=18.96 r4=59.06 wt=600 nft=24 nfk=6  ws=90 nfs=9  rgt=20k   rgs=60k  wa=8 w1=10 w4=6
 X3 n3 n4 gt3 gs3 vag vwell vddh vss spanstep_cell_tracked
-+  r1=6.090 r4=136.4 wt=600 nft=24 nfk=12 ws=60 nfs=6  rgt=20k   rgs=100k
++  r1=9.240 r4=176.5 wt=600 nft=24 nfk=12 ws=60 nfs=6  rgt=20k   rgs=100k  wa=8 w1=20 w4=3
 X1 n4 n5 gt1 gs1 vag vwell vddh vss spanstep_cell_capped
-+  r1=2.000 r4=248.1 cs=12.09 wt=20 nft=2 ws=32 nfs=4  rgt=200k  rgs=200k
++  r1=1.539 r4=211.7 cs=9.902 wt=20 nft=2 ws=32 nfs=4  rgt=200k  rgs=200k  wa=10 w1=13 w4=3
 
 * charge dummies on vag, each the width of its through switch less that of
 * its shunt switch, gate on the line of the smaller one

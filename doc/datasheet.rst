@@ -280,11 +280,11 @@ whole run of ``.ci/run`` named in section 11.
 These figures come from the extraction with capacitance alone, at the five
 locked corners. On it every limit was met at those corners and both bond
 wires. The extraction now also carries the poly heads and the drawn wiring of
-the RF path, and on it the insertion loss, error, return loss and function
-rows miss their limits (5.03 dB, -0.856 dB, 7.58 dB and -0.582 dB at worst)
-at the locked corners and at the crossings of process and passives, which
-this table did not cover. Those rows stand in signoff/pending (section 11),
-and the core is being redrawn for them.
+the RF path, and the core has been redrawn and refitted for them (section
+11). On that netlist the error rows hold at the locked corners and at the
+crossings of process and passives, while the reference-state loss (3.79 dB)
+and the return loss (8.66 dB) at ss_hot with 0.5 nH still miss their limits
+and stand in signoff/pending.
 
 6. Power-up and power-down
 ==========================
@@ -553,12 +553,14 @@ state. The figures below are model figures from ``make model-tables`` with
 The macro is not signed off. Since the run below, the extracted core carries
 every res_generic_po head and every RF wire above 0.1 ohm as a plain resistor
 (design notes section 8), and a configuration of its own runs the RF rows at
-eight crossings of process and passives. On that netlist the whole sign-off
-ends SIGNOFF FAIL without the pending list and OPEN with it: the RF,
-mismatch and function rows, the core's own loss row and the planted fault on
-the insertion-loss row stand in signoff/pending with their figures. The rest
-of this section describes the last run that was signed off, on the
-extraction with capacitance alone.
+eight crossings of process and passives. The core was then redrawn with
+lower-resistance wiring and wider resistors and refitted on that netlist
+(design notes section 1.25). The whole sign-off ends SIGNOFF OPEN: the
+reference-state loss and return loss rows at 0.5 nH, the core's own loss row
+and the planted fault on the insertion-loss row stand in signoff/pending with
+their figures. README section 3 gives the figures of that run. The rest of
+this section describes the last run that was signed off, on the extraction
+with capacitance alone.
 
 Every figure of sections 5, 6 and 9 marked CI comes from one whole run of
 ``.ci/run`` in a fresh clone with an empty HOME, on commit "Second circuit

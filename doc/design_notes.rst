@@ -596,6 +596,81 @@ model counted the shared source bus twice in the bridge. The tracking
 device's source now lands behind the through switch's wire in the netlist as
 well, and the agreement is 0.010 to 0.012 dB over the corners.
 
+1.25 Redraw and refit for the heads and wiring
+----------------------------------------------
+
+Four attempts followed section 1.24. Each was judged by ``signoff sim`` of
+the sparam bench at the five locked corners and the eight crossings of
+signoff/crossings.toml with lbond 0.5 and 2 nH, on the extraction with heads
+and wiring. The worst figures over those 26 runs are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Reference loss
+     - Error margin
+     - Return loss
+   * - 0
+     - as in section 1.24
+     - 5.03 dB (ss_hot, 0.5 nH)
+     - -0.856 dB (ff_cold, 2 nH)
+     - 7.58 dB (ss_hot, 0.5 nH)
+   * - 1
+     - met3 over every switch bus, 4 um chain row, 3 um vertical lines and
+       joints, heads 1.7 um long (four columns of licon), values of attempt
+       0 (run at tt, ss_hot and ff_cold only)
+     - 4.05 dB (ss_hot, 0.5 nH)
+     - -0.704 dB (ff_cold, 2 nH)
+     - 8.44 dB (ss_hot, 0.5 nH)
+   * - 2
+     - met3 over the R1 drops and the capped cells' a-bus extension, met4
+       over the vag row, widths for the heads (arms of the tracked cells
+       8 um, R1 of the capped cells 13 um and of the 1 and 2 dB cells 20 um,
+       R4 2 to 6 um), refitted on the extraction with each corner's heads
+     - 3.75 dB (ss_hot, 0.5 nH)
+     - -0.158 dB (ff_hot_r_high_c_low, 0.5 nH)
+     - 8.82 dB (ss_hot, 0.5 nH)
+   * - 3
+     - refitted with the heads both at the corner's value and at the
+       netlist's typical value
+     - 3.76 dB (ss_hot, 0.5 nH)
+     - -0.128 dB (ff_hot_r_high_c_low, 0.5 nH)
+     - 8.81 dB (ss_hot, 0.5 nH)
+   * - 4
+     - refitted with return loss and reference loss targets of 9.5 and
+       3.3 dB in place of 12.5 and 2.9 dB
+     - 3.79 dB (ss_hot, 0.5 nH)
+     - +0.033 dB (ff_cold_r_high_c_low, 0.5 nH); +0.081 dB at the locked
+       corners
+     - 8.66 dB (ss_hot, 0.5 nH)
+
+Attempt 4 is kept. Its 20 mismatch samples read at least +0.188 dB at tt and
++0.013 dB at ss_cold and ff_cold with both bond wires (ff_cold, 2 nH, sample
+12). The fit of attempts 2 and 3 could not reach the return loss target of
+12.5 dB at ss_hot with 0.5 nH, and that penalty outweighed every error term,
+so the error was left off centre. With targets the core can reach, the same
+cascade centres the error over the bond wires and crossings. The widths were
+set from the contact column of section 3: in a bridged-T cell more head
+resistance on R1 raises the step and on R4 lowers it, so the 1 and 2 dB
+cells got wide bridges and the 4 dB cell a 6 um R4. The wiring cuts moved the
+vias of overlapping arrays: a cut array that lands on an earlier one now
+leaves out the cuts that would crowd it (layout/core.py), and both DRC decks
+are clean.
+
+The reference loss and the return loss at 0.5 nH still miss their limits at
+ss_hot, and at ss_hot_rc_low among the crossings (3.75 dB and 8.89 dB). At
+ss_hot with 0.5 nH the reference path holds about 23 ohm of through switches,
+12 ohm in the two capped cells (R1, its heads and wiring) and 10 ohm of other
+wiring, and the chain's capacitance (about 0.6 pF to ground in code 0) adds
+to the reflection that this series resistance makes. A cascade with the
+extraction's capacitance removed reads 10.1 dB at that condition, and one
+with the wiring and heads removed 9.8 dB, so both must fall. The next steps
+are a bridge of the capped cells drawn short and wide across the chain, and
+the switch and well sizes of the tracked cells refitted with the wiring in
+place.
+
 2. Switch figures
 =================
 
@@ -639,22 +714,22 @@ Every size and every tracking device lies within 1.5% of these values
 3. Cell sizing
 ==============
 
-``make sizing`` fits R1 and R4 of the five cells, and the MIM side of the two
-capped cells, minimax over the five corners with lbond 0.5, 1 and 2 nH from
-2.4 to 2.5 GHz, in a cascade of the
-port network, the DC blocks, the vag bank, the poly at each corner and the
-switch n-ports of the switch bench. The fit minimises the 8-norm of each
-code's error over its window and penalises return loss under 12.5 dB and
-reference loss over 2.9 dB. R1 is held at 2 ohm or more, the shortest bridge
-that a 10 um wide res_generic_po with full contact rows gives. The values
-below are those of design/core.sp, written by ``python -m spanstep.correction
---write`` on the switch data of the drawn wells, with the arms of the tracked
-cells then narrowed to 4 um (section 1.18). Since then the through switches of
-the 1, 2 and 4 dB cells were redrawn in 25 um fingers, and on their new switch
-data ``make sizing`` fits R4 of 308.2 and 231.5 ohm in the 0.25 and 0.5 dB
-cells and R1 of 6.60 and 13.69 ohm in the 2 and 4 dB cells. The core keeps the
-values below, because they meet every RF row on the extracted core and a refit
-there lowered the margin (section 1.18, attempt 10).
+``python -m spanstep.correction --extracted build/layout/spanstep_core.spice``
+fits R1 and R4 of the five cells, and the MIM side of the two capped cells,
+minimax over the locked corners and the eight crossings with lbond 0.5, 1 and
+2 nH from 2.4 to 2.5 GHz, in a cascade of the port network, the DC blocks,
+the vag bank, the poly and MIM of each corner, the switch n-ports of the
+switch bench, and the extraction's capacitance, heads and wiring. Every
+condition is fitted twice: with the heads at its corner's contact resistance
+(rcp1 of the rescap file and mrcp1's temperature coefficient), as the
+silicon has them, and at the typical value that the extracted netlist and so
+every sign-off bench carries. The fit minimises the 8-norm of each code's
+error over its window and penalises return loss under 9.5 dB and reference
+loss over 3.3 dB (section 1.25). R1 is held at the shortest body drawn,
+0.415 um, which is 1.54 ohm at 13 um of width and 1.00 ohm at 20 um. The
+values below are those of design/core.sp, written by ``--write``, with the
+resistor widths chosen as section 1.25 gives. ``make sizing`` runs the same
+fit on the schematic's estimates instead of the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -665,47 +740,52 @@ there lowered the margin (section 1.18, attempt 10).
      - Fitted R1 (ohm)
      - Fitted R4 (ohm)
      - Series MIM (um)
-     - Tracking device (um)
+     - Widths, arm, R1, R4 (um)
    * - 0.25
      - 1.460
      - 1712.3
-     - 2.000
-     - 405.8
-     - 8.22
-     - none
+     - 1.539
+     - 283.4
+     - 6.88
+     - 10, 13, 3
    * - 0.5
      - 2.963
      - 843.8
-     - 2.000
-     - 248.1
-     - 12.09
-     - none
+     - 1.539
+     - 211.7
+     - 9.90
+     - 10, 13, 3
    * - 1
      - 6.101
      - 409.8
-     - 2.000
-     - 300.0
+     - 1.516
+     - 391.2
      - none
-     - 400
+     - 8, 20, 2
    * - 2
      - 12.95
      - 193.1
-     - 6.090
-     - 136.4
+     - 9.240
+     - 176.5
      - none
-     - 300
+     - 8, 20, 3
    * - 4
      - 29.24
      - 85.49
-     - 13.90
-     - 51.31
+     - 18.96
+     - 59.06
      - none
-     - 150
+     - 8, 10, 6
 
-The step change of each cell for 10% more Ron at tt, 1 nH and 2.45 GHz, from
-``make sizing`` on the switch data of the 25 um fingers, is listed below, with the tracking devices moving with Ron and with
-them held as fixed resistors. In the first netlist every step moved by about
--1.4% for 10% of Ron (DR13).
+The tracking devices are 400, 300 and 150 um in the 1, 2 and 4 dB cells.
+
+The change of each cell's step at tt, 1 nH and 2.45 GHz for 10% more Ron
+and for 50% more poly contact resistance, printed by the fit on the drawn
+core, is listed below, with the tracking devices held as fixed resistors and
+moving with Ron. The contact column is what the corner spread of rcp1 moves
+(about -85% to +75% of typical over the rescap files and temperature). It is
+small where a cell's R4 heads balance its R1 heads, whose effects on the step
+have opposite signs.
 
 .. list-table::
    :header-rows: 1
@@ -713,29 +793,31 @@ them held as fixed resistors. In the first netlist every step moved by about
    * - Cell (dB)
      - Tracking held (dB)
      - Tracking moving (dB)
+     - Contacts +50% (dB)
    * - 0.25
-     - -0.0016
-     - -0.0012
+     - -0.0015
+     - -0.0013
+     - +0.0040
    * - 0.5
-     - -0.0054
-     - -0.0047
+     - -0.0048
+     - -0.0044
+     - +0.0061
    * - 1
-     - -0.0299
-     - +0.0117
+     - -0.0257
+     - +0.0098
+     - +0.0209
    * - 2
-     - -0.0482
-     - +0.0080
+     - -0.0407
+     - +0.0042
+     - +0.0108
    * - 4
-     - -0.0978
-     - -0.0054
+     - -0.0849
+     - -0.0145
+     - +0.0113
 
 The capacitance to ground of each chain node in code 0 at tt, with every
-other node moving with it, is printed by ``make sizing`` as listed below. rf_in
-and rf_out carry the DC blocks' bottom plates (120 fF each, estimated at
-12 aF/um2), n1 to n4 carry the wells of the through switches and tracking
-devices through their drain and source junctions, and every middle node
-carries 15 fF of estimated poly and wiring, which enters the chain nodes
-through the arms.
+other node moving with it, is given below from the same fit, with the
+extraction's capacitance in place of the estimates.
 
 .. list-table::
    :header-rows: 1
@@ -750,19 +832,14 @@ through the arms.
      - n5
      - rf_out
    * - Capacitance (fF)
-     - 120.0
-     - 2.5
-     - 25.8
-     - 70.1
-     - 63.5
-     - 46.2
-     - 4.7
-     - 120.0
-
-The inner nodes n1 to n4 hold 206 fF of switch and well capacitance (237 fF
-before the 25 um fingers), against 0.49 pF in the first netlist. The drawn
-core adds its wiring to these (section 1.18). The model bench reads that
-wiring back from the extraction into the cascade (section 1.22).
+     - 140.8
+     - 34.2
+     - 65.3
+     - 103.2
+     - 99.9
+     - 78.5
+     - 37.2
+     - 140.8
 
 4. Bench run time
 =================
@@ -1305,53 +1382,53 @@ head, so a 10 um wide resistor has 58 cuts a head and a 2 um one 10.
      - X3
      - X1
    * - Xra, a
-     - 2.50
-     - 6.60
-     - 6.60
-     - 6.60
-     - 2.50
+     - 1.25
+     - 1.58
+     - 1.58
+     - 1.58
+     - 1.25
    * - Xra, m
-     - 2.50
-     - 6.60
-     - 6.60
-     - 6.60
-     - 2.50
+     - 1.25
+     - 1.58
+     - 1.58
+     - 1.58
+     - 1.25
    * - Xrb, m
-     - 2.50
-     - 6.60
-     - 6.60
-     - 6.60
-     - 2.50
+     - 1.25
+     - 1.58
+     - 1.58
+     - 1.58
+     - 1.25
    * - Xrb, b
-     - 2.50
-     - 6.60
-     - 6.60
-     - 6.60
-     - 2.50
+     - 1.25
+     - 1.58
+     - 1.58
+     - 1.58
+     - 1.25
    * - Xr1, a
-     - 2.50
-     - 2.50
-     - 2.50
-     - 2.50
-     - 2.50
+     - 0.96
+     - 0.63
+     - 1.25
+     - 0.63
+     - 0.96
    * - Xr1, b or k
-     - 2.50
-     - 2.50
-     - 2.50
-     - 2.50
-     - 2.50
+     - 0.96
+     - 0.63
+     - 1.25
+     - 0.63
+     - 0.96
    * - Xr4, m or p
-     - 14.53
-     - 14.53
-     - 14.53
-     - 14.53
-     - 14.53
+     - 4.54
+     - 7.26
+     - 2.14
+     - 4.54
+     - 4.54
    * - Xr4, x
-     - 14.53
-     - 14.53
-     - 14.53
-     - 14.53
-     - 14.53
+     - 4.54
+     - 7.26
+     - 2.14
+     - 4.54
+     - 4.54
 
 .. end make series-notes heads
 
@@ -1375,70 +1452,70 @@ current.
      - X3
      - X1
    * - Xra, a
-     - 0.48
-     - 1.08
-     - 1.09
-     - 1.08
-     - 0.48
+     - 0.22
+     - 0.26
+     - 0.26
+     - 0.26
+     - 0.22
    * - Xra, m
-     - 0.18
-     - 0.45
-     - 0.45
-     - 0.45
-     - 0.18
+     - 0.10
+     - 0.13
+     - 0.13
+     - 0.13
+     - 0.10
    * - Xrb, m
-     - 0.18
-     - 0.45
-     - 0.45
-     - 0.45
-     - 0.18
+     - 0.10
+     - 0.13
+     - 0.13
+     - 0.13
+     - 0.10
    * - Xrb, b
-     - 0.47
-     - 4.33
-     - 3.85
-     - 4.33
-     - 0.47
+     - 0.21
+     - 1.14
+     - 1.01
+     - 1.14
+     - 0.21
    * - Xr1, a
-     - 3.88
-     - 5.17
-     - 5.32
-     - 5.42
-     - 4.03
+     - 1.47
+     - 1.58
+     - 1.58
+     - 1.63
+     - 1.55
    * - Xr1, b or k
-     - 2.02
-     - 1.72
-     - 1.57
-     - 1.67
-     - 2.64
+     - 1.04
+     - 0.42
+     - 0.35
+     - 0.39
+     - 1.12
    * - Xr4, m or p
-     - 4.06
-     - 1.98
-     - 1.98
-     - 1.98
-     - 4.05
+     - 3.43
+     - 1.51
+     - 0.78
+     - 1.24
+     - 3.40
    * - Xr4, x
-     - 2.53
-     - 2.53
-     - 2.53
-     - 2.53
-     - 2.53
+     - 1.07
+     - 1.43
+     - 0.78
+     - 1.07
+     - 1.07
    * - Xthru.Xm, a
-     - 5.00
-     - 3.03
-     - 3.06
-     - 3.06
-     - 5.41
+     - 3.33
+     - 1.37
+     - 1.32
+     - 1.32
+     - 3.65
    * - Xthru.Xm, b
-     - 2.62
-     - 2.62
-     - 1.90
-     - 2.35
-     - 2.74
+     - 1.79
+     - 1.04
+     - 0.79
+     - 0.91
+     - 1.91
    * - Xthru.Xk, k
      - none
-     - 0.85
-     - 1.51
-     - 0.93
+     - 0.62
+     - 1.46
+     - 0.77
      - none
    * - Xthru.Xk, b
      - none
@@ -1447,29 +1524,29 @@ current.
      - 0.71
      - none
    * - Xshunt.Xm, x
-     - 1.50
-     - 1.73
-     - 0.70
-     - 0.90
-     - 1.14
+     - 1.49
+     - 1.72
+     - 0.66
+     - 0.87
+     - 1.12
    * - Xshunt.Xm, vag
-     - 6.61
-     - 5.40
-     - 4.59
-     - 4.91
-     - 5.32
+     - 4.39
+     - 3.24
+     - 2.31
+     - 2.65
+     - 3.07
    * - Xdum.Xd.Xm, vag
-     - 5.70
-     - 4.90
-     - 5.03
-     - 4.92
-     - 5.80
+     - 3.41
+     - 2.38
+     - 2.45
+     - 2.40
+     - 3.55
    * - reference path
-     - 10.90
-     - 5.65
-     - 4.96
-     - 5.41
-     - 11.68
+     - 4.43
+     - 2.40
+     - 2.11
+     - 2.23
+     - 4.58
 
 .. end make series-notes wiring
 
@@ -1490,29 +1567,29 @@ shunt taps, and vag 5 on to the second vag capacitor.
      - vag segment
      - Ohm
    * - chain n0
-     - 0.61
+     - 0.31
      - vag 0
-     - 1.21
+     - 0.36
    * - chain n1
-     - 0.75
+     - 0.38
      - vag 1
-     - 1.23
+     - 0.37
    * - chain n2
-     - 1.12
+     - 0.54
      - vag 2
-     - 1.48
+     - 0.43
    * - chain n3
-     - 1.14
+     - 0.56
      - vag 3
-     - 1.78
+     - 0.51
    * - chain n4
-     - 1.01
+     - 0.51
      - vag 4
-     - 1.98
+     - 0.52
    * - chain n5
-     - 0.99
+     - 0.52
      - vag 5
-     - 1.34
+     - 0.38
 
 .. end make series-notes trunks
 

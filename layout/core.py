@@ -39,14 +39,14 @@ CUTS = {"li": ("mcon", 0.17, 0.19, 0.06), "met1": ("via", 0.15, 0.17, 0.085),
 # ------------------------------------------------------------------------------
 # Placement, um
 # ------------------------------------------------------------------------------
-RF_WIDE        = 2.0    # chain wires on met3
-RF_LINE        = 1.5    # vertical chain wires beside the switches
+RF_WIDE        = 4.0    # chain wires on met3
+RF_LINE        = 3.0    # vertical chain wires beside the switches
 LINE           = 0.6    # feed and gate lines on met2
 BANK           = 2.5    # feed resistor pitch, also the pitch of a switch's top pins
 LANE           = 7.0    # vertical chain wires beside a switch
 WELL_SPACE     = 4.5    # between two hvi edges, keeps deep n-wells 6.4 um apart
 ROW_GAP        = 2.0
-GENERIC_HEAD   = 1.0
+GENERIC_HEAD   = 1.7
 PRECISION_HEAD = 2.2    # the extraction wants 2.16 um of head
 MIM_MARGIN     = 0.2
 MIM_VIA_PITCH  = 2.0
@@ -56,7 +56,12 @@ FEED_SHIFT     = 1.0    # feed resistor left of R4's near head
 RETURN_SHIFT   = 1.0    # feed's return line left of the feed
 R1_LIFT        = 1.5    # tracked cell's R1 above the through switch's hvi edge
 R1_GAP         = 1.0    # capped cell's R1 right of the through switch's hvi edge
-DROP           = 1.0    # met2 from R1's heads down to the drain buses
+DROP           = 1.6    # met2 from R1's heads down to the drain buses
+
+
+# cuts between metals, and every one placed so far by layout, layer and 1 um bucket
+METAL_CUTS  = ("mcon", "via", "via2", "via3")
+CUT_BUCKETS = {}
 
 
 def snap(value):
@@ -101,11 +106,45 @@ class Canvas:
             raise ValueError(f"no {layer} fits in {x2 - x1:.3f} x {y2 - y1:.3f}")
         left = snap(x1 + (x2 - x1 - (columns - 1) * pitch - size) / 2)
         bottom = snap(y1 + (y2 - y1 - (rows - 1) * pitch - size) / 2)
+        placed = 0
         for column in range(columns):
             for row in range(rows):
                 x, y = left + column * pitch, bottom + row * pitch
-                self.rect(layer, x, y, x + size, y + size)
-        return columns * rows
+                if layer in METAL_CUTS and self.crowded(layer, self.box(x, y, x + size, y + size), space):
+                    continue
+                self.remember(layer, self.rect(layer, x, y, x + size, y + size))
+                placed += 1
+        if not placed and layer in METAL_CUTS:
+            # the earlier array serves this joint with its cuts inside the box
+            placed = self.serving(layer, self.box(x1, y1, x2, y2))
+        if not placed:
+            raise ValueError(f"no {layer} serves {x2 - x1:.3f} x {y2 - y1:.3f}")
+        return placed
+
+    def serving(self, layer, box):
+        found = {(other.left, other.bottom) for key in self.buckets(box)
+                 for other in CUT_BUCKETS.get((id(self.layout), layer, key), ()) if box.contains(other.center())}
+        return len(found)
+
+    # A metal cut array that lands on an earlier one, on another grid, leaves
+    # out its cuts that would overlap or crowd the earlier cuts, so that both
+    # decks see one array of legal spacing.
+    def crowded(self, layer, box, space):
+        grown = box.enlarged(space - 1e-4, space - 1e-4)
+        for key in self.buckets(grown):
+            for other in CUT_BUCKETS.get((id(self.layout), layer, key), ()):
+                if grown.overlaps(other):
+                    return True
+        return False
+
+    def remember(self, layer, box):
+        for key in self.buckets(box):
+            CUT_BUCKETS.setdefault((id(self.layout), layer, key), []).append(box)
+
+    @staticmethod
+    def buckets(box):
+        return [(column, row) for column in range(math.floor(box.left), math.floor(box.right) + 1)
+                for row in range(math.floor(box.bottom), math.floor(box.top) + 1)]
 
     def stack(self, box, lower, upper):
         """Metal from lower to upper over a global box, with every cut between.
@@ -199,6 +238,10 @@ class Series:
     def sheet(self, layer, length, width):
         return self.kit[SHEETS[layer]] * abs(length) / width
 
+    def sheets(self, layers, length, width):
+        """Metals stacked over one outline, in parallel."""
+        return 1.0 / sum(1.0 / self.sheet(layer, length, width) for layer in layers)
+
     def cuts(self, counts):
         if not counts or min(counts.values()) < 1:
             raise ValueError(f"no cuts in {counts}")
@@ -240,7 +283,7 @@ class Series:
         if not fingers:
             raise ValueError(f"no stripes of group {group}")
         stripes = total / fingers ** 2
-        bus = collected(self.kit["rm2"] / wells.BUS, min(places), max(places), exit_x)
+        bus = collected(parallel(self.kit["rm2"], self.kit["rm3"]) / wells.BUS, min(places), max(places), exit_x)
         return [("stripes", stripes), ("bus", bus)]
 
     def merged(self):
@@ -337,6 +380,9 @@ def switch(canvas, groups, finger, gate_right=False):
         numbers = [n for n, (net, group) in enumerate(stripes) if net != "far" and group == index]
         pins["near"].append(canvas.rect("met2", numbers[0] * wells.PITCH + 0.075, near_y,
                                         numbers[-1] * wells.PITCH + 0.625, near_y + wells.BUS))
+    # met3 over every bus, which carries the whole switch current to its exit
+    for bus in [pins["far"], *pins["near"]]:
+        canvas.stack(bus, "met2", "met3")
 
     # gates, gate bars and contact pads
     bar = (finger + 0.35, finger + 0.95)
@@ -622,16 +668,18 @@ def feed_bank(canvas, feeds, pins, down):
 
 
 def drop(canvas, head, bus, jog_y):
-    """R1's head carried down on met2 into a drain bus, with a jog above the bus to reach it.
+    """R1's head carried down on met2 and met3 into a drain bus, with a jog above the bus to reach it.
 
     Returns where it lands on the bus and its length.
     """
     x = head.center().x
     land = snap(min(max(x, bus.left + DROP), bus.right - DROP))
-    wire(canvas, "met2", point(x, head.center().y), point(x, jog_y - DROP / 2), DROP)
+    pieces = [wire(canvas, "met2", point(x, head.center().y), point(x, jog_y - DROP / 2), DROP)]
     if abs(land - x) > 1e-6:
-        wire(canvas, "met2", point(x, jog_y), point(land, jog_y), DROP)
-    wire(canvas, "met2", point(land, jog_y + DROP / 2), point(land, bus.center().y), DROP)
+        pieces.append(wire(canvas, "met2", point(x, jog_y), point(land, jog_y), DROP))
+    pieces.append(wire(canvas, "met2", point(land, jog_y + DROP / 2), point(land, bus.center().y), DROP))
+    for piece in pieces:
+        canvas.stack(piece, "met2", "met3")
     return land, abs(head.center().y - jog_y) + abs(land - x) + abs(jog_y - bus.center().y)
 
 
@@ -726,19 +774,19 @@ def draw_cell(canvas, cell, x0, rows, series):
         jog_y = snap((bus_a.top + top) / 2)
         land_a, drop_a = drop(canvas, head_a, bus_a, jog_y)
         land_k, drop_k = drop(canvas, head_b, bus_k, jog_y)
-        series.wire(f"{name}.Xr1", "a", [("stack", series.cuts(stacks[0])), ("drop", series.sheet("met2", drop_a, DROP)),
-                                         ("a bus", series.sheet("met2", land_a - a_x, wells.BUS))] + a_line)
-        series.wire(f"{name}.Xr1", "k", [("stack", series.cuts(stacks[1])), ("drop", series.sheet("met2", drop_k, DROP))])
+        series.wire(f"{name}.Xr1", "a", [("stack", series.cuts(stacks[0])), ("drop", series.sheets(("met2", "met3"), drop_a, DROP)),
+                                         ("a bus", series.sheets(("met2", "met3"), land_a - a_x, wells.BUS))] + a_line)
+        series.wire(f"{name}.Xr1", "k", [("stack", series.cuts(stacks[1])), ("drop", series.sheets(("met2", "met3"), drop_k, DROP))])
         series.wire(f"{name}.Xthru.Xk", "k", series.terminal(through, 1, False, land_k))
     else:
         # the stacks cover part of each head, whose met1 collects the rest
         stack_a = canvas.stack(db.DBox(head_a.left, bus_a.bottom, head_a.right, bus_a.top), "met1", "met2")
-        canvas.rect("met2", bus_a.right - 0.5, bus_a.bottom, head_a.right, bus_a.top)
+        canvas.stack(canvas.box(bus_a.right - 0.5, bus_a.bottom, head_a.right, bus_a.top), "met2", "met3")
         stack_b = canvas.stack(db.DBox(head_b.left, head_b.bottom, head_b.right, head_b.bottom + 1.5), "met1", "met2")
         wire(canvas, "met2", point(b_x, head_b.bottom + 1.5), b_top, DROP)
         series.wire(f"{name}.Xr1", "a", [
             ("head met1", series.sheet("met1", (bus_a.bottom - head_a.bottom) / 3, head_a.width())),
-            ("stack", series.cuts(stack_a)), ("a bus", series.sheet("met2", head_a.center().x - a_x, wells.BUS))] + a_line)
+            ("stack", series.cuts(stack_a)), ("a bus", series.sheets(("met2", "met3"), head_a.center().x - a_x, wells.BUS))] + a_line)
         series.wire(f"{name}.Xr1", "b", [
             ("head met1", series.sheet("met1", (head_b.top - head_b.bottom - 1.5) / 3, head_b.width())),
             ("stack", series.cuts(stack_b)), ("drop", series.sheet("met2", b_top.y - head_b.bottom - 1.5, DROP))] + b_line)
@@ -772,7 +820,7 @@ def draw_cell(canvas, cell, x0, rows, series):
         series.wire(f"{name}.Xrb", "b", [("stack", series.cuts(stack_b)),
                                          ("up line", series.sheet("met3", up.y - rows.chain, RF_LINE)),
                                          ("joint", series.cuts(up_joint)),
-                                         ("source bus", series.sheet("met2", b_x - up.x, wells.BUS))])
+                                         ("source bus", series.sheets(("met2", "met3"), b_x - up.x, wells.BUS))])
         series.wire(f"{name}.Xthru.Xm", "b", series.terminal(through, 0, True, b_x))
         # the source bus is the through switch's, so the tracking device's b
         # lands on it with its own stripes alone
@@ -958,15 +1006,17 @@ def draw(path, series):
         ends["out", y] = [("stack", series.cuts(counts)),
                           ("met4", series.sheet("met4", plate.left - landing_out - 1.25, RF_WIDE))]
     wire(canvas, "met3", point(x, rows.chain), point(landing_out + 2.5, rows.chain), RF_WIDE)
-    wire(canvas, "met3", point(landing, rows.vag), point(landing_out + 2.5, rows.vag), RF_WIDE)
+    # the vag row carries every shunt current to the banks, so met4 doubles it
+    vag_row = wire(canvas, "met3", point(landing, rows.vag), point(landing_out + 2.5, rows.vag), RF_WIDE)
+    canvas.stack(vag_row, "met3", "met4")
     canvas.label("met3.label", "rf_out", plate_out.right - 0.5, rows.chain)
     right = plate_out.right
 
     # chain trunks from each cell's b tap to the next cell's a tap, and the
     # vag row between the shunts' taps, each ending on the DC blocks and vag
     # capacitors' landings
-    def row(start, end):
-        return ("row", series.sheet("met3", end - start, RF_WIDE))
+    def row(start, end, layers=("met3",)):
+        return ("row", series.sheets(layers, end - start, RF_WIDE))
 
     series.wire("chain", "n0", ends["in", rows.chain] + [row(landing + 1.25, taps[0].a)])
     for number in range(1, len(taps)):
@@ -974,10 +1024,11 @@ def draw(path, series):
         series.wire("chain", f"n{number}", [("b joint and line", before.b_line), row(before.b, after.a)])
     series.wire("chain", f"n{len(taps)}", [("b joint and line", taps[-1].b_line),
                                            row(taps[-1].b, landing_out + 1.25)] + ends["out", rows.chain])
-    series.wire("vag", "0", ends["in", rows.vag] + [row(landing + 1.25, taps[0].vag)])
+    stacked = ("met3", "met4")
+    series.wire("vag", "0", ends["in", rows.vag] + [row(landing + 1.25, taps[0].vag, stacked)])
     for number in range(1, len(taps)):
-        series.wire("vag", str(number), [row(taps[number - 1].vag, taps[number].vag)])
-    series.wire("vag", str(len(taps)), [row(taps[-1].vag, landing_out + 1.25)] + ends["out", rows.vag])
+        series.wire("vag", str(number), [row(taps[number - 1].vag, taps[number].vag, stacked)])
+    series.wire("vag", str(len(taps)), [row(taps[-1].vag, landing_out + 1.25, stacked)] + ends["out", rows.vag])
 
     # substrate tap along the bottom edge, tied to the vag capacitors' plates
     bottom = rows.bottom

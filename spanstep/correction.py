@@ -48,12 +48,20 @@ BIT_WEIGHT = 10.0
 MATCH_WEIGHT = 1.0
 
 # minimax fit: error over its window raised to this power approaches the worst
-# case; return loss below the target and loss above it are penalised
+# case; return loss below the target and loss above it are penalised. The
+# targets sit where the drawn core can reach them at ss_hot with 0.5 nH,
+# because an unreachable one outweighs every error term and leaves the error
+# off centre (design notes 1.25).
 MINIMAX_POWER = 8
-TARGET_RL_DB = 12.5
-TARGET_IL_DB = 2.9
-# shortest bridge that a 10 um wide res_generic_po with full contact rows gives
-BRIDGE_MIN_OHM = 2.0
+TARGET_RL_DB = 9.5
+TARGET_IL_DB = 3.3
+# shortest bridge body drawn, 2 ohm at 10 um of width
+BRIDGE_MIN_LENGTH_UM = 0.415
+
+
+def bridge_min_ohm(widths):
+    """Least R1 of each cell at its drawn width, netlist ohm."""
+    return np.array([DESIGN_SHEET_OHM * BRIDGE_MIN_LENGTH_UM / width.bridge for width in widths])
 
 
 # ------------------------------------------------------------------------------
@@ -285,8 +293,11 @@ def condition_chains(folder=DATA, conditions=None, shunt_cap_um=(None,) * BITS, 
     for condition in conditions:
         if condition.switches not in switches:
             switches[condition.switches] = load_switches(Path(folder) / condition.switches)
+        corner = CORNERS[condition.passives]
+        if condition.typical_heads:
+            corner = replace(corner, contact_scale=1.0)
         chains.append(Chain(
-            switches[condition.switches], CORNERS[condition.passives], lbond=condition.lbond,
+            switches[condition.switches], corner, lbond=condition.lbond,
             shunt_cap_um=tuple(shunt_cap_um), extra_f=tuple(extra_f),
             heads_ohm=drawn.heads, wires_ohm=drawn.wires, wiring=drawn.wiring, widths=tuple(widths),
         ))
@@ -367,7 +378,7 @@ def correct_minimax(chains, start_r1, start_r4, power=MINIMAX_POWER):
         return np.concatenate(parts)
 
     start_sides = [chains[0].shunt_cap_um[bit] for bit in capped]
-    lower = np.log(np.concatenate((np.full(BITS, BRIDGE_MIN_OHM), np.full(BITS, 1.0), np.full(len(capped), 2.0))))
+    lower = np.log(np.concatenate((bridge_min_ohm(chains[0].widths), np.full(BITS, 1.0), np.full(len(capped), 2.0))))
     upper = np.log(np.concatenate((np.full(2 * BITS, 1e4), np.full(len(capped), 100.0))))
     start = np.log(np.concatenate((start_r1, start_r4, start_sides)))
     start = np.clip(start, lower + 1e-9, upper - 1e-9)
@@ -392,11 +403,16 @@ class Condition(NamedTuple):
     switches: str
     passives: str
     lbond: float
+    # heads at the corner's contact resistance, or at the typical value that
+    # the extracted netlist and so every sign-off bench carries
+    typical_heads: bool = False
 
 
-# every locked corner and crossing at both ends of the bond wire range and 1 nH
+# every locked corner and crossing at both ends of the bond wire range and 1 nH,
+# with the corner's heads and with the netlist's
 MINIMAX_CONDITIONS = tuple(
-    Condition(f"{corner}_lbond_{label}", process, corner, lbond)
+    Condition(f"{corner}_lbond_{label}{'_typical_heads' if typical else ''}", process, corner, lbond, typical)
+    for typical in (False, True)
     for corner, (process, _, _) in CORNER_CONDITIONS.items()
     for label, lbond in (("0n5", 0.5e-9), ("1n", 1e-9), ("2n", 2e-9))
 )
@@ -581,9 +597,9 @@ def print_table(cells):
 
 def print_margins(conditions, rows):
     print()
-    print(f"{'condition':<34}{'margin_db':>11}{'rl_db':>8}{'il_db':>8}{'reflection_change':>19}")
+    print(f"{'condition':<48}{'margin_db':>11}{'rl_db':>8}{'il_db':>8}{'reflection_change':>19}")
     for condition, (margin, return_loss, loss, change) in zip(conditions, rows):
-        print(f"{condition.name:<34}{margin:>11.3f}{return_loss:>8.2f}{loss:>8.2f}{change:>19.3f}")
+        print(f"{condition.name:<48}{margin:>11.3f}{return_loss:>8.2f}{loss:>8.2f}{change:>19.3f}")
 
 
 def print_states(chain, r1, r4, hz=CENTRE_HZ):
@@ -643,7 +659,7 @@ def main(argv=None):
         start = read_core_values(arguments.core)
         start_r1 = np.array([start[bit][0] for bit in range(BITS)])
         start_r4 = np.array([start[bit][1] for bit in range(BITS)])
-        cells = correct_minimax(chains, np.maximum(start_r1, BRIDGE_MIN_OHM), start_r4)
+        cells = correct_minimax(chains, np.maximum(start_r1, bridge_min_ohm(chains[0].widths)), start_r4)
         r1 = np.array([cell.r1 for cell in cells])
         r4 = np.array([cell.r4 for cell in cells])
         sides = tuple(cell.cap_um for cell in cells)
@@ -656,7 +672,8 @@ def main(argv=None):
         print(f"correction: error: {error}", file=sys.stderr)
         return 1
 
-    print("fit: minimax over the locked corners and the crossings with lbond 0.5, 1 and 2 nH, 2.4 to 2.5 GHz")
+    print("fit: minimax over the locked corners and the crossings with lbond 0.5, 1 and 2 nH, 2.4 to 2.5 GHz,")
+    print("with the heads at each corner's contact resistance and at the netlist's typical value")
     print_table(cells)
     print_margins(MINIMAX_CONDITIONS, rows)
     print_states(centre, r1, r4)

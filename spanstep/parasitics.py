@@ -2,7 +2,6 @@
 # parasitics.py   chain capacitance read back from the extracted core
 # ==============================================================================
 import re
-from collections import Counter
 from pathlib import Path
 from typing import NamedTuple
 
@@ -10,6 +9,10 @@ from spanstep import merge, netlist, post
 
 # nets that are AC ground for the chain: supplies, bias and the driven gate lines
 GATE_LINES = {f"{line}{bit}": bit for line in ("gt", "gs") for bit in range(5)}
+# every arm is drawn as z0 = 50 ohm at the design sheet of 48.2 ohm/sq, and no
+# other generic resistor comes within 1% of it
+ARM_OHM = 50.0
+DESIGN_SHEET_OHM = 48.2
 AC_GROUNDS = {"vss", "vddh", "vbias", "vwell"} | set(GATE_LINES)
 
 # inner nodes of the series resistors that spanstep/series.py inserts
@@ -153,15 +156,17 @@ def chain_nodes(resistors, mims, chain_bits):
     The chain nodes n0 to n5 and each cell's middle node m<bit> come from a
     walk that starts at the net that the input DC block joins to rf_in and
     crosses each cell through its two arms, which are the generic resistors
-    whose size repeats in every cell of a kind, four or more alike. Each cell's
+    drawn at 50 ohm. Each cell's
     bridge leaves its first chain node for the second, or for k<bit> where a
     tracking device closes it. Its shunt resistor leaves m<bit>, or p<bit> past
     a series MIM, for x<bit> at the shunt switch. vag is the net that MIMs join
     to vss.
     """
-    sizes = Counter((w, l) for _, _, w, l in resistors)
-    arms = [(a, b) for a, b, w, l in resistors if sizes[w, l] >= 4]
-    others = [(a, b) for a, b, w, l in resistors if sizes[w, l] < 4]
+    def arm(w, l):
+        return abs(DESIGN_SHEET_OHM * l / w - ARM_OHM) < 0.01 * ARM_OHM
+
+    arms = [(a, b) for a, b, w, l in resistors if arm(w, l)]
+    others = [(a, b) for a, b, w, l in resistors if not arm(w, l)]
     if len(arms) != 2 * len(chain_bits):
         raise ValueError(f"{len(arms)} arms found, {2 * len(chain_bits)} expected")
     start = [a if b == "rf_in" else b for a, b in mims if "rf_in" in (a, b)]
