@@ -666,10 +666,16 @@ ss_hot with 0.5 nH the reference path holds about 23 ohm of through switches,
 wiring, and the chain's capacitance (about 0.6 pF to ground in code 0) adds
 to the reflection that this series resistance makes. A cascade with the
 extraction's capacitance removed reads 10.1 dB at that condition, and one
-with the wiring and heads removed 9.8 dB, so both must fall. The next steps
-are a bridge of the capped cells drawn short and wide across the chain, and
-the switch and well sizes of the tracked cells refitted with the wiring in
-place.
+with the wiring and heads removed 9.8 dB, so both must fall. Three cascade studies on the kept values at
+ss_hot with 0.5 nH and the netlist's heads (``python -m spanstep.correction``
+functions, no refit) point the way. Through switches of the tracked cells
+1.33 times wider, wells included, gain 0.13 dB of loss and 0.14 dB of return
+loss and cost 0.2 dB of error margin before a refit. DC blocks of 80 or 60 um
+instead of 100 um move the return loss by less than 0.15 dB. Taking the
+heads and wiring of the capped cells' bridges out gains 0.56 dB of loss and
+0.27 dB of return loss. The next steps are therefore a bridge of the capped
+cells drawn short and wide across the chain, and less capacitance on the
+inner chain nodes, which the wells of the tracked cells' switches set.
 
 2. Switch figures
 =================
@@ -941,6 +947,15 @@ signoff/core.toml. Other simulations ran on the same machine during part of
 that run, so both figures are on the high side. The run adds 80 sparam runs
 of the mismatch-corner row and the crossings' runs to the earlier whole runs
 of section 4, and stays inside 30 minutes and 150 CPU minutes.
+
+The whole .ci/run on commit "Core redrawn with lower-resistance wiring and
+wider resistors, refitted over the crossings with corner and netlist heads:
+error rows met, loss and match at 0.5 nH pending" took 16.1 minutes of wall
+time and 109.7 CPU minutes (107.0 user, 2.7 system), with 781 s in the
+specification check of signoff/spanstep.toml, 61 s in its faults, 34 s in
+signoff/crossings.toml and 32 s in signoff/core.toml (report.json). A
+single-threaded cascade fit ran on the same machine during part of it. The
+redrawn core covers 168 729 um2 (core.toml), against 158 226 um2 before.
 
 5. Crossing corners
 ===================

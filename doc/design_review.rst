@@ -259,3 +259,68 @@ listed in the table below.
      - transition keeps the carrier continuous for about 250 ns after each
        sequencer step and in bursts elsewhere
      - CPU minutes of every bench from report.json in design_notes.rst
+
+6. Review of the drawn and signed-off macro
+===========================================
+
+The macro signed off at the five locked corners was read again, and cases
+were worked at conditions inside the specification's ranges that those
+corners do not reach. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - the res_generic_po heads carry contact resistance that nothing
+       simulated (145 ohm a licon at typical, 25 to 243 ohm over the rescap
+       files), and the drawn wiring of the RF path was not simulated either
+     - high
+     - every head and every RF wire above 0.1 ohm goes into the extracted
+       netlist as a plain resistor from the drawn cut counts and shapes; the
+       heads were lengthened to four columns of licon and the resistors
+       widened; the fit and the model count the heads, the model at each
+       corner's rcp1; the wiring was widened and stacked (design notes 1.24,
+       1.25 and 8)
+     - every row on the extraction; tests/test_series.py counts each drawn
+       head's cuts against the netlist's head resistors; the reference loss
+       and return loss at 0.5 nH are still open (signoff/pending)
+   * - DR20
+     - at crossings of process and passives the error margin fails (-0.115
+       dB with res high and cap low at ff_cold, 0.5 nH)
+     - high
+     - the fit covers the eight crossings at 0.5, 1 and 2 nH beside the
+       locked corners
+     - signoff/crossings.toml rows at 0.5 and 2 nH; error margin +0.033 dB
+       at worst on the redrawn core
+   * - DR21
+     - mismatch at ss_cold and ff_cold fails (-0.102 dB); the 4 dB cell's R4
+       is 2 um wide
+     - high
+     - R4 of the 4 dB cell 6 um wide, arms of the tracked cells 8 um, the 1
+       and 2 dB bridges 20 um
+     - attenuation_error_mismatch_corners, 20 samples at ss_cold and
+       ff_cold with 0.5 and 2 nH; +0.013 dB at worst
+   * - DR22
+     - power-down attenuation was checked at 1 nH only, and reads about
+       7.0 dB with a mismatch sample at ff_cold with passives high
+     - medium
+     - a static bench (PD high, or vdd18 at 0 V) stands for the bond-wire
+       cases beside the transient at 1 nH
+     - powerdown_bond_wires at every locked corner and crossing_powerdown at
+       every crossing; 7.41 and 7.30 dB at worst
+   * - DR23
+     - the chain's reflection changes by up to 0.17 between states, so the
+       bond wire moves code 31 by about 0.5 dB
+     - medium
+     - the fit prints each state's reflection change at the core's ports
+       and centres the error over both bond wires; the change is still 0.11
+       to 0.19 over the conditions, and no phase-compensation element has
+       been tried yet
+     - the stretch rows at 1 nH; the reflection change printed by
+       ``python -m spanstep.correction --extracted``

@@ -240,6 +240,22 @@ def agreement_figures(model_error, transistor_error):
     }
 
 
+def rms_error_db(s, step_db=STEP_DB):
+    """RMS of the attenuation error over every state but the reference, worst over the band."""
+    _, error, _ = _code_errors(s, step_db)
+    return float(np.max(np.sqrt(np.mean(error**2, axis=0))))
+
+
+def rms_phase_deg(s):
+    """RMS of each state's insertion phase against the reference state's, worst over the band."""
+    s = _s_set(s, minimum_codes=2)
+    s21 = s[..., 1, 0]
+    if np.any(s21 == 0.0):
+        raise ValueError("S21 is zero, its phase is undefined")
+    phase = np.degrees(np.angle(s21[1:] / s21[0]))
+    return float(np.max(np.sqrt(np.mean(phase**2, axis=0))))
+
+
 def sparam_figures(frequency, s, reference_hz=REFERENCE_HZ):
     s = _s_set(s, minimum_codes=2)
     return {
@@ -249,6 +265,8 @@ def sparam_figures(frequency, s, reference_hz=REFERENCE_HZ):
         "rl_in_db": rl_in_db(s),
         "rl_out_db": rl_out_db(s),
         "phase_spread_deg": phase_spread_deg(frequency, s, reference_hz),
+        "rms_error_db": rms_error_db(s),
+        "rms_phase_deg": rms_phase_deg(s),
     }
 
 

@@ -167,9 +167,29 @@ def test_sparam_figures_names():
     figures = measure.sparam_figures(FREQUENCY, s_set(ideal_loss(32)))
     assert list(figures) == [
         "il_ref_db", "error_margin_db", "error_worst_db", "rl_in_db", "rl_out_db", "phase_spread_deg",
+        "rms_error_db", "rms_phase_deg",
     ]
     assert figures["error_worst_db"] == pytest.approx(0.0, abs=1e-9)
     assert figures["error_margin_db"] == pytest.approx(0.2125, abs=1e-9)
+
+
+def test_rms_errors_over_the_states():
+    # three states: errors of +0.3 and -0.4 dB at the band's top, so the RMS
+    # there is 0.3536 and below it 0.1
+    loss = ideal_loss(3)
+    loss[1] += [0.1, 0.1, 0.3]
+    loss[2] += [-0.1, 0.1, -0.4]
+    phase = np.zeros_like(loss)
+    phase[1] = [2.0, 6.0, 0.0]
+    phase[2] = [-2.0, -8.0, 0.0]
+    s = s_set(loss, phase)
+    assert measure.rms_error_db(s) == pytest.approx(np.sqrt((0.3**2 + 0.4**2) / 2), abs=1e-9)
+    assert measure.rms_phase_deg(s) == pytest.approx(np.sqrt((6.0**2 + 8.0**2) / 2), abs=1e-9)
+    # the worst frequency is picked whichever comes first
+    assert measure.rms_error_db(s[:, ::-1]) == pytest.approx(measure.rms_error_db(s))
+    assert measure.rms_phase_deg(s[:, ::-1]) == pytest.approx(measure.rms_phase_deg(s))
+    with pytest.raises(ValueError):
+        measure.rms_phase_deg(s[:1])
 
 
 def test_sparam_rejects_bad_input():

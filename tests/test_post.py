@@ -24,6 +24,9 @@ EXPECTED = {
         "rl_in_db": 14.0,
         "rl_out_db": 11.5,
         "phase_spread_deg": 5.0,
+        # -0.30 dB on code 31 at 2.45 GHz, 40 deg on code 9 at 2.4 GHz, over 31 states
+        "rms_error_db": (0.09 / 31) ** 0.5,
+        "rms_phase_deg": (1600.0 / 31) ** 0.5,
     }),
     "compression": (COMPRESSION_OPTIONS, 0.01, {
         "p1db_ref_dbm": 13.0,

@@ -52,14 +52,12 @@ The macro's ports are listed below.
 
 ## 3. Results
 
-The table below gives the worst figure of each row of the specification on
-the redrawn core (design notes section 1.25, attempt 4). The RF figures come
-from `signoff sim` of the sparam and pd_static benches at every condition
-named below, the function figures from the sequence bench at the five locked
-corners, and the others, whose circuits the redraw left alone, from the whole
-sign-off before it (commit "Poly heads and drawn wiring in the extracted
-core, crossing, mismatch-corner and bond-wire power-down rows; missed rows
-pending"). Three sets of conditions were run. The five locked corners (tt; ss
+The table below gives the worst figure of each row of the specification from
+the whole run of `.ci/run` in a fresh clone on commit "Core redrawn with
+lower-resistance wiring and wider resistors, refitted over the crossings with
+corner and netlist heads: error rows met, loss and match at 0.5 nH pending"
+(`signoff run` of signoff/spanstep.toml, signoff/core.toml and
+signoff/crossings.toml). Three sets of conditions were run. The five locked corners (tt; ss
 at -40 and 85 C with 1.62 V, 3.0 V and passives high; ff at -40 and 85 C with
 1.98 V, 3.6 V and passives low) run every row, at both bond wires (0.5 and
 2 nH) where the row says so. Eight crossings of process and passives (slow
@@ -90,23 +88,29 @@ stand in signoff/pending, so the macro is not signed off.
 | Output return loss | at least 10 dB | 8.72 dB | ss_hot, 0.5 nH | missed, pending |
 | Crossings: error margin | at least 0 dB | 0.033 dB | ff_cold_r_high_c_low, 0.5 nH | met |
 | Crossings: insertion loss, return loss in and out | as above | 3.75 dB, 9.10 dB, 8.89 dB | ss_hot_rc_low, 0.5 nH | missed, pending |
-| Input P1dB, reference and maximum state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every locked corner | met, lower bound (sweep top), before the redraw |
-| Static current, both rails, tt 27 C | at most 400 nA | 158.1 nA | tt | met, before the redraw |
-| Attenuation with PD high or vdd18 absent, transient at 1 nH | at least 7.0 dB | 7.87 dB | ss_hot | met, before the redraw |
+| Input P1dB, reference and maximum state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every locked corner | met, lower bound (sweep top) |
+| Static current, both rails, tt 27 C | at most 400 nA | 158.2 nA | tt | met |
+| Attenuation with PD high or vdd18 absent, transient at 1 nH | at least 7.0 dB | 7.50 dB | ss_hot | met |
 | Attenuation with PD high or vdd18 at 0 V, static, 0.5 and 2 nH (project row) | at least 7.0 dB | 7.41 dB | ff_hot, 0.5 nH | met |
 | The same at the crossings, 0.5, 1 and 2 nH | at least 7.0 dB | 7.30 dB | ff_cold_r_high_c_low, 0.5 nH | met |
 | Settled function, whole circuit, tt | at least 0 dB margin | 0.202 dB | tt | met |
 | Settled function, whole circuit, corners | at least 0 dB margin | 0.166 dB | ff_hot | met |
-| Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.0076 dB | ss_hot | met, before the redraw |
-| Model worst-state error against the transistors, 2.45 GHz | at most 0.1 dB | 0.012 dB | ss_cold | met, before the redraw |
+| Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.0029 dB | ff_cold | met |
+| Model worst-state error against the transistors, 2.45 GHz | at most 0.1 dB | 0.010 dB | ff_cold | met |
+| RMS attenuation error over the 31 states, worst over the band | none | 0.255 dB | ff_cold_r_high_c_low, 0.5 nH | figure only |
+| RMS insertion-phase error over the 31 states, worst over the band | none | 3.73 deg | ss_hot, 2 nH | figure only |
+| Worst error (stretch), 1 nH | within 0.25 dB | 0.256 dB | ss_hot | stretch, missed |
+| Insertion-phase spread (stretch), 1 nH | under 5 deg | 8.00 deg | ff_cold | stretch, missed |
 | Sequencer testbench and reset test | 0 | 0 and 0 | one run | met, RTL in Icarus |
 | Sequencer setup and hold slack, 20 MHz, 5% derate | at least 0 ns | 36.757 and 0.281 ns | slow and fast corners | met, routed |
 | Sequencer detailed-route violations | 0 | 0 | routed | met |
 
 signoff's row lines read "on the schematic" for a configuration of kind
 models even where the core is simulated from its extraction, as here. The
-figures marked "before the redraw" are replaced by those of the next whole
-run.
+RMS errors come from the sparam runs of the locked corners and crossings at
+0.5 and 2 nH (`signoff sim`, design notes section 1.25, attempt 4) with
+spanstep.measure's rms_error_db and rms_phase_deg, which the sparam bench now
+prints.
 
 The drawn core is clean in KLayout's and Magic's DRC and matches its
 schematic in LVS (core.toml). Of the four planted faults, the clamp preset
