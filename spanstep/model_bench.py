@@ -197,7 +197,6 @@ def head_scale(header, temperature):
 
 
 SWITCH_DEVICES = {"Xthru.Xm": "t", "Xthru.Xk": "k", "Xshunt.Xm": "s"}
-DEVICE = re.compile(r"^X(\d)\.(Xra|Xrb|Xr1|Xr4|Xthru\.Xm|Xthru\.Xk|Xshunt\.Xm)$|^Xdum(\d)\.Xd\.Xm$")
 
 
 def drawn_wiring(entries, scale=1.0):
@@ -210,7 +209,7 @@ def drawn_wiring(entries, scale=1.0):
         if kind not in ("head", "wire"):
             raise ValueError(f"series resistance of unknown kind {kind!r} on {device}")
         ohm = ohm * scale if kind == "head" else ohm
-        match = DEVICE.match(device)
+        match = parasitics.SERIES_DEVICE.fullmatch(device)
         if device == "chain":
             chain.append((node, ohm))
         elif device == "vag":

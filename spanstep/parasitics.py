@@ -18,7 +18,8 @@ AC_GROUNDS = {"vss", "vddh", "vbias", "vwell"} | set(GATE_LINES)
 # inner nodes of the series resistors that spanstep/series.py inserts
 INNER = "sr_"
 SERIES_NAME = re.compile(r"r(head|wire)_(.+)_([^_]+)", re.IGNORECASE)
-SERIES_DEVICE = re.compile(r"X\d\.(Xra|Xrb|Xr1|Xr4|Xthru\.Xm|Xthru\.Xk|Xshunt\.Xm)|Xdum\d\.Xd\.Xm")
+# a cell's element as X<bit>.<element>, or a charge dummy as Xdum<bit>.Xd.Xm
+SERIES_DEVICE = re.compile(r"X(\d)\.(Xra|Xrb|Xr1|Xr4|Xthru\.Xm|Xthru\.Xk|Xshunt\.Xm)|Xdum(\d)\.Xd\.Xm")
 SERIES_NODES = {"a", "b", "m", "k", "p", "x", "vag"}
 
 

@@ -90,11 +90,12 @@ def insert(extracted, series_path, chain_bits=CHAIN_BITS):
 
     A device terminal moves to an inner node, joined to its net through its
     head and wire. A tracking device's b joins its through switch's b behind
-    that switch's wire, which holds their shared source bus. A chain node with a trunk is split: the cell before it (and
-    the input DC block with the chain feed at n0) keeps the extracted net and
-    its capacitors, the cell after it (and the output DC block at n5) moves to
-    the new net. vag is split the same way at every cell's shunt tap, with the
-    first vag capacitor and the vag feed on the extracted net.
+    that switch's wire, which holds their shared source bus. A chain node with
+    a trunk is split: the cell before it (and the input DC block with the
+    chain feed at n0) keeps the extracted net and its capacitors, the cell
+    after it (and the output DC block at n5) moves to the new net. vag is
+    split the same way at every cell's shunt tap, with the first vag
+    capacitor and the vag feed on the extracted net.
     """
     branches = read_series(series_path)
     extraction = parasitics.read(extracted)
