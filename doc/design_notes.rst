@@ -677,6 +677,16 @@ heads and wiring of the capped cells' bridges out gains 0.56 dB of loss and
 cells drawn short and wide across the chain, and less capacitance on the
 inner chain nodes, which the wells of the tracked cells' switches set.
 
+1.26 Arms taken for bridges in the extraction read-back
+-------------------------------------------------------
+
+The first extraction of attempt 2 failed in ``make extracted`` with "14 arms
+found, 10 expected". spanstep/parasitics.py took as arms the generic
+resistors whose size repeated four or more times, and with the bridges of
+four cells fitted to the same 2 ohm at 10 um they repeated four times too.
+The arms are now the resistors drawn at 50 ohm at the design sheet (48.2
+ohm/sq, within 1%), which no other generic resistor of the core comes near.
+
 2. Switch figures
 =================
 
