@@ -61,10 +61,8 @@ benches/carrier_transition.sp: benches/carrier.py Makefile
 # Drawn core and its picture
 # ------------------------------------------------------------------------------
 # The script reads every device size from the netlist, so a new size there
-# redraws the core. $(PYTHON_EXE) is the Python that carries klayout.db. The
-# series resistance of the RF path is written beside the GDS as it is drawn.
+# redraws the core. $(PYTHON_EXE) is the Python that carries klayout.db.
 LAYOUT_GDS    := $(BUILD)/layout/spanstep_core.gds
-LAYOUT_SERIES := $(BUILD)/layout/spanstep_core.series
 
 layout: $(LAYOUT_GDS)
 
@@ -73,24 +71,29 @@ $(LAYOUT_GDS): layout/core.py design/core.sp spanstep/netlist.py spanstep/wells.
 
 # Capacitance extraction with every switch as one device of m fingers, which
 # keeps the whole-macro transients near their schematic run time. The heads
-# and the drawn wiring of the RF path then go in as plain resistors.
+# and the drawn wiring of the RF path then go in as plain resistors, from
+# KLayout's resistance extractor on the GDS at the kit's sheet and contact
+# values. Beside the netlist go the table of every resistor at each r+c file
+# (.rnet) and the bench include that sets them to the run's corner
+# (.corners.sp).
 LAYOUT_MERGED := $(BUILD)/layout/spanstep_core.merged.spice
 LAYOUT_SPICE  := $(BUILD)/layout/spanstep_core.spice
 
 extracted: $(LAYOUT_SPICE)
 
-$(LAYOUT_SPICE): $(LAYOUT_GDS) layout/extract.tcl spanstep/merge.py spanstep/series.py spanstep/parasitics.py \
-                 | $(BUILD)/venv/installed
+$(LAYOUT_SPICE): $(LAYOUT_GDS) layout/extract.tcl spanstep/merge.py spanstep/series.py spanstep/rnet.py \
+                 spanstep/drawing.py spanstep/parasitics.py | $(BUILD)/venv/installed
 	cd $(BUILD)/layout && magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $(CURDIR)/layout/extract.tcl > magic_extract.log 2>&1
 	grep -q "exttospice finished" $(BUILD)/layout/magic_extract.log
 	$(PYTHON) -m spanstep.merge $(BUILD)/layout/spanstep_core.magic.spice design/core.sp spanstep_core $(LAYOUT_MERGED)
-	$(BUILD)/venv/bin/python -m spanstep.series $(LAYOUT_MERGED) $(LAYOUT_SERIES) $@
+	PDK_ROOT=$(PDK_ROOT) $(BUILD)/venv/bin/python -m spanstep.series $(LAYOUT_GDS) $(LAYOUT_MERGED) $@
 
-# Tables of the heads and drawn wiring in section 8 of the design notes
-series-notes: layout
-	$(BUILD)/venv/bin/python -m spanstep.notes series doc/design_notes.rst $(LAYOUT_SERIES)
+# Tables of the heads, the reference path and the chain capacitance in
+# section 8 of the design notes
+series-notes: extracted
+	$(BUILD)/venv/bin/python -m spanstep.notes series doc/design_notes.rst $(LAYOUT_SPICE:.spice=.rnet) $(LAYOUT_SPICE)
 
 picture: doc/core_layout.png
 

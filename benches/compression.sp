@@ -45,6 +45,14 @@ Vload  vout 0 0
 
 Xdut   rf_in rf_out d0 d1 d2 d3 d4 pd vdd18 vddh 0 spanstep
 
+* ------------------------------------------------------------------------------
+* Heads and wiring at the corner's r+c file and temperature
+* ------------------------------------------------------------------------------
+.control
+set spanstep_core = xdut.xcore
+.endc
+.include ../build/layout/spanstep_core.corners.sp
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -36,6 +36,14 @@ Rs2    outer_out 0 50
 
 Xdut   rf_in rf_out gt0 gt1 gt2 gt3 gt4 gs0 gs1 gs2 gs3 gs4 vbias vwell vddh 0 spanstep_core
 
+* ------------------------------------------------------------------------------
+* Heads and wiring at the corner's r+c file and temperature
+* ------------------------------------------------------------------------------
+.control
+set spanstep_core = xdut
+.endc
+.include ../build/layout/spanstep_core.corners.sp
+
 .control
 op
 ac lin 11 2.4e9 2.5e9

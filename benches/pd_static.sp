@@ -48,6 +48,14 @@ Xdut   rf_in rf_out d0 d1 d2 d3 d4 pd vdd18 vddh 0 spanstep
 * Each case gets an op of its own for its gate levels, because the vectors of
 * an .ac hold no DC levels. An op that failed and ended metastable is caught
 * by these levels in the post-processing.
+* ------------------------------------------------------------------------------
+* Heads and wiring at the corner's r+c file and temperature
+* ------------------------------------------------------------------------------
+.control
+set spanstep_core = xdut.xcore
+.endc
+.include ../build/layout/spanstep_core.corners.sp
+
 .control
 set wr_singlescale
 set wr_vecnames

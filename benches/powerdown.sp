@@ -56,6 +56,14 @@ Xdut    rf_in rf_out d0 d1 d2 d3 d4 pd vdd18 vddh 0  spanstep
 * detector takes up to 0.9 us to assert hold once vdd18 is gone. The step is
 * held to 0.5 ns between bursts: with 2 ns steps the trapezoidal rule rang on
 * the gate lines as hold asserted, and the wells and vbias ran away to -19 V.
+* ------------------------------------------------------------------------------
+* Heads and wiring at the corner's r+c file and temperature
+* ------------------------------------------------------------------------------
+.control
+set spanstep_core = xdut.xcore
+.endc
+.include ../build/layout/spanstep_core.corners.sp
+
 .control
 save v(src) v(outer_out)
 tran 25.5p 25.0u 0 0.5n

@@ -64,6 +64,14 @@ Vcode4  seq_code4  0  pwl(0 0 6.005u 0 6.006u {vdd})
 * ------------------------------------------------------------------------------
 * Run and schedule
 * ------------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
+* Heads and wiring at the corner's r+c file and temperature
+* ------------------------------------------------------------------------------
+.control
+set spanstep_core = xdut.xcore
+.endc
+.include ../build/layout/spanstep_core.corners.sp
+
 .control
 save v(src) v(outer_out) v(xdut.xcore.n2)
 * The step limit must not divide the 50 ns clock period, or ngspice lands a

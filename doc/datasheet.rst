@@ -280,11 +280,11 @@ whole run of ``.ci/run`` named in section 11.
 These figures come from the extraction with capacitance alone, at the five
 locked corners. On it every limit was met at those corners and both bond
 wires. The extraction now also carries the poly heads and the drawn wiring of
-the RF path, and the core has been redrawn and refitted for them (section
-11). On that netlist the error rows hold at the locked corners and at the
-crossings of process and passives, while the reference-state loss (3.79 dB)
-and the return loss (8.66 dB) at ss_hot with 0.5 nH still miss their limits
-and stand in signoff/pending.
+the RF path, from KLayout's resistance extractor at each corner's own r+c
+file (section 11). On that netlist the error rows hold at the locked corners
+and at the crossings of process and passives, while the reference-state loss
+(5.05 dB) and the return loss (7.63 dB) at ss_hot with 0.5 nH miss their
+limits and stand in signoff/pending.
 
 6. Power-up and power-down
 ==========================
@@ -551,14 +551,16 @@ state. The figures below are model figures from ``make model-tables`` with
 =======================
 
 The macro is not signed off. Since the run below, the extracted core carries
-every res_generic_po head and every RF wire above 0.1 ohm as a plain resistor
-(design notes section 8), and a configuration of its own runs the RF rows at
-eight crossings of process and passives. The core was then redrawn with
-lower-resistance wiring and wider resistors and refitted on that netlist
-(design notes section 1.25). The whole sign-off ends SIGNOFF OPEN: the
-reference-state loss and return loss rows at 0.5 nH, the core's own loss row
-and the planted fault on the insertion-loss row stand in signoff/pending with
-their figures. README section 3 gives the figures of that run. The rest of
+every res_generic_po head and the wiring of every RF net as plain resistors,
+extracted from the drawn GDS with KLayout's R network extractor and set to
+each corner's own r+c file and temperature in every RF bench (design notes
+section 8), and a configuration of its own runs the RF rows at eight
+crossings of process and passives. The core was redrawn with
+lower-resistance wiring and wider resistors and refitted before that
+extraction (design notes section 1.25). The whole sign-off ends SIGNOFF OPEN:
+the reference-state loss and return loss rows at 0.5 nH, the core's own loss
+row, the model's agreement with the transistors and the planted fault on the
+insertion-loss row stand in signoff/pending with their figures. README section 3 gives the figures of that run. The rest of
 this section describes the last run that was signed off, on the extraction
 with capacitance alone.
 

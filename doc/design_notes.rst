@@ -687,6 +687,69 @@ four cells fitted to the same 2 ohm at 10 um they repeated four times too.
 The arms are now the resistors drawn at 50 ohm at the design sheet (48.2
 ohm/sq, within 1%), which no other generic resistor of the core comes near.
 
+1.27 Heads and wiring from the layout script's own arithmetic
+-------------------------------------------------------------
+
+layout/core.py computed every series resistance of the RF path while it
+drew, and took each head as rcp1 over its licon count. A head's columns of
+cuts are fed through its own poly, so the far columns carry little, and
+KLayout's resistance extractor gave 2.3 to 3.2 times the script's value
+(DR24). The series file also gave a segment shared by two branches in full to
+each, left out the switches' diffusion contacts, and carried the typical
+values at every corner (DR28). The resistance now comes from the GDS
+(section 8), and the script draws only.
+
+Three traps of the extractor were found on the way, each against a
+finite-difference solution of the x0 net on 10 and 20 nm grids with every
+cut's conductance spread over its area (7.29 ohm, extrapolated to zero
+grid; a check run once, not kept). The extractor ties each via to its centre
+point, and with its default, unrefined mesh it gave 7.29 ohm there, but on
+the vag net its result moved by 40% with refinement and gave negative
+couplings between the two banks. Polygon ports close together on the
+unrefined mesh read a third of the refined mesh's value (0.11 against 0.31 sq
+for two cuts 0.17 um apart on a 0.7 um stripe), so the mesh is refined to a
+least angle of 30 degrees. Outlines of contacts that were equipotential on
+the silicon too read 6.64 ohm, and heads 20% under a ladder of their
+columns, so contacts on poly and diffusion are points there. Gathering the
+cuts of each 1 um cell into one contact moved the chain nodes' figures by up
+to 13% and is kept for the via3 arrays only, where it moves no figure by more
+than 2%. A terminal of several ports was first read as its last port only,
+which doubled x0 to 12.5 ohm; the extractor's tests now use such a
+terminal.
+
+The extraction takes about 60 s on eight cores (200 CPU seconds), most of it
+the vag net with its ten thousand via3.
+
+1.28 Model wiring from the drawn mesh
+-------------------------------------
+
+The cascade model places wiring in a fixed topology: a leg at each device
+terminal, a trunk across each chain node between the cell before and the
+cell after, and segments along the vag line. The extraction now gives each
+net as a mesh among its terminals, and spanstep/wiring.py fits the model's
+legs and trunks to the mesh's two-point resistances by non-negative least
+squares. The chain nodes fit worst (55% on n1), because the next cell's arm
+lands on the chain row next to the cell before while its bridge and switch
+sit further on, which no single trunk can give. The model bench's agreement
+with the transistors, which read 0.010 to 0.012 dB on the earlier
+extraction, read as below (``signoff run signoff/spanstep.toml``, model row,
+and the model recomputed on the tt run's folder).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Fit
+     - Agreement
+   * - 1
+     - relative error of every two-point resistance
+     - 0.105 dB at tt, 0.263 dB at ss_cold (kept)
+   * - 2
+     - absolute error in ohm of every two-point resistance (tt only)
+     - 0.086 dB at tt
+
+The row stands in signoff/pending.
+
 2. Switch figures
 =================
 
@@ -1361,325 +1424,338 @@ first layout), which points to a perimeter term that the rule leaves out.
 8. Series resistance of the drawn core
 ======================================
 
-The extracted core carries capacitance only, and res_generic_po has no head in
-the kit's model (rsh·l/w). layout/core.py therefore records every series
-resistance of the RF path from the shapes that it draws, and writes it to
-build/layout/spanstep_core.series beside the GDS, which it leaves unchanged.
-spanstep/series.py then places each value in the merged extraction as a plain
-resistor, and ``make layout extracted`` leaves the result in
-build/layout/spanstep_core.spice, which every whole-macro bench and the core's
-own row simulate. All values are typical. Cut and sheet resistance are read
-from the kit's res_typical__cap_typical.spice (rcp1 145.28 ohm a poly licon,
-rcl1 9.3 ohm an mcon, rcvia 4.5, rcvia2 and rcvia3 3.41 ohm a cut; rl1 12.2,
-rm1 and rm2 0.125, rm3 and rm4 0.047 ohm/sq). signoff refuses a parameter
-expression in a project extraction, so the corner spread of rcp1 (25 to 243
-ohm) is not in the netlist. The model carries it instead: a head is the poly
-contacts alone (rcp1 over the licon count), and the model bench scales it by
-rcp1 of the corner's r+c file and mrcp1's temperature coefficient. The head's
-mcon and everything above it count as wiring at the typical value, although
-the kit's corner files move the cut resistance by up to a factor of 3.
+The extracted core carries Magic's capacitance, and the series resistance of
+the RF path comes from the drawn GDS through KLayout's R network extractor
+(klayout.pex, Tesselation). ``make extracted`` runs spanstep/series.py after
+Magic: it traces every net of the GDS, finds each device terminal on it, and
+extracts each RF net's conductors (diffusion, li, met1 to met4) and cuts
+(licon, mcon, via to via3) at unit values. The network is then reduced to its
+terminals by nodal analysis at the sheet and cut resistance of each of the
+kit's five r+c files and at -40, 27 and 85 C, with the temperature
+coefficients of models_resistors.spice. Three temperatures fit each
+resistor's 27 C value, tc1 and tc2 exactly. The netlist
+(build/layout/spanstep_core.spice) carries the typical values at 27 C, and
+two generated files sit beside it: the table of every resistor at each r+c
+file (spanstep_core.rnet) and the bench include that sets them to the run's
+own r+c file and temperature (spanstep_core.corners.sp).
 
-Each device terminal moves to an inner node and is joined to its net through
-``Rhead_<device>_<node>`` (a generic head) and ``Rwire_<device>_<node>`` (its
-metal and cuts). A chain node n0 to n5 is split by ``Rwire_chain_n<k>``, the
-trunk that carries the current of the cells on both sides. The cell before the
-node (at n0 the input DC block and the chain feed) keeps the extracted net and
-its capacitors, and the cell after it (at n5 the output DC block) moves to the
-new net. The vag line is split the same way at each cell's shunt tap by
-``Rwire_vag_<k>``, with the first vag capacitor and the vag feed on the
-extracted net. A tracking device's source joins its through switch's source
-behind that switch's wire, because the two share the source bus. Every head
-is inserted, and every wire above 0.1 ohm.
+8.1 Terminals, heads and wiring
+-------------------------------
 
-The heads are listed below in ohm, one column per cell in chain order. Both
-heads of a resistor are drawn alike, with two columns of licon in 1 um of
-head, so a 10 um wide resistor has 58 cuts a head and a 2 um one 10.
+A net is split at its device terminals. Each terminal is a port region on
+the drawing:
+
+* a switch's source or drain is a 50 nm strip along each finger's channel
+  edge, 0.14 um into the stripe, because the nfet_g5v0d10v5 model holds the
+  0.14/w squares of diffusion next to the channel (nrd and nrs); the
+  stripe's diffusion beyond, its contacts, li and metal are extracted
+* a generic resistor's terminal is the li over its head's cuts
+* a MIM's plate is its capm outline on met3 below and met4 above
+* a pin is the met3 within 0.25 um of its label
+
+A generic head is its own resistor, ``Rhead_<device>_<node>``, from the
+poly at the body's edge to the li over its cuts, extracted from the head's
+poly and cuts alone with that li as one node. The wiring of the net then
+runs from that li to the other terminals. A net's reduced network is a mesh
+among its terminals (``Rwire_<net>_<k>``), one resistor for each pair that
+the reduction couples, so a segment that several branches share appears once
+and carries their summed current in the simulation. Couplings below 1e-6 of
+a net's largest are left out. Terminals whose ports overlap (a pin on its DC
+block's plate) share one node. The terminal nearest to all others keeps the
+extracted net's name and Magic's capacitors, and every other terminal gets
+an inner node ``sr_<device>_<node>``. signoff's comparison merges series
+resistors, so the extraction still matches the schematic.
+
+Each contact is a cut's drawn outline, equipotential on the conductor above
+it. On poly and diffusion it is the cut's centre point in the mesh, as the
+extractor takes its own vias, because the silicon under a cut still spreads
+the current. Metal vias are their outline on both sides, and the via3 arrays
+of the met3 to met4 trunks and plates are gathered on a 1 um grid. The mesh
+is refined until no triangle has an angle below 30 degrees.
+
+8.2 Heads
+---------
+
+The heads are given below in ohm at typical and 27 C, then at ss_hot
+(res_high__cap_high, 85 C), one column per cell in chain order. A head is
+2.3 to 3.2 times rcp1 over its licon count, because its far columns of cuts
+carry little (DR24). The 40 generic heads sum to 235.5 ohm at typical.
 
 .. begin make series-notes heads
 
 .. list-table::
    :header-rows: 1
 
-   * - Element, node
+   * - Head
      - X0
      - X2
      - X4
      - X3
      - X1
    * - Xra, a
-     - 1.25
-     - 1.58
-     - 1.58
-     - 1.58
-     - 1.25
+     - 3.62 / 4.81
+     - 4.55 / 6.04
+     - 4.55 / 6.04
+     - 4.55 / 6.04
+     - 3.62 / 4.81
    * - Xra, m
-     - 1.25
-     - 1.58
-     - 1.58
-     - 1.58
-     - 1.25
+     - 3.62 / 4.81
+     - 4.55 / 6.04
+     - 4.55 / 6.04
+     - 4.55 / 6.04
+     - 3.62 / 4.81
    * - Xrb, m
-     - 1.25
-     - 1.58
-     - 1.58
-     - 1.58
-     - 1.25
+     - 3.62 / 4.81
+     - 4.55 / 6.04
+     - 4.55 / 6.04
+     - 4.55 / 6.04
+     - 3.62 / 4.81
    * - Xrb, b
-     - 1.25
-     - 1.58
-     - 1.58
-     - 1.58
-     - 1.25
+     - 3.62 / 4.81
+     - 4.55 / 6.04
+     - 4.55 / 6.04
+     - 4.55 / 6.04
+     - 3.62 / 4.81
    * - Xr1, a
-     - 0.96
-     - 0.63
-     - 1.25
-     - 0.63
-     - 0.96
+     - 2.78 / 3.68
+     - 1.81 / 2.40
+     - 3.62 / 4.81
+     - 1.81 / 2.40
+     - 2.78 / 3.68
    * - Xr1, b or k
-     - 0.96
-     - 0.63
-     - 1.25
-     - 0.63
-     - 0.96
+     - 2.78 / 3.68
+     - 1.81 / 2.40
+     - 3.62 / 4.81
+     - 1.81 / 2.40
+     - 2.78 / 3.68
    * - Xr4, m or p
-     - 4.54
-     - 7.26
-     - 2.14
-     - 4.54
-     - 4.54
+     - 12.56 / 16.72
+     - 19.44 / 25.93
+     - 6.10 / 8.11
+     - 12.56 / 16.72
+     - 12.56 / 16.72
    * - Xr4, x
-     - 4.54
-     - 7.26
-     - 2.14
-     - 4.54
-     - 4.54
+     - 12.56 / 16.72
+     - 19.44 / 25.93
+     - 6.10 / 8.11
+     - 12.56 / 16.72
+     - 12.56 / 16.72
 
 .. end make series-notes heads
 
-The wiring at each device terminal is given in the table below in ohm. A
-value in parentheses is at or below 0.1 ohm and is not inserted. X0 and X1 are
-the capped cells, whose R1 ends on b and whose R4 starts on p. The last row is
-the series resistance of the reference-state path without Ron and the
-resistors' bodies: the through switch's wiring in a tracked cell, and R1's
-heads and wiring in a capped cell, whose light switch carries little of the
-current.
+8.3 Reference path
+------------------
 
-.. begin make series-notes wiring
+The reference-state path through the chain is given below: on each chain
+node, the two-point resistance of its wiring between the cell before and
+the cell after, and the heads of the capped cells' bridges. The through
+switches of the tracked cells and the bridge bodies are not included. The
+table is written by ``make series-notes`` from the resistance table.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Element, node
-     - X0
-     - X2
-     - X4
-     - X3
-     - X1
-   * - Xra, a
-     - 0.22
-     - 0.26
-     - 0.26
-     - 0.26
-     - 0.22
-   * - Xra, m
-     - 0.10
-     - 0.13
-     - 0.13
-     - 0.13
-     - 0.10
-   * - Xrb, m
-     - 0.10
-     - 0.13
-     - 0.13
-     - 0.13
-     - 0.10
-   * - Xrb, b
-     - 0.21
-     - 1.14
-     - 1.01
-     - 1.14
-     - 0.21
-   * - Xr1, a
-     - 1.47
-     - 1.58
-     - 1.58
-     - 1.63
-     - 1.55
-   * - Xr1, b or k
-     - 1.04
-     - 0.42
-     - 0.35
-     - 0.39
-     - 1.12
-   * - Xr4, m or p
-     - 3.43
-     - 1.51
-     - 0.78
-     - 1.24
-     - 3.40
-   * - Xr4, x
-     - 1.07
-     - 1.43
-     - 0.78
-     - 1.07
-     - 1.07
-   * - Xthru.Xm, a
-     - 3.33
-     - 1.37
-     - 1.32
-     - 1.32
-     - 3.65
-   * - Xthru.Xm, b
-     - 1.79
-     - 1.04
-     - 0.79
-     - 0.91
-     - 1.91
-   * - Xthru.Xk, k
-     - none
-     - 0.62
-     - 1.46
-     - 0.77
-     - none
-   * - Xthru.Xk, b
-     - none
-     - 0.54
-     - 1.29
-     - 0.71
-     - none
-   * - Xshunt.Xm, x
-     - 1.49
-     - 1.72
-     - 0.66
-     - 0.87
-     - 1.12
-   * - Xshunt.Xm, vag
-     - 4.39
-     - 3.24
-     - 2.31
-     - 2.65
-     - 3.07
-   * - Xdum.Xd.Xm, vag
-     - 3.41
-     - 2.38
-     - 2.45
-     - 2.40
-     - 3.55
-   * - reference path
-     - 4.43
-     - 2.40
-     - 2.11
-     - 2.23
-     - 4.58
-
-.. end make series-notes wiring
-
-The trunks of the chain nodes and the segments of the vag line are given
-below in ohm. The rows run from the input DC block's landing to the first
-cell's a tap (chain n0), from each cell's b tap to the next cell's a tap, and
-from the last cell to the output DC block (chain n5). vag 0 runs from the
-first vag capacitor to the first cell's shunt tap, vag 1 to 4 between the
-shunt taps, and vag 5 on to the second vag capacitor.
-
-.. begin make series-notes trunks
+.. begin make series-notes path
 
 .. list-table::
    :header-rows: 1
 
-   * - Chain trunk
-     - Ohm
-     - vag segment
-     - Ohm
-   * - chain n0
-     - 0.31
-     - vag 0
-     - 0.36
-   * - chain n1
-     - 0.38
-     - vag 1
-     - 0.37
-   * - chain n2
-     - 0.54
-     - vag 2
-     - 0.43
-   * - chain n3
-     - 0.56
-     - vag 3
-     - 0.51
-   * - chain n4
-     - 0.51
-     - vag 4
-     - 0.52
-   * - chain n5
-     - 0.52
-     - vag 5
-     - 0.38
+   * - Element
+     - Between
+     - res_typical__cap_typical, 27 C (ohm)
+     - res_high__cap_high, 85 C (ohm)
+   * - wiring on n0
+     - Xblk_in:n0 to X0.Xr1:a
+     - 2.57
+     - 3.87
+   * - head of X0.Xr1
+     - a
+     - 2.78
+     - 3.68
+   * - head of X0.Xr1
+     - b
+     - 2.78
+     - 3.68
+   * - wiring on n1
+     - X0.Xr1:b to X2.Xthru.Xm:a
+     - 2.82
+     - 4.57
+   * - wiring on n2
+     - X2.Xthru.Xm:b to X4.Xthru.Xm:a
+     - 3.22
+     - 4.70
+   * - wiring on n3
+     - X4.Xthru.Xm:b to X3.Xthru.Xm:a
+     - 3.14
+     - 4.62
+   * - wiring on n4
+     - X3.Xthru.Xm:b to X1.Xr1:a
+     - 3.82
+     - 5.67
+   * - head of X1.Xr1
+     - a
+     - 2.78
+     - 3.68
+   * - head of X1.Xr1
+     - b
+     - 2.78
+     - 3.68
+   * - wiring on n5
+     - X1.Xr1:b to Xblk_out:n5
+     - 1.16
+     - 2.14
+   * - heads and wiring
+     - in all
+     - 27.84
+     - 40.30
 
-.. end make series-notes trunks
+.. end make series-notes path
 
-The tables are written by ``make series-notes`` from the series file of the
-current drawing. The wiring is dominated by the vertical chain lines (1.5 um
-of met3, up to 1.2 ohm each), the 2 um met2 drain and source buses (up to 2.6
-ohm where a current runs along the whole bus), the 1.5 um met2 to met3 joints
-(nine via2, 0.38 ohm) and the 2 um vag line. In the capped cells R1 is reached
-from the a line along the whole a bus (1.9 ohm), so their 2 ohm bridge is
-about 12 ohm with its heads and wiring.
-
-The following approximations were made:
-
-* Current that enters a finger stripe, a bus or a bus extension evenly along
-  its length and leaves at one end sees one third of the end-to-end
-  resistance, and one twelfth where it leaves at the middle (the shunt
-  switches' x bus). A single current entering a bus at one point sees the
-  whole length to the exit.
-* Each finger's current runs in its own stripe, so a stripe between two
-  fingers of a device counts with twice the current of an edge stripe. The li
-  of a stripe is taken in parallel with its met1 along the contacted length.
-* A segment that two branches of one side of a node share (the a line and
-  its joint, shared by the through switch and R1, and the source bus between
-  the through switch and arm b) is given in full to each branch, as if it
-  carried that branch's current alone. In either state nearly all of the
-  current takes one of the two branches. The tracking device's source lands
-  on the through switch's side of their shared bus, as the model's three-port
-  switch joins them.
-* The spreading inside the heads' and MIM's plates is left out, except the
-  met1 of the capped cells' R1 heads, which their via stack covers only in
-  part (one third of the uncovered length is counted).
-* The met1 tab and via stack from a capped cell's middle node to its MIM's
-  bottom plate are counted in R4's p branch, which is in series with them.
-* A charge dummy's drain and source sides are taken in parallel. Its current
-  is small, so it also takes the vag row back to its cell's shunt tap, which
-  the vag segment counts again.
-* Wires are taken at their centre-line length, and each stack at its cuts in
-  parallel.
-
-The figures below come from ``signoff sim signoff/spanstep.toml sparam
---corner tt`` on the extraction without (capacitance only) and with the heads
-and wiring. With them, the reference-state loss, the error margin and the
-return loss miss their limits at tt.
+The table below gives the same path before this extraction, from the series
+file that layout/core.py wrote from its own arithmetic (at 33ce8ef, drawn
+with ``make layout`` on this machine), with typical values at every corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at tt
-     - Capacitance only
-     - With heads and wiring
-   * - Reference-state loss, 0.5 nH (dB)
-     - 2.089
-     - 4.624
-   * - Reference-state loss, 2 nH (dB)
-     - 1.587
-     - 3.713
-   * - Error margin, 0.5 nH (dB)
-     - 0.123
-     - -0.277
-   * - Error margin, 2 nH (dB)
-     - 0.072
-     - -0.595
-   * - Worst error margin, 20 mismatch samples, 1 nH (dB)
-     - 0.130
-     - -0.419
-   * - Input and output return loss, 0.5 nH (dB)
-     - 10.59 and 10.49
-     - 8.61 and 8.19
+   * - Element
+     - Typical, and every corner (ohm)
+   * - wiring on n0
+     - 1.78
+   * - heads of X0.Xr1
+     - 0.96 and 0.96
+   * - wiring on n1
+     - 2.79
+   * - wiring on n2
+     - 2.90
+   * - wiring on n3
+     - 2.67
+   * - wiring on n4
+     - 2.97
+   * - heads of X1.Xr1
+     - 0.96 and 0.96
+   * - wiring on n5
+     - 1.64
+   * - heads and wiring in all
+     - 18.57
+
+At typical the wiring is a little above its former value (16.7 against 14.7
+ohm), and the four bridge heads grow from 3.8 to 11.1 ohm. At ss_hot the
+whole path grows by a further 45%, which the benches did not see before.
+
+8.4 Chain node capacitance
+--------------------------
+
+Magic's capacitance of each chain node, summed to AC ground (vss, the
+supplies, vbias and the gate lines) and to the other chain nodes, is given
+below. The 0.85 pF between n0 and rf_in (n5 and rf_out) lies across the 20
+pF DC block, and the block's bottom plate puts 141 fF on each pin.
+
+.. begin make series-notes capacitance
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - To AC ground (fF)
+     - To other chain nodes (fF)
+   * - n0
+     - 31.6
+     - 852.2
+   * - n1
+     - 36.9
+     - 45.9
+   * - n2
+     - 33.4
+     - 116.9
+   * - n3
+     - 37.4
+     - 105.7
+   * - n4
+     - 32.5
+     - 73.0
+   * - n5
+     - 31.7
+     - 852.0
+   * - k2
+     - 9.6
+     - 34.6
+   * - k3
+     - 10.5
+     - 24.2
+   * - k4
+     - 5.5
+     - 12.2
+   * - m0
+     - 12.2
+     - 5.1
+   * - m1
+     - 12.8
+     - 9.7
+   * - m2
+     - 7.7
+     - 0.1
+   * - m3
+     - 8.0
+     - 0.1
+   * - m4
+     - 9.0
+     - 0.1
+   * - p0
+     - 4.0
+     - 5.1
+   * - p1
+     - 4.0
+     - 9.5
+   * - rf_in
+     - 140.8
+     - 846.5
+   * - rf_out
+     - 140.8
+     - 846.5
+   * - vag
+     - 1977.5
+     - 22.5
+   * - x0
+     - 3.4
+     - 1.2
+   * - x1
+     - 3.7
+     - 2.5
+   * - x2
+     - 2.9
+     - 2.3
+   * - x3
+     - 4.0
+     - 4.7
+   * - x4
+     - 5.5
+     - 7.0
+
+.. end make series-notes capacitance
+
+8.5 Effect on the RF rows
+-------------------------
+
+The figures below come from ``signoff sim signoff/spanstep.toml sparam`` at
+ss_hot with 0.5 nH on the earlier extraction (series file, typical values)
+and from ``signoff run signoff/spanstep.toml`` on this one (KLayout's
+extraction at the corner's r+c file). No circuit value changed between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_hot, 0.5 nH
+     - Earlier extraction
+     - This extraction
+   * - Reference-state loss (dB)
+     - 3.789
+     - 5.050
+   * - Error margin (dB)
+     - 0.141
+     - 0.176
+   * - Input and output return loss (dB)
+     - 8.66 and 8.72
+     - 7.75 and 7.63
+
+At tt the same run reads 3.97 and 3.11 dB of reference loss at 0.5 and 2 nH,
+error margins of 0.191 and 0.129 dB, and 9.12 and 8.88 dB of return loss at
+0.5 nH. The error rows still hold at every corner and crossing, and the loss
+and match rows at 0.5 nH miss by more than before (signoff/pending).

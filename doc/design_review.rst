@@ -287,9 +287,10 @@ corners do not reach. The findings are listed in the table below.
        widened; the fit and the model count the heads, the model at each
        corner's rcp1; the wiring was widened and stacked (design notes 1.24,
        1.25 and 8)
-     - every row on the extraction; tests/test_series.py counts each drawn
-       head's cuts against the netlist's head resistors; the reference loss
-       and return loss at 0.5 nH are still open (signoff/pending)
+     - every row on the extraction; tests/test_series.py finds each of the
+       40 drawn generic heads in the resistance table and the netlist; the
+       heads' values are DR24's; the reference loss and return loss at
+       0.5 nH are still open (signoff/pending)
    * - DR20
      - at crossings of process and passives the error margin fails (-0.115
        dB with res high and cap low at ff_cold, 0.5 nH)
@@ -324,3 +325,69 @@ corners do not reach. The findings are listed in the table below.
        been tried yet
      - the stretch rows at 1 nH; the reflection change printed by
        ``python -m spanstep.correction --extracted``
+
+7. Review of the core with its heads and drawn wiring
+=====================================================
+
+The extraction that first carried the poly heads and the drawn wiring was
+read again with KLayout's resistance extractor on the drawn GDS and with the
+kit's r+c files. The findings are listed in the table below. DR25 to DR27
+are open, and the redesign of the chain that answers them is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR24
+     - each head was taken as rcp1 over its licon count, as if every column
+       of cuts carried the same current; the columns are fed through the
+       head's own poly, so the far ones carry little, and the heads were
+       counted at about a third of their value (84 ohm in all against
+       about 223 ohm)
+     - high
+     - the series resistance of the RF path comes from the drawn GDS through
+       KLayout's R network extractor at the kit's sheet and cut values,
+       each net reduced to its terminals by nodal analysis; the layout
+       script no longer computes any resistance (design notes 1.27 and 8)
+     - tests/test_rnet.py (a met1 wire against its square count, a contacted
+       head against a ladder of its columns, a shared branch counted once);
+       every RF row on the new extraction (235.5 ohm of heads at typical)
+   * - DR25
+     - the 0.25 and 0.5 dB cells put their whole bridge, its heads and its
+       wiring into the reference path as permanent loss
+     - high
+     - open
+     - still to come; reference loss at ss_hot and 0.5 nH stands in
+       signoff/pending
+   * - DR26
+     - return loss at 0.5 nH fails at every locked corner; the DC block's
+       bottom plate and the chain nodes' capacitance add to the reflection
+       of the series resistance
+     - high
+     - open
+     - still to come; the return-loss rows stand in signoff/pending, and
+       each chain node's capacitance is given in design notes section 8
+   * - DR27
+     - at ss_hot the worst return loss is in the inserted states, whose
+       tracked cells lie far from the bridged-T match
+     - medium
+     - open
+     - still to come; the return-loss rows stand in signoff/pending
+   * - DR28
+     - every RF bench carried the heads at the typical contact resistance
+       at every corner, while the ss corners use the kit's res-high file
+       (rcp1 +47%) and the crossings range from 25 to 243 ohm a cut
+     - medium
+     - ``make extracted`` writes every head and wire at each of the kit's
+       five r+c files with its temperature coefficients; each RF bench
+       reads rcp1 and rp1 of its corner from the kit and sets every head
+       and wire with ``alter`` before its analyses; the model and the
+       correction take the same values
+     - tests/test_series.py runs the include at the res-high file and 85 C;
+       every RF bench's log prints its r+c file and each head's value (for
+       ss_hot: res_high__cap_high at 85 C)

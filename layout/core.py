@@ -2,8 +2,6 @@
 # core.py   drawn RF core spanstep_core, klayout.db
 # ==============================================================================
 import math
-import os
-import re
 import sys
 from types import SimpleNamespace
 from pathlib import Path
@@ -98,7 +96,7 @@ class Canvas:
             db.DText(text, db.DTrans(snap(at.x), snap(at.y))))
 
     def cuts(self, layer, x1, y1, x2, y2, size, space):
-        """Cuts filling a box, centred; at least one must fit. Returns their count."""
+        """Cuts filling a box, centred; at least one must fit."""
         pitch = size + space
         columns = int((x2 - x1 - size) / pitch + 1e-6) + 1
         rows = int((y2 - y1 - size) / pitch + 1e-6) + 1
@@ -119,7 +117,6 @@ class Canvas:
             placed = self.serving(layer, self.box(x1, y1, x2, y2))
         if not placed:
             raise ValueError(f"no {layer} serves {x2 - x1:.3f} x {y2 - y1:.3f}")
-        return placed
 
     def serving(self, layer, box):
         found = {(other.left, other.bottom) for key in self.buckets(box)
@@ -147,20 +144,15 @@ class Canvas:
                 for row in range(math.floor(box.bottom), math.floor(box.top) + 1)]
 
     def stack(self, box, lower, upper):
-        """Metal from lower to upper over a global box, with every cut between.
-
-        Returns the count of each cut.
-        """
+        """Metal from lower to upper over a global box, with every cut between."""
         first, last = METALS.index(lower), METALS.index(upper)
         for metal in METALS[first:last + 1]:
             self.cell.shapes(self.layout.layer(*LAYERS[metal])).insert(box)
         plain = Canvas(self.layout, self.cell)
-        counts = {}
         for metal in METALS[first:last]:
             cut, size, space, enclosure = CUTS[metal]
-            counts[cut] = plain.cuts(cut, box.left + enclosure, box.bottom + enclosure,
-                                     box.right - enclosure, box.top - enclosure, size, space)
-        return counts
+            plain.cuts(cut, box.left + enclosure, box.bottom + enclosure,
+                       box.right - enclosure, box.top - enclosure, size, space)
 
 
 def wire(canvas, layer, start, end, width):
@@ -178,8 +170,7 @@ def wire(canvas, layer, start, end, width):
 
 def joint(canvas, at, width, lower, upper):
     half = width / 2
-    return canvas.stack(db.DBox(snap(at.x - half), snap(at.y - half), snap(at.x + half), snap(at.y + half)),
-                        lower, upper)
+    canvas.stack(db.DBox(snap(at.x - half), snap(at.y - half), snap(at.x + half), snap(at.y + half)), lower, upper)
 
 
 def ring(canvas, layer, outer, inner):
@@ -187,123 +178,6 @@ def ring(canvas, layer, outer, inner):
     canvas.rect(layer, outer.x1, inner.y2, outer.x2, outer.y2)
     canvas.rect(layer, outer.x1, inner.y1, inner.x1, inner.y2)
     canvas.rect(layer, inner.x2, inner.y1, outer.x2, inner.y2)
-
-
-# ------------------------------------------------------------------------------
-# Series resistance of the RF path
-# ------------------------------------------------------------------------------
-KIT_VALUES = "sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice"
-SHEETS     = {"li": "rl1", "met1": "rm1", "met2": "rm2", "met3": "rm3", "met4": "rm4"}
-CONTACTS   = {"licon": "rcp1", "mcon": "rcl1", "via": "rcvia", "via2": "rcvia2", "via3": "rcvia3"}
-STRIPE_M1  = 0.35   # met1 and li widths of a finger stripe
-STRIPE_LI  = 0.33
-
-
-def kit_values(path):
-    """Sheet and contact resistance from the kit's typical r+c file."""
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        for name, text in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", line):
-            found[name] = float(text)
-    missing = sorted((set(SHEETS.values()) | set(CONTACTS.values())) - set(found))
-    if missing:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
-    return found
-
-
-def collected(ohm_per_um, left, right, at):
-    """Current entering evenly along left..right and leaving at one point.
-
-    Beyond an end, a third of the run plus the way to the point. Inside, the
-    two sides in parallel, a twelfth of the run at the middle.
-    """
-    run = right - left
-    if at <= left or at >= right or run <= 0:
-        return ohm_per_um * (run / 3 + max(left - at, at - right, 0.0))
-    first, second = at - left, right - at
-    return ohm_per_um * (first ** 3 + second ** 3) / (3 * run ** 2)
-
-
-def parallel(first, second):
-    return first * second / (first + second)
-
-
-class Series:
-    """Every series resistance of the RF path, recorded while the core is drawn."""
-
-    def __init__(self, path):
-        self.kit = kit_values(path)
-        self.rows = []
-
-    def sheet(self, layer, length, width):
-        return self.kit[SHEETS[layer]] * abs(length) / width
-
-    def sheets(self, layers, length, width):
-        """Metals stacked over one outline, in parallel."""
-        return 1.0 / sum(1.0 / self.sheet(layer, length, width) for layer in layers)
-
-    def cuts(self, counts):
-        if not counts or min(counts.values()) < 1:
-            raise ValueError(f"no cuts in {counts}")
-        return sum(self.kit[CONTACTS[cut]] / count for cut, count in counts.items())
-
-    def head(self, device, node, licons, mcons):
-        """Poly contacts as the head, its mcon with the terminal's wiring.
-
-        The head alone follows rcp1 over the corners in the model.
-        """
-        self.rows.append(("head", device, node, self.cuts({"licon": licons}), f"{licons} licon"))
-        ohm = self.cuts({"mcon": mcons})
-        self.rows.append(("wire", device, node, ohm, f"head mcon {ohm:.3f} ({mcons} cuts)"))
-
-    def wire(self, device, node, parts):
-        """Branch of named parts in series, (label, ohm) each."""
-        text = ", ".join(f"{label} {ohm:.3f}" for label, ohm in parts)
-        self.rows.append(("wire", device, node, sum(ohm for _, ohm in parts), text))
-
-    def terminal(self, pins, group, far, exit_x):
-        """Stripes and bus of one device terminal of a switch, leaving the bus at exit_x.
-
-        Each finger's current runs in its own stripe, so a stripe shared by two
-        fingers of the device carries twice the current of an edge stripe.
-        """
-        total, fingers, places = 0.0, 0, []
-        for stripe in pins["stripes"]:
-            if stripe.far != far or (not far and stripe.group != group):
-                continue
-            share = stripe.beside.count(group)
-            if not share:
-                continue
-            along = parallel(self.sheet("met1", stripe.span, STRIPE_M1), self.sheet("li", stripe.span, STRIPE_LI))
-            ohm = (along / 3 + self.sheet("met1", stripe.lead, STRIPE_M1)
-                   + self.cuts({"mcon": stripe.mcons, "via": stripe.vias}))
-            total += share ** 2 * ohm
-            fingers += share
-            places.append(stripe.x)
-        if not fingers:
-            raise ValueError(f"no stripes of group {group}")
-        stripes = total / fingers ** 2
-        bus = collected(parallel(self.kit["rm2"], self.kit["rm3"]) / wells.BUS, min(places), max(places), exit_x)
-        return [("stripes", stripes), ("bus", bus)]
-
-    def merged(self):
-        """Rows with the wiring of one terminal summed, in the order first recorded."""
-        rows = {}
-        for kind, device, node, ohm, parts in self.rows:
-            key = (kind, device, node)
-            if key in rows:
-                _, _, _, before, text = rows[key]
-                rows[key] = (kind, device, node, before + ohm, f"{text}, {parts}")
-            else:
-                rows[key] = (kind, device, node, ohm, parts)
-        return list(rows.values())
-
-    def write(self, path, netlist_path):
-        lines = [f"* Generated by layout/core.py from {netlist_path} and {KIT_VALUES}, typical; do not edit",
-                 "* kind  device              node   ohm        parts"]
-        for kind, device, node, ohm, parts in self.merged():
-            lines.append(f"{kind:<7} {device:<19} {node:<6} {ohm:<10.4f} # {parts}")
-        Path(path).write_text("\n".join(lines) + "\n")
 
 
 # ------------------------------------------------------------------------------
@@ -352,27 +226,20 @@ def switch(canvas, groups, finger, gate_right=False):
     contacts = math.floor((finger - 0.4 - 0.17) / 0.34) + 1
     span = (contacts - 1) * 0.34 + 0.17
     bottom = snap((finger - span) / 2)
-    owner = [index for index, (count, _) in enumerate(groups) for _ in range(count)]
-    drawn = []
-    for number, (net, group) in enumerate(stripes):
+    for number, (net, _) in enumerate(stripes):
         x = number * wells.PITCH
         canvas.cuts("licon", x + 0.265, bottom, x + 0.435, bottom + span, 0.17, 0.17)
         canvas.rect("li", x + 0.185, bottom - 0.08, x + 0.515, bottom + span + 0.08)
-        mcons = canvas.cuts("mcon", x + 0.265, bottom, x + 0.435, bottom + span, 0.17, 0.19)
+        canvas.cuts("mcon", x + 0.265, bottom, x + 0.435, bottom + span, 0.17, 0.19)
         if net == "far":
             canvas.rect("met1", x + 0.175, far_y - wells.BUS, x + 0.525, bottom + span + 0.1)
-            vias = canvas.cuts("via", x + 0.275, far_y - wells.BUS + 0.1, x + 0.425, far_y - 0.1, 0.15, 0.17)
-            lead = bottom - (far_y - wells.BUS / 2)
+            canvas.cuts("via", x + 0.275, far_y - wells.BUS + 0.1, x + 0.425, far_y - 0.1, 0.15, 0.17)
         else:
             canvas.rect("met1", x + 0.175, bottom - 0.1, x + 0.525, near_y + wells.BUS)
-            vias = canvas.cuts("via", x + 0.275, near_y + 0.1, x + 0.425, near_y + wells.BUS - 0.1, 0.15, 0.17)
-            lead = near_y + wells.BUS / 2 - (bottom + span)
-        beside = [owner[gate] for gate in (number - 1, number) if 0 <= gate < gates]
-        drawn.append(SimpleNamespace(x=canvas.point(x + 0.35, 0).x, far=net == "far", group=group,
-                                     beside=beside, mcons=mcons, vias=vias, lead=lead, span=span))
+            canvas.cuts("via", x + 0.275, near_y + 0.1, x + 0.425, near_y + wells.BUS - 0.1, 0.15, 0.17)
 
     # buses
-    pins = {"near": [], "gate": [], "stripes": drawn}
+    pins = {"near": [], "gate": []}
     far_numbers = [n for n, (net, _) in enumerate(stripes) if net == "far"]
     pins["far"] = canvas.rect("met2", far_numbers[0] * wells.PITCH + 0.075, far_y - wells.BUS,
                               far_numbers[-1] * wells.PITCH + 0.625, far_y)
@@ -428,11 +295,10 @@ def switch(canvas, groups, finger, gate_right=False):
 # ------------------------------------------------------------------------------
 # Poly resistors and MIM capacitor
 # ------------------------------------------------------------------------------
-def resistor(canvas, kind, width, length, cuts=None):
+def resistor(canvas, kind, width, length):
     """Poly resistor along x, head a below x = 0 and head b beyond length.
 
-    Returns the met1 boxes of both heads. A generic head's licon and mcon
-    counts are appended to cuts, head a first.
+    Returns the met1 boxes of both heads.
     """
     head = GENERIC_HEAD if kind == "generic" else PRECISION_HEAD
     canvas.rect("poly", -head, 0, length + head, width)
@@ -441,12 +307,10 @@ def resistor(canvas, kind, width, length, cuts=None):
     heads = []
     for x1, x2 in ((-head, 0), (length, length + head)):
         if kind == "generic":
-            licons = canvas.cuts("licon", x1 + 0.2, 0.1, x2 - 0.2, width - 0.1, 0.17, 0.17)
+            canvas.cuts("licon", x1 + 0.2, 0.1, x2 - 0.2, width - 0.1, 0.17, 0.17)
             canvas.rect("npc", x1 + 0.1, 0.0, x2 - 0.1, width)
             canvas.rect("li", x1 + 0.12, 0.02, x2 - 0.12, width - 0.02)
-            mcons = canvas.cuts("mcon", x1 + 0.2, 0.1, x2 - 0.2, width - 0.1, 0.17, 0.19)
-            if cuts is not None:
-                cuts.append((licons, mcons))
+            canvas.cuts("mcon", x1 + 0.2, 0.1, x2 - 0.2, width - 0.1, 0.17, 0.19)
             heads.append(canvas.rect("met1", x1 + 0.12, 0.02, x2 - 0.12, width - 0.02))
         else:
             canvas.rect("licon", x1 + 0.1, middle - 0.095, x2 - 0.1, middle + 0.095)
@@ -647,11 +511,11 @@ def point(x, y):
 
 
 def exit_to(canvas, bus, x):
-    """Bus carried sideways on met2 to a vertical met3 line at x; returns the line's top and its via2 count."""
+    """Bus carried sideways on met2 to a vertical met3 line at x; returns the line's top."""
     middle = bus.center().y
     canvas.rect("met2", min(bus.left, x - RF_LINE / 2), bus.bottom, max(bus.right, x + RF_LINE / 2), bus.top)
-    counts = joint(canvas, point(x, middle), RF_LINE, "met2", "met3")
-    return point(x, middle), counts
+    joint(canvas, point(x, middle), RF_LINE, "met2", "met3")
+    return point(x, middle)
 
 
 def feed_bank(canvas, feeds, pins, down):
@@ -668,10 +532,7 @@ def feed_bank(canvas, feeds, pins, down):
 
 
 def drop(canvas, head, bus, jog_y):
-    """R1's head carried down on met2 and met3 into a drain bus, with a jog above the bus to reach it.
-
-    Returns where it lands on the bus and its length.
-    """
+    """R1's head carried down on met2 and met3 into a drain bus, with a jog above the bus to reach it."""
     x = head.center().x
     land = snap(min(max(x, bus.left + DROP), bus.right - DROP))
     pieces = [wire(canvas, "met2", point(x, head.center().y), point(x, jog_y - DROP / 2), DROP)]
@@ -680,7 +541,6 @@ def drop(canvas, head, bus, jog_y):
     pieces.append(wire(canvas, "met2", point(land, jog_y + DROP / 2), point(land, bus.center().y), DROP))
     for piece in pieces:
         canvas.stack(piece, "met2", "met3")
-    return land, abs(head.center().y - jog_y) + abs(land - x) + abs(jog_y - bus.center().y)
 
 
 def to_bus(canvas, start, y):
@@ -689,21 +549,17 @@ def to_bus(canvas, start, y):
     joint(canvas, end, 1.0, "met2", "met3")
 
 
-def draw_mim(canvas, cell, x0, rows, middle, r4_head, series):
-    """MIM across m and p over the arms, with its high-poly feed below R4.
-
-    Returns the parts of the wiring in series with the MIM and R4, at both plates.
-    """
+def draw_mim(canvas, cell, x0, rows, middle, r4_head):
+    """MIM across m and p over the arms, with its high-poly feed below R4."""
     side, length = cell.mim
     m_x = x0 + cell.m_x
     left, bottom = snap(m_x - side / 2), snap(rows.chain - length / 2)
-    plate, top = mim(canvas, left, bottom, side, length)
+    _, top = mim(canvas, left, bottom, side, length)
 
     # bottom plate grown up to a stack on the middle node, clear of capm
     tab = canvas.rect("met1", middle.left, middle.top - 0.5, middle.right, top.top + 1.1)
     return_x = x0 + cell.rf_x - RETURN_SHIFT
-    plate_stack = canvas.stack(db.DBox(min(tab.left, return_x - 0.5), top.top + 0.1, tab.right, top.top + 1.1),
-                               "met1", "met3")
+    canvas.stack(db.DBox(min(tab.left, return_x - 0.5), top.top + 0.1, tab.right, top.top + 1.1), "met1", "met3")
 
     # feed resistor, near head on p and far head back to m on met2
     rf_x = x0 + cell.rf_x
@@ -712,23 +568,14 @@ def draw_mim(canvas, cell, x0, rows, middle, r4_head, series):
     canvas.rect("met1", near.left, near.top - 1.0, r4_head.right, r4_head.bottom + 0.5)
     pad_x = (rf_x + m_x) / 2
     pad_y = (r4_head.bottom + feed_top) / 2
-    pad = joint(canvas, point(pad_x, pad_y), 1.0, "met1", "met4")
+    joint(canvas, point(pad_x, pad_y), 1.0, "met1", "met4")
     canvas.rect("met4", pad_x - 0.5, pad_y - 0.5, pad_x + 0.5, top.bottom + 1.0)
     canvas.stack(far, "met1", "met2")
     wire(canvas, "met2", point(rf_x, far.center().y), point(return_x, far.center().y), LINE)
     wire(canvas, "met2", point(return_x, far.center().y - LINE / 2), point(return_x, top.top + 0.6), LINE)
 
-    # R4's head down to the pad and up on met4 to the top plate, and the
-    # middle node up the tab to the bottom plate
-    return [("met1 to pad", series.sheet("met1", r4_head.center().y - pad_y, r4_head.right - near.left)),
-            ("pad stack", series.cuts(pad)),
-            ("met4 to top plate", series.sheet("met4", top.bottom - pad_y, 1.0)),
-            ("tab to bottom plate", series.sheet("met1", top.top + 0.6 - middle.center().y, tab.width())),
-            ("plate stack", series.cuts(plate_stack))]
 
-
-def draw_cell(canvas, cell, x0, rows, series):
-    """One cell; returns its taps on the chain and vag rows for the trunks between cells."""
+def draw_cell(canvas, cell, x0, rows):
     index, name = cell.index, cell.name
 
     # through switch and its feeds
@@ -748,12 +595,9 @@ def draw_cell(canvas, cell, x0, rows, series):
     # through switch to the chain
     a_x, b_x = x0 + cell.a_x, x0 + cell.b_x
     bus_a = through["near"][0]
-    a_top, a_joint = exit_to(canvas, bus_a, a_x)
-    b_top, b_joint = exit_to(canvas, through["far"], b_x)
+    a_top = exit_to(canvas, bus_a, a_x)
+    b_top = exit_to(canvas, through["far"], b_x)
     wire(canvas, "met3", a_top, point(a_x, rows.chain), RF_LINE)
-    a_line = [("a joint", series.cuts(a_joint)), ("a line", series.sheet("met3", a_top.y - rows.chain, RF_LINE))]
-    b_line = [("b joint", series.cuts(b_joint)), ("b line", series.sheet("met3", b_top.y - rows.chain, RF_LINE))]
-    series.wire(f"{name}.Xthru.Xm", "a", series.terminal(through, 0, False, a_x) + a_line)
 
     # bridge resistor R1: in a tracked cell above the gap between the a and k
     # buses, in a capped cell beside the switch from the a bus to the b line,
@@ -764,121 +608,69 @@ def draw_cell(canvas, cell, x0, rows, series):
         r1_x, r1_y = (bus_a.right + bus_k.left) / 2 - length / 2, top + R1_LIFT
     else:
         r1_x, r1_y = x0 + cell.r1_x, bus_a.top - width
-    cuts = []
-    head_a, head_b = resistor(canvas.moved(r1_x, r1_y), kind, width, length, cuts)
-    far_node = "k" if cell.tracked else "b"
-    series.head(f"{name}.Xr1", "a", *cuts[0])
-    series.head(f"{name}.Xr1", far_node, *cuts[1])
+    head_a, head_b = resistor(canvas.moved(r1_x, r1_y), kind, width, length)
     if cell.tracked:
-        stacks = [canvas.stack(head, "met1", "met2") for head in (head_a, head_b)]
+        for head in (head_a, head_b):
+            canvas.stack(head, "met1", "met2")
         jog_y = snap((bus_a.top + top) / 2)
-        land_a, drop_a = drop(canvas, head_a, bus_a, jog_y)
-        land_k, drop_k = drop(canvas, head_b, bus_k, jog_y)
-        series.wire(f"{name}.Xr1", "a", [("stack", series.cuts(stacks[0])), ("drop", series.sheets(("met2", "met3"), drop_a, DROP)),
-                                         ("a bus", series.sheets(("met2", "met3"), land_a - a_x, wells.BUS))] + a_line)
-        series.wire(f"{name}.Xr1", "k", [("stack", series.cuts(stacks[1])), ("drop", series.sheets(("met2", "met3"), drop_k, DROP))])
-        series.wire(f"{name}.Xthru.Xk", "k", series.terminal(through, 1, False, land_k))
+        drop(canvas, head_a, bus_a, jog_y)
+        drop(canvas, head_b, bus_k, jog_y)
     else:
         # the stacks cover part of each head, whose met1 collects the rest
-        stack_a = canvas.stack(db.DBox(head_a.left, bus_a.bottom, head_a.right, bus_a.top), "met1", "met2")
+        canvas.stack(db.DBox(head_a.left, bus_a.bottom, head_a.right, bus_a.top), "met1", "met2")
         canvas.stack(canvas.box(bus_a.right - 0.5, bus_a.bottom, head_a.right, bus_a.top), "met2", "met3")
-        stack_b = canvas.stack(db.DBox(head_b.left, head_b.bottom, head_b.right, head_b.bottom + 1.5), "met1", "met2")
+        canvas.stack(db.DBox(head_b.left, head_b.bottom, head_b.right, head_b.bottom + 1.5), "met1", "met2")
         wire(canvas, "met2", point(b_x, head_b.bottom + 1.5), b_top, DROP)
-        series.wire(f"{name}.Xr1", "a", [
-            ("head met1", series.sheet("met1", (bus_a.bottom - head_a.bottom) / 3, head_a.width())),
-            ("stack", series.cuts(stack_a)), ("a bus", series.sheets(("met2", "met3"), head_a.center().x - a_x, wells.BUS))] + a_line)
-        series.wire(f"{name}.Xr1", "b", [
-            ("head met1", series.sheet("met1", (head_b.top - head_b.bottom - 1.5) / 3, head_b.width())),
-            ("stack", series.cuts(stack_b)), ("drop", series.sheet("met2", b_top.y - head_b.bottom - 1.5, DROP))] + b_line)
-        series.wire(f"{name}.Xthru.Xm", "b", series.terminal(through, 0, True, b_x) + b_line)
     wire(canvas, "met3", b_top, point(b_x, rows.chain), RF_LINE)
 
     # arms, drawn alike side by side
     kind, width, length = cell.arm
     arm_x = x0 + cell.arms_x + GENERIC_HEAD
-    cuts = []
-    arm_a = resistor(canvas.moved(arm_x, rows.chain - width / 2), kind, width, length, cuts)
-    arm_b = resistor(canvas.moved(arm_x + cell.arm_length + 1.0, rows.chain - width / 2), kind, width, length, cuts)
-    for (device, node), counts in zip([("Xra", "a"), ("Xra", "m"), ("Xrb", "m"), ("Xrb", "b")], cuts):
-        series.head(f"{name}.{device}", node, *counts)
+    arm_a = resistor(canvas.moved(arm_x, rows.chain - width / 2), kind, width, length)
+    arm_b = resistor(canvas.moved(arm_x + cell.arm_length + 1.0, rows.chain - width / 2), kind, width, length)
     middle = canvas.rect("met1", arm_a[1].left, arm_a[1].bottom, arm_b[0].right, arm_a[1].top)
-    stack_a = canvas.stack(arm_a[0], "met1", "met3")
-    stack_b = canvas.stack(arm_b[1], "met1", "met3")
+    canvas.stack(arm_a[0], "met1", "met3")
+    canvas.stack(arm_b[1], "met1", "met3")
     wire(canvas, "met3", point(arm_a[0].center().x, rows.chain), point(x0, rows.chain), RF_WIDE)
     m_x = x0 + cell.m_x
-    series.wire(f"{name}.Xra", "a", [("stack", series.cuts(stack_a)),
-                                     ("chain row", series.sheet("met3", arm_a[0].center().x - a_x, RF_WIDE))])
-    for device, head in (("Xra", arm_a[1]), ("Xrb", arm_b[0])):
-        series.wire(f"{name}.{device}", "m", [("met1", series.sheet("met1", head.center().x - m_x, middle.height()))])
     if cell.tracked:
         # arm b straight up to the source bus, and only b's own line on to the next cell
-        far = through["far"]
-        up = point(arm_b[1].center().x, far.center().y)
+        up = point(arm_b[1].center().x, through["far"].center().y)
         wire(canvas, "met3", point(up.x, rows.chain), up, RF_LINE)
-        up_joint = joint(canvas, up, RF_LINE, "met2", "met3")
+        joint(canvas, up, RF_LINE, "met2", "met3")
         wire(canvas, "met3", point(b_x, rows.chain), point(x0 + cell.width, rows.chain), RF_WIDE)
-        series.wire(f"{name}.Xrb", "b", [("stack", series.cuts(stack_b)),
-                                         ("up line", series.sheet("met3", up.y - rows.chain, RF_LINE)),
-                                         ("joint", series.cuts(up_joint)),
-                                         ("source bus", series.sheets(("met2", "met3"), b_x - up.x, wells.BUS))])
-        series.wire(f"{name}.Xthru.Xm", "b", series.terminal(through, 0, True, b_x))
-        # the source bus is the through switch's, so the tracking device's b
-        # lands on it with its own stripes alone
-        series.wire(f"{name}.Xthru.Xk", "b", series.terminal(through, 1, True, b_x)[:1])
     else:
         wire(canvas, "met3", point(arm_b[1].center().x, rows.chain), point(x0 + cell.width, rows.chain), RF_WIDE)
-        series.wire(f"{name}.Xrb", "b", [("stack", series.cuts(stack_b)),
-                                         ("chain row", series.sheet("met3", b_x - arm_b[1].center().x, RF_WIDE))])
 
     # shunt resistor R4 from the middle node, or from the MIM's top plate
     kind, width, length = cell.r4
-    cuts = []
-    r4_a, r4_b = resistor(canvas.moved(m_x + GENERIC_HEAD / 2, rows.r4 - width / 2), kind, width, length, cuts)
-    near_node = "p" if cell.capped else "m"
-    series.head(f"{name}.Xr4", near_node, *cuts[0])
-    series.head(f"{name}.Xr4", "x", *cuts[1])
+    r4_a, r4_b = resistor(canvas.moved(m_x + GENERIC_HEAD / 2, rows.r4 - width / 2), kind, width, length)
     if cell.capped:
-        series.wire(f"{name}.Xr4", "p", draw_mim(canvas, cell, x0, rows, middle, r4_a, series))
+        draw_mim(canvas, cell, x0, rows, middle, r4_a)
     else:
         canvas.rect("met1", m_x - 0.3, r4_a.top - 0.5, m_x + 0.3, middle.bottom + 0.5)
-        series.wire(f"{name}.Xr4", "m", [("met1", series.sheet("met1", middle.bottom - r4_a.top, 0.6))])
-    stack_x = canvas.stack(r4_b, "met1", "met3")
+    canvas.stack(r4_b, "met1", "met3")
 
     # shunt switch, under R4's far head
     shunt = switch(canvas.moved(x0 + cell.shunt_x, rows.switches + cell.rings_s.hvi.y1, mirror=True),
                    cell.shunt, cell.finger_s, gate_right=True)
     far = shunt["far"]
     wire(canvas, "met3", point(r4_b.center().x, r4_b.center().y), point(r4_b.center().x, far.center().y), RF_LINE)
-    x_joint = joint(canvas, point(r4_b.center().x, far.center().y), 1.6, "met2", "met3")
-    vag_s_x = x0 + cell.vag_s_x
-    vag_top, vag_joint = exit_to(canvas, shunt["near"][0], vag_s_x)
+    joint(canvas, point(r4_b.center().x, far.center().y), 1.6, "met2", "met3")
+    vag_top = exit_to(canvas, shunt["near"][0], x0 + cell.vag_s_x)
     wire(canvas, "met3", vag_top, point(vag_top.x, rows.vag), RF_LINE)
-    series.wire(f"{name}.Xr4", "x", [("stack", series.cuts(stack_x)),
-                                     ("line", series.sheet("met3", r4_b.center().y - far.center().y, RF_LINE)),
-                                     ("joint", series.cuts(x_joint))])
-    series.wire(f"{name}.Xshunt.Xm", "x", series.terminal(shunt, 0, True, r4_b.center().x))
-    series.wire(f"{name}.Xshunt.Xm", "vag", series.terminal(shunt, 0, False, vag_s_x) + [
-        ("joint", series.cuts(vag_joint)), ("vag line", series.sheet("met3", vag_top.y - rows.vag, RF_LINE))])
 
     # charge dummy beside it, both buses on vag
     dummy = switch(canvas.moved(x0 + cell.dummy_x, rows.switches + cell.rings_d.hvi.y1, mirror=True),
                    cell.dummy, cell.finger_d)
     vag_d_x = x0 + cell.vag_d_x
-    near_top, near_joint = exit_to(canvas, dummy["near"][0], vag_d_x)
-    vag_top, far_joint = exit_to(canvas, dummy["far"], vag_d_x)
+    near_top = exit_to(canvas, dummy["near"][0], vag_d_x)
+    vag_top = exit_to(canvas, dummy["far"], vag_d_x)
     wire(canvas, "met3", vag_top, point(vag_top.x, rows.vag), RF_LINE)
 
-    # drain and source sides in parallel down to the near bus's joint; the
-    # dummy's own current is small, so it also takes the vag row back to
-    # the shunt's tap
+    # one vag line takes both buses, so the drain bus's joint must lie on it
     if not rows.vag < near_top.y < vag_top.y:
         raise ValueError(f"{name}: the dummy's drain bus is not between its source bus and vag")
-    near_side = sum(ohm for _, ohm in series.terminal(dummy, 0, False, vag_d_x)) + series.cuts(near_joint)
-    far_side = (sum(ohm for _, ohm in series.terminal(dummy, 0, True, vag_d_x)) + series.cuts(far_joint)
-                + series.sheet("met3", vag_top.y - near_top.y, RF_LINE))
-    series.wire(f"Xdum{index}.Xd.Xm", "vag", [("both sides", parallel(near_side, far_side)),
-                                              ("vag line", series.sheet("met3", near_top.y - rows.vag, RF_LINE)),
-                                              ("vag row", series.sheet("met3", vag_d_x - vag_s_x, RF_WIDE))])
 
     # shunt and dummy feeds, one gate line for both
     for feeds, box in ((cell.feeds_s, shunt), (cell.feeds_d, dummy)):
@@ -904,15 +696,11 @@ def draw_cell(canvas, cell, x0, rows, series):
             joint(canvas, join, LINE, "met1", "met2")
             joint(canvas, point(shunt_gate.x, rows.join), LINE, "met1", "met2")
 
-    # a tracked cell's b joint and line carry every b device
-    inside = sum(ohm for _, ohm in b_line) if cell.tracked else 0.0
-    return SimpleNamespace(a=a_x, b=b_x, b_line=inside, vag=vag_s_x)
-
 
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
-def draw(path, series):
+def draw(path):
     devices = Devices(path)
     cells = [Cell(devices, name) for name in CHAIN]
     layout = db.Layout()
@@ -947,12 +735,9 @@ def draw(path, series):
     vag_plate_in, vag_top_in = mim(canvas, MIM_MARGIN, vag_y, vag_in["w"], vag_in["l"])
     rows.bottom = snap(min(rows.vddh_bottom - 4.0, vag_plate_in.bottom - 3.0))
     landing = plate_in.right + 1.5
-    ends = {}
     for plate, y in ((top_in, rows.chain), (vag_top_in, rows.vag)):
         canvas.rect("met4", plate.right - 1.0, y - RF_WIDE / 2, landing + 2.5, y + RF_WIDE / 2)
-        counts = canvas.stack(db.DBox(landing, y - RF_WIDE / 2, landing + 2.5, y + RF_WIDE / 2), "met3", "met4")
-        ends["in", y] = [("met4", series.sheet("met4", landing + 1.25 - plate.right, RF_WIDE)),
-                         ("stack", series.cuts(counts))]
+        canvas.stack(db.DBox(landing, y - RF_WIDE / 2, landing + 2.5, y + RF_WIDE / 2), "met3", "met4")
     canvas.label("met3.label", "rf_in", plate_in.left + 0.5, rows.chain)
 
     feed_x = landing + 8.0
@@ -975,11 +760,10 @@ def draw(path, series):
     x = cells_x
     # the chain node n2 is labelled, because the sequence and transition
     # benches probe its DC level
-    taps = []
     for position, cell in enumerate(cells):
         if position == 2:
             canvas.label("met3.label", "n2", x, rows.chain)
-        taps.append(draw_cell(canvas, cell, x, rows, series))
+        draw_cell(canvas, cell, x, rows)
         x += cell.width
     wire(canvas, "met3", point(landing, rows.chain), point(cells_x, rows.chain), RF_WIDE)
 
@@ -1002,33 +786,13 @@ def draw(path, series):
                                      vag_out["w"], vag_out["l"])
     for plate, y in ((top_out, rows.chain), (vag_top_out, rows.vag)):
         canvas.rect("met4", landing_out, y - RF_WIDE / 2, plate.left + 1.0, y + RF_WIDE / 2)
-        counts = canvas.stack(db.DBox(landing_out, y - RF_WIDE / 2, landing_out + 2.5, y + RF_WIDE / 2), "met3", "met4")
-        ends["out", y] = [("stack", series.cuts(counts)),
-                          ("met4", series.sheet("met4", plate.left - landing_out - 1.25, RF_WIDE))]
+        canvas.stack(db.DBox(landing_out, y - RF_WIDE / 2, landing_out + 2.5, y + RF_WIDE / 2), "met3", "met4")
     wire(canvas, "met3", point(x, rows.chain), point(landing_out + 2.5, rows.chain), RF_WIDE)
     # the vag row carries every shunt current to the banks, so met4 doubles it
     vag_row = wire(canvas, "met3", point(landing, rows.vag), point(landing_out + 2.5, rows.vag), RF_WIDE)
     canvas.stack(vag_row, "met3", "met4")
     canvas.label("met3.label", "rf_out", plate_out.right - 0.5, rows.chain)
     right = plate_out.right
-
-    # chain trunks from each cell's b tap to the next cell's a tap, and the
-    # vag row between the shunts' taps, each ending on the DC blocks and vag
-    # capacitors' landings
-    def row(start, end, layers=("met3",)):
-        return ("row", series.sheets(layers, end - start, RF_WIDE))
-
-    series.wire("chain", "n0", ends["in", rows.chain] + [row(landing + 1.25, taps[0].a)])
-    for number in range(1, len(taps)):
-        before, after = taps[number - 1], taps[number]
-        series.wire("chain", f"n{number}", [("b joint and line", before.b_line), row(before.b, after.a)])
-    series.wire("chain", f"n{len(taps)}", [("b joint and line", taps[-1].b_line),
-                                           row(taps[-1].b, landing_out + 1.25)] + ends["out", rows.chain])
-    stacked = ("met3", "met4")
-    series.wire("vag", "0", ends["in", rows.vag] + [row(landing + 1.25, taps[0].vag, stacked)])
-    for number in range(1, len(taps)):
-        series.wire("vag", str(number), [row(taps[number - 1].vag, taps[number].vag, stacked)])
-    series.wire("vag", str(len(taps)), [row(taps[-1].vag, landing_out + 1.25, stacked)] + ends["out", rows.vag])
 
     # substrate tap along the bottom edge, tied to the vag capacitors' plates
     bottom = rows.bottom
@@ -1051,14 +815,10 @@ def draw(path, series):
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: core.py NETLIST GDS")
-    if "PDK_ROOT" not in os.environ:
-        sys.exit("core.py: PDK_ROOT is not set")
-    series = Series(Path(os.environ["PDK_ROOT"]) / KIT_VALUES)
-    layout = draw(sys.argv[1], series)
+    layout = draw(sys.argv[1])
     gds = Path(sys.argv[2])
     gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))
-    series.write(gds.with_suffix(".series"), sys.argv[1])
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.optimize import least_squares
 
-from spanstep import measure, model, model_bench, netlist, parasitics, sizing
+from spanstep import measure, model, netlist, parasitics, sizing, wiring
 from spanstep.model import (BITS, CHAIN_BITS, CODES, DUMMY_NAMES, PAD_F, STATES, SWITCH_NAMES, SwitchSet,
                             load_switches)
 
@@ -78,30 +78,27 @@ class Corner:
     mim_dw_um: float
     xhigh_ratio: float
     lbond: float = 1e-9
-    # poly contact resistance over the typical value that the extraction carries
-    contact_scale: float = 1.0
+    # r+c file of the kit, whose heads and wiring the .rnet table gives
+    rescap: str = wiring.RESCAP_NAMES[0]
 
 
 # The kit's combined models: sw_rp1 with the width bias poly_dw + 4 polycd of
-# parameters_res_*, sw_cap_mim_ca and sw_cap_mim_dw of parameters_cap_*, and
-# rcp1 of each rescap file with mrcp1's tc1rcgp and tc2rcgp about 30 C.
+# parameters_res_*, and sw_cap_mim_ca and sw_cap_mim_dw of parameters_cap_*.
 POLY = {"nom": (48.2, POLY_DW_UM, 1.00), "high": (55.6, POLY_DW_UM + 0.022, 1.15),
         "low": (42.1, POLY_DW_UM - 0.022, 0.85)}
 MIM = {"nom": (2.00e-15, 0.150), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
-CONTACT_OHM = {("nom", "nom"): 145.28, ("high", "high"): 213.88, ("high", "low"): 243.28,
-               ("low", "high"): 25.28, ("low", "low"): 61.28}
-CONTACT_TC = (1.249e-3, -6.647e-6)
-CONTACT_TREF_C = 30.0
+RESCAP = {("nom", "nom"):   "res_typical__cap_typical",
+          ("high", "high"): "res_high__cap_high",
+          ("high", "low"):  "res_high__cap_low",
+          ("low", "high"):  "res_low__cap_high",
+          ("low", "low"):   "res_low__cap_low"}
 
 
 def passive_corner(name, vddh, temperature, res="nom", cap="nom"):
     """Corner of the passives at one temperature, from the kit's res and cap corner."""
     sheet, bias, xhigh = POLY[res]
     mim_ca, mim_dw = MIM[cap]
-    delta = temperature - CONTACT_TREF_C
-    heat = 1.0 + CONTACT_TC[0] * delta + CONTACT_TC[1] * delta**2
-    contact = CONTACT_OHM[res, cap] / CONTACT_OHM["nom", "nom"] * heat
-    return Corner(name, vddh, temperature, sheet, bias, mim_ca, mim_dw, xhigh, contact_scale=contact)
+    return Corner(name, vddh, temperature, sheet, bias, mim_ca, mim_dw, xhigh, rescap=RESCAP[res, cap])
 
 
 # locked corners, then crossings of process and passives, each as (process
@@ -162,8 +159,8 @@ class Chain:
     # extracted (node, node or None for ground, farad) among the named nodes
     # of spanstep/parasitics.py
     extra_f: tuple = ()
-    # drawn heads at the typical contact resistance, which the corner scales,
-    # and wiring, each as (instance path, ohm), and the switches' wiring
+    # drawn heads and wiring at the chain's corner, each as (instance path,
+    # ohm) in series with a passive, and the wiring that the model places
     heads_ohm: tuple = ()
     wires_ohm: tuple = ()
     wiring: model.Wiring = model.Wiring()
@@ -171,11 +168,11 @@ class Chain:
     widths: tuple = DEFAULT_WIDTHS
 
 
-def shunt_series(side, omega, corner):
-    """MIM of a capped cell with its feed across it, per frequency; None for no MIM."""
+def shunt_series(side, omega, corner, feed_added_ohm=0.0):
+    """MIM of a capped cell with its feed and the feed's wiring across it, per frequency; None for no MIM."""
     if side is None:
         return None
-    feed = 1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio)
+    feed = 1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio + feed_added_ohm)
     return 1.0 / (1j * omega * mim_farad(side, side, corner) + feed)
 
 
@@ -188,9 +185,7 @@ def core(chain, r1, r4):
         return np.full(omega.shape, value, dtype=complex)
 
     added = {}
-    for path, value in chain.heads_ohm:
-        added[path] = added.get(path, 0.0) + value * corner.contact_scale
-    for path, value in chain.wires_ohm:
+    for path, value in chain.heads_ohm + chain.wires_ohm:
         added[path] = added.get(path, 0.0) + value
 
     def drawn(value, width, path):
@@ -201,7 +196,7 @@ def core(chain, r1, r4):
         cells.append(model.Cell(
             drawn(chain.arm, chain.widths[bit].arm, f"X{bit}.Xra"), drawn(chain.arm, chain.widths[bit].arm, f"X{bit}.Xrb"),
             drawn(r1[bit], chain.widths[bit].bridge, f"X{bit}.Xr1"), drawn(r4[bit], chain.widths[bit].shunt, f"X{bit}.Xr4"),
-            shunt_series(chain.shunt_cap_um[bit], omega, corner),
+            shunt_series(chain.shunt_cap_um[bit], omega, corner, added.get(f"X{bit}.Xrf", 0.0)),
         ))
 
     block = None
@@ -283,41 +278,39 @@ def correct(chain, hz=CENTRE_HZ, bit_weight=BIT_WEIGHT, match_weight=MATCH_WEIGH
     ]
 
 
-def condition_chains(folder=DATA, conditions=None, shunt_cap_um=(None,) * BITS, extra_f=(), drawn=None,
+def condition_chains(folder=DATA, conditions=None, shunt_cap_um=(None,) * BITS, extra_f=(), table=None,
                      widths=DEFAULT_WIDTHS):
-    """Chains of the conditions; drawn is the Drawn resistance of an extraction, if any."""
+    """Chains of the conditions; table holds the Resistors of an extraction's .rnet, if any.
+
+    Each chain takes the heads and wiring at its own corner's r+c file and temperature.
+    """
     conditions = MINIMAX_CONDITIONS if conditions is None else conditions
-    drawn = drawn or Drawn()
-    switches = {}
+    switches, fits = {}, {}
     chains = []
     for condition in conditions:
         if condition.switches not in switches:
             switches[condition.switches] = load_switches(Path(folder) / condition.switches)
         corner = CORNERS[condition.passives]
-        if condition.typical_heads:
-            corner = replace(corner, contact_scale=1.0)
+        drawn = {}
+        if table is not None:
+            key = corner.rescap, corner.temperature
+            if key not in fits:
+                fits[key] = wiring.fit_wiring(table, *key)
+            fit = fits[key]
+            drawn = {"heads_ohm": tuple(fit.heads.items()), "wires_ohm": tuple(fit.wires.items()),
+                     "wiring": fit.wiring}
         chains.append(Chain(
             switches[condition.switches], corner, lbond=condition.lbond,
-            shunt_cap_um=tuple(shunt_cap_um), extra_f=tuple(extra_f),
-            heads_ohm=drawn.heads, wires_ohm=drawn.wires, wiring=drawn.wiring, widths=tuple(widths),
+            shunt_cap_um=tuple(shunt_cap_um), extra_f=tuple(extra_f), widths=tuple(widths), **drawn,
         ))
     return chains
 
 
-class Drawn(NamedTuple):
-    """Heads and wiring of an extraction, as Chain takes them."""
-
-    heads: tuple = ()
-    wires: tuple = ()
-    wiring: model.Wiring = model.Wiring()
-
-
-def drawn_resistance(path):
-    """Heads and wiring of an extracted core."""
-    entries = parasitics.series_resistance(path)
-    heads, _ = model_bench.drawn_wiring([entry for entry in entries if entry[0] == "head"])
-    wires, wiring = model_bench.drawn_wiring([entry for entry in entries if entry[0] == "wire"])
-    return Drawn(tuple(sorted(heads.items())), tuple(sorted(wires.items())), wiring)
+def drawn_table(extracted):
+    """Resistors of the .rnet table beside an extracted core, checked against its netlist."""
+    resistors = wiring.read_table(wiring.table_beside(extracted))
+    wiring.check_netlist(resistors, extracted)
+    return resistors
 
 
 def reflection_change(chain, r1, r4, codes=range(CODES)):
@@ -403,19 +396,16 @@ class Condition(NamedTuple):
     switches: str
     passives: str
     lbond: float
-    # heads at the corner's contact resistance, or at the typical value that
-    # the extracted netlist and so every sign-off bench carries
-    typical_heads: bool = False
 
 
-# every locked corner and crossing at both ends of the bond wire range and 1 nH,
-# with the corner's heads and with the netlist's
+# every locked corner and crossing at both ends of the bond wire range and 1 nH
 MINIMAX_CONDITIONS = tuple(
-    Condition(f"{corner}_lbond_{label}{'_typical_heads' if typical else ''}", process, corner, lbond, typical)
-    for typical in (False, True)
+    Condition(f"{corner}_lbond_{label}", process, corner, lbond)
     for corner, (process, _, _) in CORNER_CONDITIONS.items()
     for label, lbond in (("0n5", 0.5e-9), ("1n", 1e-9), ("2n", 2e-9))
 )
+CENTRE_CONDITION = "tt_lbond_1n"
+
 
 def window_db(codes):
     """Error limit of each code, the half-width of its window."""
@@ -548,11 +538,11 @@ def step_change_db(chain, r1, r4, scale=1.1, tracking=True, hz=CENTRE_HZ):
     return steps[1] - steps[0]
 
 
-def step_change_contacts_db(chain, r1, r4, scale=1.5, hz=CENTRE_HZ):
-    """Change of each cell's step at hz when the poly contacts of every head grow by the scale."""
+def step_change_heads_db(chain, r1, r4, scale=1.5, hz=CENTRE_HZ):
+    """Change of each cell's step at hz when every poly head grows by the scale."""
     point = chain.switches.index(hz)
     codes = [0] + [2**bit for bit in range(BITS)]
-    moved = replace(chain, corner=replace(chain.corner, contact_scale=chain.corner.contact_scale * scale))
+    moved = replace(chain, heads_ohm=tuple((path, ohm * scale) for path, ohm in chain.heads_ohm))
     steps = []
     for each in (chain, moved):
         loss = measure.attenuation_db(chain_s(each, r1, r4, codes=codes, points=[point]))[:, 0]
@@ -617,12 +607,12 @@ def print_states(chain, r1, r4, hz=CENTRE_HZ):
 def print_sensitivity(chain, r1, r4):
     held = step_change_db(chain, r1, r4, tracking=False)
     tracked = step_change_db(chain, r1, r4, tracking=True)
-    contacts = step_change_contacts_db(chain, r1, r4)
+    heads = step_change_heads_db(chain, r1, r4)
     print()
-    print("step change for 10% more Ron and for 50% more poly contact resistance, tt, 1 nH, 2.45 GHz")
-    print(f"{'cell':<6}{'step_db':>9}{'tracking_held_db':>18}{'tracking_moves_db':>19}{'contacts_db':>13}")
+    print("step change for 10% more Ron and for 50% more poly head resistance, tt, 1 nH, 2.45 GHz")
+    print(f"{'cell':<6}{'step_db':>9}{'tracking_held_db':>18}{'tracking_moves_db':>19}{'heads_db':>10}")
     for bit, loss in enumerate(sizing.CELL_LOSSES_DB):
-        print(f"X{bit:<5}{loss:>9.2f}{held[bit]:>18.4f}{tracked[bit]:>19.4f}{contacts[bit]:>13.4f}")
+        print(f"X{bit:<5}{loss:>9.2f}{held[bit]:>18.4f}{tracked[bit]:>19.4f}{heads[bit]:>10.4f}")
 
 
 def print_capacitance(chain, r1, r4):
@@ -642,17 +632,18 @@ def main(argv=None):
     parser.add_argument("--core", default=str(CORE), help="core netlist whose values start the fit")
     parser.add_argument("--write", action="store_true", help="put the fitted values into the core netlist")
     parser.add_argument("--extracted", metavar="SPICE",
-                        help="extracted core whose wiring capacitance joins the cascade in place of the estimates")
+                        help="extracted core whose wiring capacitance joins the cascade in place of the estimates, "
+                             "and whose .rnet table gives the heads and wiring")
     arguments = parser.parse_args(argv)
 
     try:
         sides = read_shunt_caps(arguments.core)
         extra = ()
-        drawn = None
+        table = None
         if arguments.extracted:
+            table = drawn_table(arguments.extracted)
             extra = tuple(parasitics.chain_capacitance(arguments.extracted, CHAIN_BITS))
-            drawn = drawn_resistance(arguments.extracted)
-        chains = condition_chains(arguments.data, shunt_cap_um=sides, extra_f=extra, drawn=drawn,
+        chains = condition_chains(arguments.data, shunt_cap_um=sides, extra_f=extra, table=table,
                                   widths=read_widths(arguments.core))
         if extra:
             chains = [replace(chain, plate_f=0.0, middle_f=0.0) for chain in chains]
@@ -664,16 +655,17 @@ def main(argv=None):
         r4 = np.array([cell.r4 for cell in cells])
         sides = tuple(cell.cap_um for cell in cells)
         rows = margins([replace(chain, shunt_cap_um=sides) for chain in chains], r1, r4)
-        centre = replace(chains[0], corner=CORNERS["tt"], switches=load_switches(Path(arguments.data) / "tt"),
-                         lbond=1e-9, shunt_cap_um=sides)
+        centre = next(replace(chain, shunt_cap_um=sides) for chain, condition in zip(chains, MINIMAX_CONDITIONS)
+                      if condition.name == CENTRE_CONDITION)
         if arguments.write:
             write_core_values(arguments.core, cells)
     except (ValueError, OSError) as error:
         print(f"correction: error: {error}", file=sys.stderr)
         return 1
 
-    print("fit: minimax over the locked corners and the crossings with lbond 0.5, 1 and 2 nH, 2.4 to 2.5 GHz,")
-    print("with the heads at each corner's contact resistance and at the netlist's typical value")
+    print("fit: minimax over the locked corners and the crossings with lbond 0.5, 1 and 2 nH, 2.4 to 2.5 GHz")
+    if table is not None:
+        print("with the drawn heads and wiring at each condition's r+c file and temperature")
     print_table(cells)
     print_margins(MINIMAX_CONDITIONS, rows)
     print_states(centre, r1, r4)

@@ -7,10 +7,11 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from spanstep import measure, model, netlist, parasitics, post
+from spanstep import measure, model, netlist, parasitics, post, wiring
 
 # paths from the project's root, where signoff starts the command
 SWITCH_DECK = Path("benches/switch.sp")
@@ -26,15 +27,12 @@ ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 CONTROL = re.compile(r"^\s*\.control\b", re.IGNORECASE)
 SIMULATOR_ERROR = re.compile(r"\berror\b|aborted|no such vector|can't open|cannot open", re.IGNORECASE)
 CONDITION_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
-CONDITION_NAMES = ("corner", "lbond", "netlist", "head_scale")
+CONDITION_NAMES = ("corner", "lbond", "netlist", "table", "rescap", "temperature")
 
 # kit files that the sign-off header includes, and the parameters taken from them
 RESCAP = re.compile(r"^\s*\.include\s+[\"']?(\S*/rescap/res_\w+__cap_\w+?)(__lin)?\.spice[\"']?\s*$",
                     re.IGNORECASE)
 RESISTOR_MODELS = re.compile(r"^\s*\.include\s+[\"']?(\S*/models_resistors\.spice)[\"']?\s*$", re.IGNORECASE)
-TYPICAL_RESCAP = "res_typical__cap_typical.spice"
-# mrcp1, the kit's poly contact, is referred to 30 C
-HEAD_TREF_C = 30.0
 
 
 # ------------------------------------------------------------------------------
@@ -153,18 +151,6 @@ def passive_values(path, devices):
 # ------------------------------------------------------------------------------
 # Heads and wiring of the extraction
 # ------------------------------------------------------------------------------
-def kit_parameter(path, name):
-    """A number that a .param line of a kit file sets, as in "+ rcp1=145.28"."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"missing file {path}")
-    pattern = re.compile(rf"(?:^|[\s+]){re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*(?:$|;)", re.MULTILINE)
-    found = pattern.findall(path.read_text(errors="replace"))
-    if len(found) != 1:
-        raise ValueError(f"{path}: {name} is set {len(found)} times, once expected")
-    return post.parse_number(found[0], f"{path}: {name}")
-
-
 def header_files(header):
     """The r+c parameter file and the resistor models that a sign-off header includes."""
     header = Path(header)
@@ -183,57 +169,19 @@ def header_files(header):
     return rescap.pop(), resistors.pop()
 
 
-def head_scale(header, temperature):
-    """Poly contact resistance at the header's r+c corner and a temperature, over the typical value.
-
-    The extraction carries every head at the typical rcp1, because a plain
-    number can't follow the corner there.
-    """
-    rescap, resistors = header_files(header)
-    typical = rescap.with_name(TYPICAL_RESCAP)
-    delta = temperature - HEAD_TREF_C
-    heat = 1.0 + kit_parameter(resistors, "tc1rcgp") * delta + kit_parameter(resistors, "tc2rcgp") * delta**2
-    return kit_parameter(rescap, "rcp1") / kit_parameter(typical, "rcp1") * heat
+def header_rescap(header):
+    """Name of the r+c file that a sign-off header includes, as the .rnet table gives it."""
+    name = header_files(header)[0].stem
+    if name not in wiring.RESCAP_NAMES:
+        raise ValueError(f"{header}: r+c file {name} is none of {', '.join(wiring.RESCAP_NAMES)}")
+    return name
 
 
-SWITCH_DEVICES = {"Xthru.Xm": "t", "Xthru.Xk": "k", "Xshunt.Xm": "s"}
-
-
-def drawn_wiring(entries, scale=1.0):
-    """Model's added resistance by passive and its wiring, from (kind, device, node, ohm) of the extraction.
-
-    Heads are multiplied by scale.
-    """
-    added, ports, chain, vag = {}, [], [], []
-    for kind, device, node, ohm in entries:
-        if kind not in ("head", "wire"):
-            raise ValueError(f"series resistance of unknown kind {kind!r} on {device}")
-        ohm = ohm * scale if kind == "head" else ohm
-        match = parasitics.SERIES_DEVICE.fullmatch(device)
-        if device == "chain":
-            chain.append((node, ohm))
-        elif device == "vag":
-            if not node.isdigit():
-                raise ValueError(f"vag segment {node!r} is not a number")
-            vag.append((int(node), ohm))
-        elif match and match.group(3) is not None:
-            ports.append((f"d{match.group(3)}", node, ohm))
-        elif match and match.group(2) in SWITCH_DEVICES:
-            ports.append((f"{SWITCH_DEVICES[match.group(2)]}{match.group(1)}", node, ohm))
-        elif match:
-            added[device] = added.get(device, 0.0) + ohm
-        else:
-            raise ValueError(f"the model has no place for series resistance on {device}")
-        if kind == "head" and not (match and match.group(2) in ("Xra", "Xrb", "Xr1", "Xr4")):
-            raise ValueError(f"a head on {device}, which is no generic resistor")
-
-    def summed(pairs):
-        total = {}
-        for *key, ohm in pairs:
-            total[tuple(key)] = total.get(tuple(key), 0.0) + ohm
-        return tuple((*key, ohm) for key, ohm in total.items())
-
-    return added, model.Wiring(summed(ports), summed(chain), summed(vag))
+def drawn_wiring(table, cells, rescap, temperature):
+    """Heads and wiring of an extracted core at an r+c file and temperature, from its resistance table."""
+    resistors = wiring.read_table(table)
+    wiring.check_netlist(resistors, cells)
+    return wiring.fit_wiring(resistors, rescap, temperature)
 
 
 # ------------------------------------------------------------------------------
@@ -262,14 +210,30 @@ def simulate(folder, name, text):
 # ------------------------------------------------------------------------------
 # Run folder
 # ------------------------------------------------------------------------------
-def write_condition(folder, corner, lbond, cells, scale):
+class ModelCondition(NamedTuple):
+    corner: str
+    lbond: float
+    netlist: Path
+    table: Path
+    rescap: str
+    temperature: float
+
+
+class ModelRun(NamedTuple):
+    corner: str
+    lbond: float
+    core: model.Core
+    wiring_fit_error: float
+
+
+def write_condition(folder, corner, lbond, cells, table, rescap, temperature):
     lines = [f"corner = {corner}", f"lbond = {lbond:.6g}", f"netlist = {Path(cells).resolve()}",
-             f"head_scale = {scale:.6g}"]
+             f"table = {Path(table).resolve()}", f"rescap = {rescap}", f"temperature = {temperature:.6g}"]
     (Path(folder) / "condition.txt").write_text("\n".join(lines) + "\n")
 
 
 def read_condition(path):
-    """Corner, bond wire, netlist and head scale of a model run."""
+    """Corner, bond wire, netlist, r+c file and temperature of a model run."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"missing file {path}")
@@ -285,10 +249,13 @@ def read_condition(path):
     lbond = post.parse_number(values["lbond"], f"{path}: lbond")
     if not 0.0 < lbond < 1e-6:
         raise ValueError(f"{path}: lbond {lbond:g} H is out of range")
-    scale = post.parse_number(values["head_scale"], f"{path}: head_scale")
-    if not 0.05 < scale < 20.0:
-        raise ValueError(f"{path}: head scale {scale:g} is out of range")
-    return values["corner"], lbond, Path(values["netlist"]), scale
+    if values["rescap"] not in wiring.RESCAP_NAMES:
+        raise ValueError(f"{path}: r+c file {values['rescap']} is none of the kit's")
+    temperature = post.parse_number(values["temperature"], f"{path}: temperature")
+    if not -60.0 <= temperature <= 150.0:
+        raise ValueError(f"{path}: temperature {temperature:g} C is out of range")
+    return ModelCondition(values["corner"], lbond, Path(values["netlist"]), Path(values["table"]), values["rescap"],
+                          temperature)
 
 
 def extracted(cells):
@@ -302,19 +269,15 @@ def capacitance_of(cells):
     return model.place_capacitance(parasitics.chain_capacitance(extracted(cells), model.CHAIN_BITS))
 
 
-def run_model(folder, corner_heads=False):
-    """Model core and bond wire of a model run, from the files it left.
-
-    The heads are those of the extraction, or with corner_heads those of the
-    run's corner.
-    """
+def run_model(folder):
+    """Model core and bond wire of a model run, from the files it left, with the heads and wiring of its corner."""
     folder = Path(folder)
-    corner, lbond, cells, scale = read_condition(folder / "condition.txt")
+    condition = read_condition(folder / "condition.txt")
+    drawn = drawn_wiring(condition.table, condition.netlist, condition.rescap, condition.temperature)
     switches = model.load_switches(folder)
     passives = model.read_passives(folder / "passives.txt")
-    added, wiring = drawn_wiring(parasitics.series_resistance(cells), scale if corner_heads else 1.0)
-    core = model.core_from_passives(switches, passives, capacitance_of(cells), wiring, added)
-    return corner, lbond, core
+    core = model.core_from_passives(switches, passives, capacitance_of(condition.netlist), drawn.wiring, drawn.added)
+    return ModelRun(condition.corner, condition.lbond, core, drawn.error)
 
 
 # ------------------------------------------------------------------------------
@@ -333,25 +296,23 @@ def model_error(core, lbond, hz=CENTRE_HZ):
     return measure.attenuation_error_db(model.state_s(core, lbond, points=[point]))[:, 0]
 
 
-def bench(folder, header, cells, corner, lbond, temperature):
+def bench(folder, header, cells, table, corner, lbond, temperature):
     folder = Path(folder)
+    rescap = header_rescap(header)
+    # the table is read ahead of the benches, so that a bad one costs no simulation
+    drawn_wiring(table, cells, rescap, temperature)
     devices = passive_devices()
-    wiring = parasitics.switch_wiring(extracted(cells), model.CHAIN_BITS)
-    simulate(folder, "switch", with_wiring(prepare(SWITCH_DECK, header, cells), wiring))
+    capacitors = parasitics.switch_wiring(extracted(cells), model.CHAIN_BITS)
+    simulate(folder, "switch", with_wiring(prepare(SWITCH_DECK, header, cells), capacitors))
     simulate(folder, "passives", passives_deck(devices, header))
     model.write_passives(folder / "passives.txt", passive_values(folder / "passives_ac.txt", devices),
                          f"passives of {CORE_NETLIST} from passives.sp at {corner}, 2.45 GHz")
     simulate(folder, "macro", prepare(MACRO_DECK, header, cells))
-    write_condition(folder, corner, lbond, cells, head_scale(header, temperature))
+    write_condition(folder, corner, lbond, cells, table, rescap, temperature)
 
-    # agreement with the heads that the transistors see, then the corner's
-    _, _, core = run_model(folder)
-    typical = model_error(core, lbond)
-    figures = measure.agreement_figures(typical, transistor_error(folder))
-    _, _, core = run_model(folder, corner_heads=True)
-    cornered = model_error(core, lbond)
-    figures["corner_heads_error_db"] = measure.signed_worst(cornered)[1]
-    figures["corner_heads_shift_db"] = float(np.max(np.abs(cornered - typical)))
+    run = run_model(folder)
+    figures = measure.agreement_figures(model_error(run.core, lbond), transistor_error(folder))
+    figures["wiring_fit_error"] = run.wiring_fit_error
     return figures
 
 
@@ -361,7 +322,8 @@ def main(argv=None):
         description="Simulate the switch, passive and whole-macro benches at the corner of the sign-off "
                     "environment, and print how far the cascade model's worst-state error lies from the transistors'.",
     )
-    parser.parse_args(argv)
+    parser.add_argument("--table", required=True, help="resistance table of the extracted core (.rnet)")
+    arguments = parser.parse_args(argv)
 
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_LBOND", "SIGNOFF_TEMP")
     try:
@@ -371,7 +333,7 @@ def main(argv=None):
         folder, header, cells, corner, lbond, temperature = (os.environ[name] for name in names)
         lbond = post.parse_number(lbond, "SIGNOFF_LBOND")
         temperature = post.parse_number(temperature, "SIGNOFF_TEMP")
-        figures = bench(folder, header, cells, corner, lbond, temperature)
+        figures = bench(folder, header, cells, arguments.table, corner, lbond, temperature)
     except (ValueError, OSError) as error:
         print(f"model bench: error: {error}", file=sys.stderr)
         return 1

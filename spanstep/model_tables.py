@@ -29,16 +29,13 @@ class CornerRun(NamedTuple):
 # Model runs
 # ------------------------------------------------------------------------------
 def corner_run(folder):
-    """Model S-parameters of every state over the band, and the bench's figures, from a model bench run.
-
-    The heads take the poly contact resistance of the run's corner.
-    """
-    corner, lbond, core = model_bench.run_model(folder, corner_heads=True)
+    """Model S-parameters of every state over the band, and the bench's figures, from a model bench run."""
+    run = model_bench.run_model(folder)
     figures = notes.read_figures(Path(folder) / "command.log")
     missing = [name for name in AGREEMENT_FIGURES if name not in figures]
     if missing:
         raise ValueError(f"{folder}: the bench printed no {', '.join(missing)}")
-    return CornerRun(corner, lbond, core.switches.frequency, model.state_s(core, lbond), figures)
+    return CornerRun(run.corner, run.lbond, run.core.switches.frequency, model.state_s(run.core, run.lbond), figures)
 
 
 def source_commit():
@@ -141,7 +138,8 @@ def table(runs, commit):
         paragraph(f"""The figures below come from the cascade model of the 32 states, made by
             make model-tables on commit {commit}. At each corner the model takes the switch
             n-ports and every resistor and MIM of the core from the block benches that the
-            model bench simulated there, and the capacitance of the extracted core. It was
+            model bench simulated there, the capacitance of the extracted core, and its
+            poly heads and drawn wiring at the corner's r+c file and temperature. It was
             run at {corner_list}, each with a bond wire of {lbonds[0] * 1e9:g} nH and its
             100 fF pad at both ports."""),
         "2. Agreement with the transistors\n=================================",

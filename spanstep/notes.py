@@ -7,7 +7,10 @@ import re
 import sys
 from pathlib import Path
 
-from spanstep import series
+import numpy as np
+
+from spanstep import parasitics, series, wiring
+from spanstep.model import CHAIN_BITS
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)")
 MISMATCH_ROW = "attenuation_error_mismatch"
@@ -118,58 +121,93 @@ def mismatch_table(folders):
 
 # series resistance of the drawn core, by cell in chain order
 SERIES_CELLS = ("X0", "X2", "X4", "X3", "X1")
-SERIES_TERMINALS = (
-    ("Xra", "a"), ("Xra", "m"), ("Xrb", "m"), ("Xrb", "b"), ("Xr1", "a"), ("Xr1", "b or k"),
-    ("Xr4", "m or p"), ("Xr4", "x"), ("Xthru.Xm", "a"), ("Xthru.Xm", "b"), ("Xthru.Xk", "k"),
-    ("Xthru.Xk", "b"), ("Xshunt.Xm", "x"), ("Xshunt.Xm", "vag"),
-)
+SERIES_HEADS = (("Xra", "a"), ("Xra", "m"), ("Xrb", "m"), ("Xrb", "b"), ("Xr1", "a"), ("Xr1", "b or k"),
+                ("Xr4", "m or p"), ("Xr4", "x"))
+# the r+c file and temperature of ss_hot
+SS_HOT = ("res_high__cap_high", 85.0)
 
 
-def series_value(branches, kind, device, node):
-    """Resistance of a branch, trying each node of an "a or b" choice; None where absent."""
-    for choice in node.split(" or "):
-        branch = branches.get((kind, device, choice))
-        if branch is not None:
-            return branch.ohm
-    return None
-
-
-def series_tables(path):
-    """Heads, terminal wiring, trunks and the reference path of a series file, as three tables."""
-    branches = series.read_series(path)
-
-    def cell(value, threshold=0.0):
-        if value is None:
-            return "none"
-        return f"{value:.2f}" if value > threshold else f"({value:.2f})"
-
-    heads = [[f"{device}, {node}", *(cell(series_value(branches, "head", f"{name}.{device}", node))
-                                      for name in SERIES_CELLS)]
-             for device, node in SERIES_TERMINALS[:8]]
-    wires = [[f"{device}, {node}", *(cell(series_value(branches, "wire", f"{name}.{device}", node),
-                                          series.THRESHOLD) for name in SERIES_CELLS)]
-             for device, node in SERIES_TERMINALS]
-    wires.append(["Xdum.Xd.Xm, vag", *(cell(series_value(branches, "wire", f"Xdum{name[1]}.Xd.Xm", "vag"),
-                                             series.THRESHOLD) for name in SERIES_CELLS)])
-
-    # reference path: the through switch's wiring in a tracked cell, the
-    # bridge with its heads and wiring in a capped one
-    path_row = []
+def reference_terminals(table):
+    """Terminals of the reference path on each chain node, and the cells whose bridge carries it."""
+    capped = [name for name in SERIES_CELLS if not any(resistor.first == f"{name}.Xthru.Xk:k"
+                                                       or resistor.second == f"{name}.Xthru.Xk:k"
+                                                       for resistor in table.values())]
+    ends = []
     for name in SERIES_CELLS:
-        if ("wire", f"{name}.Xthru.Xk", "k") in branches:
-            parts = [series_value(branches, "wire", f"{name}.Xthru.Xm", node) for node in ("a", "b")]
-        else:
-            parts = [series_value(branches, kind, f"{name}.Xr1", node) for kind in ("head", "wire")
-                     for node in ("a", "b")]
-        path_row.append("none" if None in parts else f"{sum(parts):.2f}")
-    wires.append(["reference path", *path_row])
+        device = f"{name}.Xr1" if name in capped else f"{name}.Xthru.Xm"
+        ends.append((f"{device}:a", f"{device}:b"))
+    keys = ["Xblk_in:n0"] + [key for pair in ends for key in pair] + [f"Xblk_out:n{len(SERIES_CELLS)}"]
+    return [(f"n{number}", keys[2 * number], keys[2 * number + 1]) for number in range(len(SERIES_CELLS) + 1)], capped
 
-    trunks = [[f"chain n{number}", cell(series_value(branches, "wire", "chain", f"n{number}"), series.THRESHOLD),
-               f"vag {number}", cell(series_value(branches, "wire", "vag", str(number)), series.THRESHOLD)]
-              for number in range(len(SERIES_CELLS) + 1)]
-    header = ["Element, node", *SERIES_CELLS]
-    return (list_table(header, heads), list_table(header, wires),
-            list_table(["Chain trunk", "Ohm", "vag segment", "Ohm"], trunks))
+
+def head_table(table, conditions):
+    """Each generic head at two conditions, one column per cell in chain order."""
+
+    def head(cell, device, choice, condition):
+        for node in choice.split(" or "):
+            resistor = table.get(f"Rhead_{cell}_{device}_{node}")
+            if resistor is not None:
+                return f"{resistor.ohm(*condition):.2f}"
+        return "none"
+
+    rows = [[f"{device}, {choice}", *(" / ".join(head(cell, device, choice, condition) for condition in conditions)
+                                      for cell in SERIES_CELLS)]
+            for device, choice in SERIES_HEADS]
+    return list_table(["Head", *SERIES_CELLS], rows)
+
+
+def path_table(table, conditions):
+    """Wiring of the reference path on each chain node and the capped cells' bridge heads."""
+    segments, capped = reference_terminals(table)
+    rows = []
+    totals = np.zeros(len(conditions))
+
+    def add(element, between, values):
+        nonlocal totals
+        rows.append([element, between, *(f"{value:.2f}" for value in values)])
+        totals = totals + values
+
+    def two_point(net, first, second, condition):
+        resistors = [resistor for resistor in table.values() if resistor.net == net and resistor.kind != "head"]
+        sites, resistance = wiring.two_point_ohm(net, resistors, wiring.values_at(resistors, *condition))
+        place = {key: index for index, site in enumerate(sites) for key in site}
+        for key in (first, second):
+            if key not in place:
+                raise ValueError(f"no terminal {key} on net {net}")
+        return resistance[place[first], place[second]]
+
+    for number, (net, first, second) in enumerate(segments):
+        add(f"wiring on {net}", f"{first} to {second}",
+            np.array([two_point(net, first, second, condition) for condition in conditions]))
+        if number < len(SERIES_CELLS) and SERIES_CELLS[number] in capped:
+            cell = SERIES_CELLS[number]
+            for node in ("a", "b"):
+                resistor = table[f"Rhead_{cell}_Xr1_{node}"]
+                add(f"head of {cell}.Xr1", node, np.array([resistor.ohm(*condition) for condition in conditions]))
+    rows.append(["heads and wiring", "in all", *(f"{value:.2f}" for value in totals)])
+    return list_table(["Element", "Between", *(f"{rescap}, {temperature:g} C (ohm)"
+                                                for rescap, temperature in conditions)], rows)
+
+
+def capacitance_table(extracted):
+    """Capacitance of each chain node to AC ground and to the other chain nodes."""
+    capacitance = {}
+    for first, second, farad in parasitics.chain_capacitance(extracted, CHAIN_BITS):
+        for node in (first, second):
+            if node is not None:
+                capacitance.setdefault(node, [0.0, 0.0])[0 if second is None else 1] += farad
+    nodes = [f"n{number}" for number in range(len(SERIES_CELLS) + 1)]
+    nodes += sorted(node for node in capacitance if node not in nodes)
+    rows = [[node, f"{capacitance[node][0] * 1e15:.1f}", f"{capacitance[node][1] * 1e15:.1f}"]
+            for node in nodes if node in capacitance]
+    return list_table(["Node", "To AC ground (fF)", "To other chain nodes (fF)"], rows)
+
+
+def series_tables(table_path, extracted_path):
+    """Heads, reference path and chain node capacitance of the extraction, as three tables."""
+    table = {resistor.name: resistor for resistor in wiring.read_table(table_path)}
+    conditions = ((series.TYPICAL, 27.0), SS_HOT)
+    return head_table(table, conditions), path_table(table, conditions), capacitance_table(extracted_path)
 
 
 # ------------------------------------------------------------------------------
@@ -193,7 +231,8 @@ def main(argv=None):
     parser.add_argument("table", choices=["crossings", "mismatch-corners", "series"])
     parser.add_argument("document", help="design notes holding the markers")
     parser.add_argument("sources", nargs="+",
-                        help="crossings: runs folder then corners; mismatch: run folders; series: the series file")
+                        help="crossings: runs folder then corners; mismatch: run folders; "
+                             "series: the .rnet table, then the extracted netlist")
     arguments = parser.parse_args(argv)
 
     try:
@@ -206,9 +245,9 @@ def main(argv=None):
         elif arguments.table == "mismatch-corners":
             text = replace_between(text, "make mismatch-corners", mismatch_table(arguments.sources))
         else:
-            if len(arguments.sources) != 1:
-                raise ValueError("series needs the one series file")
-            for name, body in zip(("heads", "wiring", "trunks"), series_tables(arguments.sources[0])):
+            if len(arguments.sources) != 2:
+                raise ValueError("series needs the resistance table and the extracted netlist")
+            for name, body in zip(("heads", "path", "capacitance"), series_tables(*arguments.sources)):
                 text = replace_between(text, f"make series-notes {name}", body)
     except (OSError, ValueError) as error:
         print(f"notes: error: {error}", file=sys.stderr)

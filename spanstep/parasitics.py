@@ -17,10 +17,6 @@ AC_GROUNDS = {"vss", "vddh", "vbias", "vwell"} | set(GATE_LINES)
 
 # inner nodes of the series resistors that spanstep/series.py inserts
 INNER = "sr_"
-SERIES_NAME = re.compile(r"r(head|wire)_(.+)_([^_]+)", re.IGNORECASE)
-# a cell's element as X<bit>.<element>, or a charge dummy as Xdum<bit>.Xd.Xm
-SERIES_DEVICE = re.compile(r"X(\d)\.(Xra|Xrb|Xr1|Xr4|Xthru\.Xm|Xthru\.Xk|Xshunt\.Xm)|Xdum(\d)\.Xd\.Xm")
-SERIES_NODES = {"a", "b", "m", "k", "p", "x", "vag"}
 
 
 class Extraction(NamedTuple):
@@ -107,31 +103,6 @@ def origins(series, where):
             raise ValueError(f"{where}: series resistors join {len(outer)} extracted nets ({', '.join(sorted(members))})")
         origin.update({net: outer[0] for net in members})
     return origin
-
-
-def series_resistance(path):
-    """(kind, device, node, ohm) of every series resistor that spanstep/series.py inserted.
-
-    kind is head or wire. device is the schematic path ("X4.Xthru.Xm"), or
-    "chain" for a trunk of chain node n<k> and "vag" for segment k of the vag
-    line, whose node is then "n<k>" or "k".
-    """
-    found = []
-    for name, _, _, ohm in read(path).series:
-        match = SERIES_NAME.fullmatch(name)
-        if not match:
-            raise ValueError(f"{path}: {name} is no series resistor")
-        kind, device, node = match.group(1).lower(), match.group(2), match.group(3)
-        if kind == "wire" and device == "chain" and re.fullmatch(r"n\d", node):
-            pass
-        elif kind == "wire" and device == "vag" and re.fullmatch(r"\d", node):
-            pass
-        else:
-            device = device.replace("_", ".")
-            if not SERIES_DEVICE.fullmatch(device) or node not in SERIES_NODES:
-                raise ValueError(f"{path}: {name} names no device terminal")
-        found.append((kind, device, node, ohm))
-    return found
 
 
 def has_capacitors(path):

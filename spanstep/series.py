@@ -1,55 +1,177 @@
 # ==============================================================================
-# series.py   drawn series resistance inserted into the extracted core
+# series.py   heads and wiring of the RF path in the extracted core
 # ==============================================================================
+import argparse
+import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
-from typing import NamedTuple
 
-from spanstep import merge, parasitics
+from concurrent.futures import ProcessPoolExecutor
+from multiprocessing import get_context
+
+import klayout.db as db
+import numpy as np
+
+from spanstep import merge, parasitics, rnet
+from spanstep.drawing import Drawing
 from spanstep.model import CHAIN_BITS
+from spanstep.rnet import TNOM_C
 
-THRESHOLD = 0.1     # ohm, a wire at or below it is left out; every head goes in
-INNER     = parasitics.INNER
+RESCAP_FOLDER = "sky130A/libs.tech/combined/rescap"
+RESISTOR_MODELS = "sky130A/libs.tech/combined/continuous/models_resistors.spice"
+RESCAP_FILES = ("res_typical__cap_typical", "res_high__cap_high", "res_high__cap_low",
+                "res_low__cap_high", "res_low__cap_low")
+TYPICAL = RESCAP_FILES[0]
+# the temperature coefficients are fitted exactly through these, in C
+TEMPERATURES = (-40.0, 27.0, 85.0)
+INNER = parasitics.INNER
+PINS = ("rf_in", "rf_out")
+# the li over a head's cuts is its terminal, so it carries no resistance there
+TERMINAL_SHEET = 1e-6
+# couplings of a reduced net below this share of its largest are left out
+SMALLEST_COUPLING = 1e-6
+# plate ports stay this far inside the MIM, where met4 or met3 surely covers them
+PLATE_MARGIN_UM = 0.05
+WIRING_CONDUCTORS = ("sd", "li", "met1", "met2", "met3", "met4")
 
 
-class Branch(NamedTuple):
+@dataclass
+class Terminal:
+    key: str        # <device path>:<node>
+    net: str        # named node of the chain
+    ports: list     # (conductor, Polygon)
+
+
+@dataclass
+class Resistor:
+    name: str
     kind: str       # head or wire
-    device: str     # schematic path, or chain or vag
-    node: str
-    ohm: float
+    net: str
+    first: str
+    second: str
+    values: dict    # rescap: (ohm at 27 C, tc1, tc2)
+
+
+def node_name(key):
+    return INNER + re.sub(r"[^A-Za-z0-9]", "_", key)
 
 
 # ------------------------------------------------------------------------------
-# Series file written by layout/core.py
+# Device terminals of the drawing
 # ------------------------------------------------------------------------------
-def read_series(path):
-    """Branches of a series file by (kind, device, node)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"missing file {path}")
-    lines = path.read_text().splitlines()
-    branches = {}
-    for number, line in enumerate(lines, 1):
-        fields = line.split("#")[0].split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        where = f"{path}:{number}"
-        if len(fields) != 4 or fields[0] not in ("head", "wire"):
-            raise ValueError(f"{where}: garbled line '{line}'")
-        kind, device, node, text = fields
-        try:
-            ohm = float(text)
-        except ValueError:
-            raise ValueError(f"{where}: {text!r} is not a resistance") from None
-        if not ohm >= 0.0 or ohm == float("inf"):
-            raise ValueError(f"{where}: resistance {text}")
-        if (kind, device, node) in branches:
-            raise ValueError(f"{where}: {kind} {device} {node} given twice")
-        branches[kind, device, node] = Branch(kind, device, node, ohm)
-    if not branches:
-        raise ValueError(f"{path}: no branches")
-    return branches
+def mim_path(symbolic, names, chain_bits):
+    """Schematic path of a MIM from the named nodes of its plates."""
+    if symbolic == {"rf_in", "n0"}:
+        return "Xblk_in"
+    if symbolic == {f"n{len(chain_bits)}", "rf_out"}:
+        return "Xblk_out"
+    if symbolic == {"vag", None}:
+        return "Xvag"
+    for bit in chain_bits:
+        if symbolic == {f"m{bit}", f"p{bit}"}:
+            return f"X{bit}.Xcs"
+    raise ValueError(f"MIM on {sorted(map(str, symbolic))} is none of the core's")
+
+
+def feed_path(symbolic, chain_bits):
+    if symbolic == {"vbias", "n0"}:
+        return "Xfeed_c"
+    if symbolic == {"vbias", "vag"}:
+        return "Xfeed_v"
+    for bit in chain_bits:
+        if symbolic == {f"m{bit}", f"p{bit}"}:
+            return f"X{bit}.Xrf"
+    raise ValueError(f"high-poly resistor on {sorted(map(str, symbolic))} is none of the core's feeds")
+
+
+def drawing_terminals(drawing, chain_bits=CHAIN_BITS):
+    """Terminals of every RF net of the drawing, and the generic heads as (terminal, Head)."""
+    extraction = drawing.extraction()
+    names = parasitics.chain_nodes(extraction.resistors, extraction.mims, chain_bits)
+    inner, _ = parasitics.switch_nets(extraction, names, chain_bits)
+    resistors, switches = schematic_devices(names, chain_bits)
+    symbol = {net: name for name, net in names.items()}
+    symbol.update({net: net for net in ("vbias", "vss")})
+    dbu = drawing.dbu
+    shrink = round(PLATE_MARGIN_UM / dbu)
+    terminals, heads = {}, []
+
+    def add(key, net, port):
+        terminal = terminals.setdefault(key, Terminal(key, net, []))
+        if terminal.net != net:
+            raise ValueError(f"terminal {key} on two nets")
+        terminal.ports.append(port)
+
+    # poly resistors: generic heads and the high-poly feeds on the chain
+    for resistor in drawing.resistors:
+        nets = [head.net for head in resistor.heads]
+        if resistor.generic:
+            path, nodes = resistors.get(frozenset(nets), (None, None))
+            if path is None:
+                raise ValueError(f"generic resistor at {resistor.body.bbox()} is none of the chain's")
+            for head in resistor.heads:
+                key = f"{path}:{nodes[head.net]}"
+                add(key, symbol[head.net], ("li", db.Polygon(head.cuts.bbox())))
+                heads.append((key, head))
+        elif any(net in symbol and symbol[net] not in ("vbias", "vss") for net in nets):
+            path = feed_path({symbol.get(net) for net in nets}, chain_bits)
+            for head in resistor.heads:
+                if symbol.get(head.net) in (None, "vbias", "vss"):
+                    continue
+                name = symbol[head.net]
+                key = f"{path}:{cell_nodes(path, names, chain_bits).get(name, name)}"
+                add(key, symbol[head.net], ("li", db.Polygon(head.cuts.bbox())))
+
+    # switch fingers, a port strip beside each channel
+    for gate in drawing.gates:
+        if gate.net not in inner:
+            raise ValueError(f"gate at {gate.box} belongs to no switch")
+        path, nodes = switches[inner[gate.net]]
+        for net, strips in gate.sides.items():
+            if net not in nodes:
+                raise ValueError(f"{path} has a stripe on {net}")
+            for strip in strips:
+                add(f"{path}:{nodes[net]}", symbol[net], ("sd", strip))
+
+    # MIM plates, the top one through met4 over it
+    banks = sorted((mim for mim in drawing.mims if symbol.get(mim.bottom) == "vss"),
+                   key=lambda mim: mim.capm.bbox().center().x)
+    for mim in drawing.mims:
+        plates = {symbol.get(mim.top), symbol.get(mim.bottom)}
+        path = mim_path({name if name != "vss" else None for name in plates}, names, chain_bits)
+        if path == "Xvag":
+            path = f"Xvag{banks.index(mim) + 1}"
+        inside = db.Region(mim.capm).sized(-shrink)
+        for net, conductor in ((mim.top, "met4"), (mim.bottom, "met3")):
+            name = symbol.get(net)
+            if name in (None, "vss"):
+                continue
+            bit_nodes = cell_nodes(path, names, chain_bits)
+            add(f"{path}:{bit_nodes.get(name, name)}", name, (conductor, next(inside.each())))
+
+    # pins of the core
+    for pin in ("rf_in", "rf_out"):
+        if pin not in drawing.pins:
+            raise ValueError(f"no {pin} label on met3")
+        add(f"pin:{pin}", pin, ("met3", drawing.pins[pin]))
+
+    for key, terminal in terminals.items():
+        if terminal.net is None:
+            raise ValueError(f"terminal {key} is on no named node")
+    return names, terminals, heads
+
+
+def cell_nodes(path, names, chain_bits):
+    """Chain name to cell name of the nodes of the cell that holds path, empty outside a cell."""
+    match = re.match(r"X(\d)\.", path)
+    if not match:
+        return {}
+    bit = int(match.group(1))
+    position = chain_bits.index(bit)
+    return {f"n{position}": "a", f"n{position + 1}": "b", f"m{bit}": "m", f"k{bit}": "k",
+            f"p{bit}": "p", f"x{bit}": "x", "vag": "vag"}
 
 
 # ------------------------------------------------------------------------------
@@ -77,90 +199,246 @@ def schematic_devices(names, chain_bits):
     return resistors, switches
 
 
-def position_of(device, chain_bits):
-    match = re.match(r"X(?:dum)?(\d)\.", device)
-    return chain_bits.index(int(match.group(1)))
+# ------------------------------------------------------------------------------
+# Networks at the kit's values
+# ------------------------------------------------------------------------------
+def kit_files(pdk_root):
+    rescap = {name: Path(pdk_root) / RESCAP_FOLDER / f"{name}.spice" for name in RESCAP_FILES}
+    return rescap, Path(pdk_root) / RESISTOR_MODELS
+
+
+def conditions(pdk_root):
+    """Sheet and cut values of every r+c file at every fitted temperature."""
+    rescap, models = kit_files(pdk_root)
+    values = {}
+    for name, path in rescap.items():
+        parameters = rnet.kit_parameters(path, models)
+        for temperature in TEMPERATURES:
+            values[name, temperature] = rnet.kit_values(parameters, temperature)
+    return values
+
+
+def net_geometry(drawing, net):
+    """Conductors and cuts of one net of the drawing, the empty ones left out."""
+    shapes = {layer: drawing.shapes(net, layer) for layer in ("sd", "li", "met1", "met2", "met3", "met4",
+                                                              "licon", "mcon", "via", "via2", "via3")}
+    geometry = {layer: shapes[layer] for layer in WIRING_CONDUCTORS}
+    geometry["licon_sd"] = shapes["licon"] & shapes["sd"]
+    for cut in ("mcon", "via", "via2", "via3"):
+        geometry[cut] = shapes[cut]
+    return {name: region for name, region in geometry.items() if not region.is_empty()}
+
+
+def rescap_keys(pdk_root):
+    """rcp1 and rp1 of each r+c file, by which a bench knows the file that its corner includes."""
+    rescap, _ = kit_files(pdk_root)
+    keys = {}
+    for name, path in rescap.items():
+        parameters = rnet.kit_parameters(path)
+        keys[name] = (parameters["rcp1"], parameters["rp1"])
+    if len(set(keys.values())) != len(keys):
+        raise ValueError("two r+c files share rcp1 and rp1")
+    return keys
+
+
+def temperature_fit(values):
+    """(ohm at 27 C, tc1, tc2) through the values at TEMPERATURES."""
+    delta = np.array(TEMPERATURES) - TNOM_C
+    coefficients = np.polyfit(delta, np.array(values), 2)
+    ohm = np.polyval(coefficients, 0.0)
+    return float(ohm), float(coefficients[1] / ohm), float(coefficients[0] / ohm)
+
+
+def head_resistor(drawing, key, head, values):
+    """Rhead of one generic head: its poly from the body's edge to the li over its cuts."""
+    li = db.Polygon(head.cuts.bbox())
+    geometry = {"poly": head.poly, "li": db.Region(li), "licon_poly": head.cuts}
+    network = rnet.extract(geometry, {"edge": [("poly", head.edge)], "li": [("li", li)]}, drawing.dbu)
+    groups = [network.terminals["edge"], network.terminals["li"]]
+    fitted = {}
+    for rescap in RESCAP_FILES:
+        ohms = []
+        for temperature in TEMPERATURES:
+            reduced = rnet.reduce(network.conductance(*values[rescap, temperature]), groups)
+            ohms.append(1.0 / -reduced[0, 1])
+        fitted[rescap] = temperature_fit(ohms)
+    path, node = key.split(":")
+    return Resistor(f"Rhead_{path.replace('.', '_')}_{node}", "head", None, f"{key}@body", key, fitted)
+
+
+@dataclass
+class NetMesh:
+    """Reduced network of one net: its sites, each a list of terminal keys on one node."""
+
+    net: str
+    sites: list
+    couplings: dict     # (rescap, temperature): conductance between sites, siemens
+    centre: int         # the site that keeps the net's extracted name
+
+
+def net_mesh(drawing, names, net, members, values):
+    """Reduce one net of the drawing to its terminals at every condition."""
+    geometry = net_geometry(drawing, names[net])
+    network = rnet.extract(geometry, {terminal.key: terminal.ports for terminal in members}, drawing.dbu)
+
+    # terminals on one node form one site
+    sites, groups = [], []
+    for terminal in sorted(members, key=lambda item: item.key):
+        nodes = set(network.terminals[terminal.key])
+        shared = [index for index, group in enumerate(groups) if group & nodes]
+        if len(shared) > 1:
+            raise ValueError(f"net {net}: terminal {terminal.key} joins two sites")
+        if shared:
+            sites[shared[0]].append(terminal.key)
+            groups[shared[0]] |= nodes
+        else:
+            sites.append([terminal.key])
+            groups.append(nodes)
+    couplings = {}
+    if len(sites) > 1:
+        for condition, (sheets, cuts) in values.items():
+            reduced = rnet.reduce(network.conductance(sheets, cuts), [sorted(group) for group in groups])
+            couplings[condition] = -reduced
+
+    if net in PINS:
+        centre = next(index for index, site in enumerate(sites) if f"pin:{net}" in site)
+    elif len(sites) == 1:
+        centre = 0
+    else:
+        distance = rnet.effective_resistance(-couplings[TYPICAL, TNOM_C])
+        centre = int(np.argmin(distance.sum(axis=1)))
+    return NetMesh(net, sites, couplings, centre)
+
+
+def wire_resistors(mesh):
+    """Plain resistors of a reduced net, and a zero-ohm record for each terminal that shares a site."""
+    found = []
+    for site in mesh.sites:
+        for key in site[1:]:
+            found.append(Resistor(f"Rsame_{mesh.net}_{len(found)}", "same", mesh.net, site[0], key,
+                                  {rescap: (0.0, 0.0, 0.0) for rescap in RESCAP_FILES}))
+    if not mesh.couplings:
+        return found
+    typical = mesh.couplings[TYPICAL, TNOM_C]
+    count = len(mesh.sites)
+    largest = np.max(typical[~np.eye(count, dtype=bool)])
+    if not largest > 0.0:
+        raise ValueError(f"net {mesh.net}: its terminals are not coupled")
+    reach = np.max(np.where(np.eye(count, dtype=bool), 0.0, typical), axis=1) / largest
+    if reach.min() < SMALLEST_COUPLING:
+        raise ValueError(f"net {mesh.net}: terminal {mesh.sites[int(np.argmin(reach))][0]} reaches no other")
+    number = 0
+    for first in range(count):
+        for second in range(first + 1, count):
+            share = np.array([coupling[first, second] for coupling in mesh.couplings.values()]) / largest
+            if share.min() < -SMALLEST_COUPLING:
+                raise ValueError(f"net {mesh.net}: negative coupling between {mesh.sites[first][0]} "
+                                 f"and {mesh.sites[second][0]} ({share.min():.3g} of the largest)")
+            if share.max() < SMALLEST_COUPLING:
+                continue
+            if share.min() <= 0.0:
+                raise ValueError(f"net {mesh.net}: coupling of {mesh.sites[first][0]} and "
+                                 f"{mesh.sites[second][0]} vanishes at a condition")
+            fitted = {rescap: temperature_fit([1.0 / mesh.couplings[rescap, temperature][first, second]
+                                               for temperature in TEMPERATURES]) for rescap in RESCAP_FILES}
+            found.append(Resistor(f"Rwire_{mesh.net}_{number}", "wire", mesh.net, mesh.sites[first][0],
+                                  mesh.sites[second][0], fitted))
+            number += 1
+    return found
 
 
 # ------------------------------------------------------------------------------
-# Insertion
+# Extraction of every net, in parallel
 # ------------------------------------------------------------------------------
-def insert(extracted, series_path, chain_bits=CHAIN_BITS):
-    """Extracted netlist text with every head and every wire above THRESHOLD as a plain resistor.
+_STATE = {}
 
-    A device terminal moves to an inner node, joined to its net through its
-    head and wire. A tracking device's b joins its through switch's b behind
-    that switch's wire, which holds their shared source bus. A chain node with
-    a trunk is split: the cell before it (and the input DC block with the
-    chain feed at n0) keeps the extracted net and its capacitors, the cell
-    after it (and the output DC block at n5) moves to the new net. vag is
-    split the same way at every cell's shunt tap, with the first vag
-    capacitor and the vag feed on the extracted net.
-    """
-    branches = read_series(series_path)
+
+def _load(gds, pdk_root):
+    drawing = Drawing(gds)
+    names, terminals, heads = drawing_terminals(drawing)
+    _STATE.update(drawing=drawing, names=names, terminals=terminals, heads=heads, values=conditions(pdk_root))
+
+
+def _net_job(net):
+    members = [terminal for terminal in _STATE["terminals"].values() if terminal.net == net]
+    return net_mesh(_STATE["drawing"], _STATE["names"], net, members, _STATE["values"])
+
+
+def _head_job(index):
+    key, head = _STATE["heads"][index]
+    return head_resistor(_STATE["drawing"], key, head, _STATE["values"])
+
+
+def extract_core(gds, pdk_root, jobs=None):
+    """Heads and wire resistors of the drawn core, and the reduced mesh of every RF net."""
+    _load(gds, pdk_root)
+    nets = sorted({terminal.net for terminal in _STATE["terminals"].values()})
+    # the largest nets first, so that no worker is left with one at the end
+    size = {net: sum(len(terminal.ports) for terminal in _STATE["terminals"].values() if terminal.net == net)
+            for net in nets}
+    nets.sort(key=lambda net: -size[net])
+    jobs = jobs or os.cpu_count() or 1
+    if jobs > 1:
+        with ProcessPoolExecutor(jobs, mp_context=get_context("fork"), initializer=_load,
+                                 initargs=(gds, pdk_root)) as pool:
+            meshes = list(pool.map(_net_job, nets))
+            heads = list(pool.map(_head_job, range(len(_STATE["heads"]))))
+    else:
+        meshes = [_net_job(net) for net in nets]
+        heads = [_head_job(index) for index in range(len(_STATE["heads"]))]
+    meshes.sort(key=lambda mesh: mesh.net)
+    wires = [resistor for mesh in meshes for resistor in wire_resistors(mesh)]
+    for resistor in heads:
+        resistor.net = _STATE["terminals"][resistor.second].net
+    return heads, wires, meshes
+
+
+# ------------------------------------------------------------------------------
+# Netlist with the heads and wiring
+# ------------------------------------------------------------------------------
+def site_nodes(meshes, extracted_names):
+    """Netlist node of every terminal key: the net's extracted name at its centre site, an inner node elsewhere."""
+    nodes = {}
+    for mesh in meshes:
+        for index, site in enumerate(mesh.sites):
+            node = extracted_names[mesh.net] if index == mesh.centre else node_name(site[0])
+            for key in site:
+                nodes[key] = node
+    return nodes
+
+
+def insert(extracted, heads, wires, meshes, chain_bits=CHAIN_BITS):
+    """Extracted netlist text with each RF terminal on its own node, joined by the heads and wires at 27 C typical."""
     extraction = parasitics.read(extracted)
     if extraction.series:
         raise ValueError(f"{extracted} already holds series resistors")
     names = parasitics.chain_nodes(extraction.resistors, extraction.mims, chain_bits)
     inner, _ = parasitics.switch_nets(extraction, names, chain_bits)
     resistors, switches = schematic_devices(names, chain_bits)
+    symbol = {net: name for name, net in names.items()}
+    named = dict(names, rf_in="rf_in", rf_out="rf_out")
+    nodes = site_nodes(meshes, named)
+    head_of = {resistor.second: resistor for resistor in heads}
     used = set()
-    added = []
 
-    def branch(kind, device, node):
-        key = (kind, device, node)
-        if key not in branches:
-            raise ValueError(f"{series_path}: no {kind} for {device} at {node}")
+    def plate(net):
+        """Chain name of a net, the net itself for a pin or vbias, None for vss and the rest."""
+        if net in PINS or net == "vbias":
+            return net
+        return symbol.get(net)
+
+    def moved(path, node, with_head=False):
+        key = f"{path}:{node}"
+        if key not in nodes:
+            raise ValueError(f"{extracted}: the drawing has no terminal {key}")
         used.add(key)
-        return branches[key].ohm
+        if with_head:
+            if key not in head_of:
+                raise ValueError(f"{extracted}: no head for {key}")
+            return node_name(key) + "_h"
+        return nodes[key]
 
-    # chain trunks and vag segments
-    cells = len(chain_bits)
-    chain_side = {}
-    for number in range(cells + 1):
-        net = names[f"n{number}"]
-        ohm = branch("wire", "chain", f"n{number}")
-        chain_side[number] = net
-        if ohm > THRESHOLD:
-            chain_side[number] = f"{INNER}n{number}"
-            added.append(f"Rwire_chain_n{number} {net} {chain_side[number]} {ohm:.6g}")
-    stops = [names["vag"]] + [f"{INNER}vag_cell{position}" for position in range(cells)] + [f"{INNER}vag_end"]
-    for number in range(cells + 1):
-        ohm = branch("wire", "vag", str(number))
-        if ohm > THRESHOLD:
-            added.append(f"Rwire_vag_{number} {stops[number]} {stops[number + 1]} {ohm:.6g}")
-        else:
-            # a short segment joins the next stop to this one
-            stops[number + 1:] = [stops[number] if stop == stops[number + 1] else stop for stop in stops[number + 1:]]
-
-    def outer_net(net, node, position):
-        if node == "vag":
-            return stops[position + 1]
-        if net == names[f"n{position}"]:
-            return chain_side[position]
-        return net
-
-    def terminal(device, node, net, head):
-        position = position_of(device, chain_bits)
-        label = f"{device.replace('.', '_')}_{node}"
-        target = outer_net(net, node, position)
-        # a tracking device shares its through switch's source bus
-        if device.endswith(".Xthru.Xk") and node == "b":
-            through = device.replace(".Xk", ".Xm")
-            if branch("wire", through, "b") > THRESHOLD:
-                target = f"{INNER}{through.replace('.', '_')}_b_w"
-        ohm = branch("wire", device, node)
-        if ohm > THRESHOLD:
-            wired = f"{INNER}{label}_w"
-            added.append(f"Rwire_{label} {wired} {target} {ohm:.6g}")
-            target = wired
-        if head:
-            headed = f"{INNER}{label}_h"
-            added.append(f"Rhead_{label} {headed} {target} {branch('head', device, node):.6g}")
-            target = headed
-        return target
-
-    lines, vag_banks, found = [], 0, set()
+    lines, banks, found = [], 0, set()
     inside = False
     for line in merge.logical_lines(Path(extracted).read_text()):
         tokens = line.split("**")[0].split()
@@ -170,56 +448,143 @@ def insert(extracted, series_path, chain_bits=CHAIN_BITS):
         elif word == ".ends":
             if not inside:
                 raise ValueError(f"{extracted}: .ends outside a subcircuit")
-            lines += added
+            for resistor in heads:
+                ohm = resistor.values[TYPICAL][0]
+                lines.append(f"{resistor.name} {node_name(resistor.second)}_h {nodes[resistor.second]} {ohm:.6g}")
+            for resistor in wires:
+                if resistor.kind == "wire":
+                    lines.append(f"{resistor.name} {nodes[resistor.first]} {nodes[resistor.second]} "
+                                 f"{resistor.values[TYPICAL][0]:.6g}")
             inside = False
         elif inside and word.startswith("x") and "sky130_fd_pr__res_generic_po" in tokens:
-            device, nodes = resistors.get(frozenset(tokens[1:3]), (None, None))
-            if device is None or device in found or len(set(tokens[1:3])) != 2:
+            path, pins = resistors.get(frozenset(tokens[1:3]), (None, None))
+            if path is None or path in found or len(set(tokens[1:3])) != 2:
                 raise ValueError(f"{extracted}: generic resistor {tokens[0]} on {tokens[1]}, {tokens[2]} is none of the chain's")
-            found.add(device)
-            for place in (1, 2):
-                tokens[place] = terminal(device, nodes[tokens[place]], tokens[place], True)
+            found.add(path)
+            tokens[1:3] = [moved(path, pins[net], with_head=True) for net in tokens[1:3]]
             line = " ".join(tokens)
         elif inside and word.startswith("x") and any("nfet" in token for token in tokens[5:6]):
-            device, nodes = switches.get(inner.get(tokens[2]), (None, None))
-            ends = {tokens[1], tokens[3]}
-            if device is None or device in found or ends - set(nodes):
+            path, pins = switches.get(inner.get(tokens[2]), (None, None))
+            if path is None or path in found or {tokens[1], tokens[3]} - set(pins):
                 raise ValueError(f"{extracted}: transistor {tokens[0]} on {tokens[1]}, {tokens[3]} is no switch of the chain")
-            found.add(device)
-            moved = {net: terminal(device, nodes[net], net, False) for net in sorted(ends)}
-            tokens[1], tokens[3] = moved[tokens[1]], moved[tokens[3]]
+            found.add(path)
+            tokens[1], tokens[3] = moved(path, pins[tokens[1]]), moved(path, pins[tokens[3]])
             line = " ".join(tokens)
         elif inside and word.startswith("x") and "sky130_fd_pr__cap_mim_m3_1" in tokens:
-            if "rf_out" in tokens[1:3] and names[f"n{cells}"] in tokens[1:3]:
-                tokens[1:3] = [chain_side[cells] if net == names[f"n{cells}"] else net for net in tokens[1:3]]
-            elif names["vag"] in tokens[1:3] and any(net.lower() == "vss" for net in tokens[1:3]):
-                # the two vag capacitors are alike, the second stands at the far end
-                vag_banks += 1
-                if vag_banks == 2:
-                    tokens[1:3] = [stops[-1] if net == names["vag"] else net for net in tokens[1:3]]
+            path = mim_path({plate(net) for net in tokens[1:3]}, names, chain_bits)
+            if path == "Xvag":
+                # the two banks are alike from vag to vss, so either may take either end
+                banks += 1
+                path = f"Xvag{banks}"
+            cell = cell_nodes(path, names, chain_bits)
+            for place in (1, 2):
+                name = symbol.get(tokens[place], tokens[place])
+                if name in named:
+                    tokens[place] = moved(path, cell.get(name, name))
             line = " ".join(tokens)
+        elif inside and word.startswith("x") and any(token.startswith("sky130_fd_pr__res_") for token in tokens[3:5]):
+            plates = {plate(net) for net in tokens[1:3]}
+            if plates & set(names):
+                path = feed_path(plates, chain_bits)
+                cell = cell_nodes(path, names, chain_bits)
+                for place in (1, 2):
+                    name = plate(tokens[place])
+                    if name in names:
+                        tokens[place] = moved(path, cell.get(name, name))
+                line = " ".join(tokens)
         lines.append(line)
 
-    expected = {device for device, _ in resistors.values()} | {device for device, _ in switches.values()}
+    expected = {path for path, _ in resistors.values()} | {path for path, _ in switches.values()}
     missing = sorted(expected - found)
     if missing:
         raise ValueError(f"{extracted}: no device found for {', '.join(missing)}")
-    if vag_banks != 2:
-        raise ValueError(f"{extracted}: {vag_banks} vag capacitors, 2 expected")
-    unknown = sorted(" ".join(key) for key in set(branches) - used)
-    if unknown:
-        raise ValueError(f"{series_path}: no such device terminal in {extracted}: {', '.join(unknown)}")
-    title = f"* Generated by spanstep/series.py from {extracted} and {series_path}; do not edit"
-    return "\n".join([title] + lines) + "\n"
+    if banks != 2:
+        raise ValueError(f"{extracted}: {banks} vag capacitors, 2 expected")
+    unused = sorted(set(nodes) - used - {f"pin:{pin}" for pin in PINS})
+    if unused:
+        raise ValueError(f"{extracted}: no device for the drawing's terminal {', '.join(unused)}")
+    return lines
 
 
-def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: python -m spanstep.series EXTRACTED SERIES OUTPUT")
-    extracted, series_path, output = sys.argv[1:]
-    text = insert(extracted, series_path)
-    Path(output).write_text(text)
+# ------------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------------
+def write_table(path, heads, wires, source):
+    lines = [f"* {Path(path).name}   generated by spanstep/series.py from {source}; do not edit",
+             "* name kind net first second rescap ohm tc1 tc2"]
+    for resistor in heads + wires:
+        for rescap in RESCAP_FILES:
+            ohm, tc1, tc2 = resistor.values[rescap]
+            lines.append(f"{resistor.name} {resistor.kind} {resistor.net} {resistor.first} {resistor.second} "
+                         f"{rescap} {ohm:.6g} {tc1:.6g} {tc2:.6g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_corners(path, heads, wires, source, keys):
+    """Control include that sets every head and wire to the r+c file and temperature of the run."""
+    resistors = [resistor for resistor in heads + wires if resistor.kind != "same"]
+    lines = [f"* {Path(path).name}   generated by spanstep/series.py from {source}; do not edit",
+             "* The bench sets spanstep_core to the core's instance path before this file.",
+             "vrnet_rcp1 rnet_rcp1 0 {rcp1}",
+             "vrnet_rp1 rnet_rp1 0 {rp1}",
+             ".control", "let rnet_rcp1 = @vrnet_rcp1[dc]", "let rnet_rp1 = @vrnet_rp1[dc]",
+             "let rnet_dt = $temp - 27", "let rnet_file = 0"]
+    # ngspice's if compares numbers only, so each file is known by its place
+    for number, rescap in enumerate(RESCAP_FILES, 1):
+        rcp1, rp1 = keys[rescap]
+        lines.append(f"if abs(rnet_rcp1 - {rcp1}) < 0.005 & abs(rnet_rp1 - {rp1}) < 0.005")
+        lines.append(f"  let rnet_file = {number}")
+        lines.append(f"  set rnet_rescap = {rescap}")
+        lines.append("end")
+    lines.append("if rnet_file = 0")
+    lines.append('  echo "rnet error: rcp1 and rp1 match none of the kit\'s r+c files"')
+    lines.append("  quit 1")
+    lines.append("end")
+    for number, rescap in enumerate(RESCAP_FILES, 1):
+        lines.append(f"if rnet_file = {number}")
+        for resistor in resistors:
+            ohm, tc1, tc2 = resistor.values[rescap]
+            lines.append(f"  let rnet_ohm = {ohm:.6g}*(1+{tc1:.6g}*rnet_dt+{tc2:.6g}*rnet_dt*rnet_dt)")
+            lines.append(f"  alter r.{{$spanstep_core}}.{resistor.name.lower()} = $&rnet_ohm")
+        lines.append("end")
+    lines.append("echo rnet: heads and wiring at $rnet_rescap, $temp C")
+    for resistor in (item for item in heads):
+        lines.append(f"print @r.{{$spanstep_core}}.{resistor.name.lower()}[resistance]")
+    lines += [".endc"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m spanstep.series",
+        description="Extract the RF path's series resistance from the drawn core and insert it into the "
+                    "extracted netlist as plain resistors.")
+    parser.add_argument("gds")
+    parser.add_argument("extracted", help="Magic's merged extraction of the same core")
+    parser.add_argument("output", help="netlist with heads and wiring; the .rnet table and .corners.sp "
+                                       "include are written beside it")
+    parser.add_argument("--jobs", type=int, default=None)
+    arguments = parser.parse_args(argv)
+    pdk_root = os.environ.get("PDK_ROOT")
+    try:
+        if not pdk_root:
+            raise ValueError("PDK_ROOT not set")
+        heads, wires, meshes = extract_core(arguments.gds, pdk_root, arguments.jobs)
+        lines = insert(arguments.extracted, heads, wires, meshes)
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"series: error: {error}", file=sys.stderr)
+        return 1
+    output = Path(arguments.output)
+    source = f"{Path(arguments.gds).name} and {Path(arguments.extracted).name}"
+    output.write_text("\n".join([f"* {output.name}   generated by spanstep/series.py from {source}; do not edit"]
+                                + lines) + "\n")
+    write_table(output.with_suffix(".rnet"), heads, wires, source)
+    write_corners(output.with_suffix(".corners.sp"), heads, wires, source, rescap_keys(pdk_root))
+    total = sum(resistor.values[TYPICAL][0] for resistor in heads)
+    print(f"series: {len(heads)} heads ({total:.1f} ohm in all at typical, 27 C), "
+          f"{sum(resistor.kind == 'wire' for resistor in wires)} wires over {len(meshes)} nets")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

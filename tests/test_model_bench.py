@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from spanstep import model, model_bench, model_tables
+from spanstep import model, model_bench, model_tables, wiring
+from test_wiring import write_chain_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -86,26 +87,39 @@ def test_passive_values_from_the_series_admittance(tmp_path):
         model_bench.passive_values(path, devices)
 
 
+CONDITION = ("corner = ss_hot\nlbond = 2e-09\nnetlist = cells.spice\ntable = core.rnet\nrescap = res_high__cap_high\n"
+             "temperature = 85\n")
+
+
 def test_condition_file_reads_back(tmp_path):
-    corner, lbond, cells, scale = model_bench.read_condition(CASES / "condition.txt")
-    assert (corner, lbond, cells, scale) == ("ss_hot", pytest.approx(2e-9), Path("cells.spice"), pytest.approx(1.47))
-    model_bench.write_condition(tmp_path, "ff_cold", 0.5e-9, CASES / "cells.spice", 0.42)
-    back = model_bench.read_condition(tmp_path / "condition.txt")
-    assert (back[0], back[1], back[3]) == ("ff_cold", pytest.approx(0.5e-9), pytest.approx(0.42))
-
-
-@pytest.mark.parametrize("text, message", [
-    ("corner = tt\nlbond = 1n\nnetlist = a.spice\nhead_scale = 1\nlbond = 2n\n", "garbled"),
-    ("corner = tt\nlbond = one\nnetlist = a.spice\nhead_scale = 1\n", "not a number"),
-    ("corner = tt\nlbond = 1\nnetlist = a.spice\nhead_scale = 1\n", "out of range"),
-    ("corner = tt\nnetlist = a.spice\nhead_scale = 1\n", "no lbond"),
-    ("corner = tt\nlbond = 1n\nnetlist = a.spice\n", "no head_scale"),
-    ("corner = tt\nlbond = 1n\nnetlist = a.spice\nhead_scale = 300\n", "out of range"),
-    ("corner tt\nlbond = 1n\nnetlist = a.spice\nhead_scale = 1\n", "garbled"),
-])
-def test_garbled_condition_fails(tmp_path, text, message):
     path = tmp_path / "condition.txt"
-    path.write_text(text)
+    path.write_text(CONDITION)
+    condition = model_bench.read_condition(path)
+    assert condition == ("ss_hot", pytest.approx(2e-9), Path("cells.spice"), Path("core.rnet"), "res_high__cap_high",
+                         85.0)
+    model_bench.write_condition(tmp_path, "ff_cold", 0.5e-9, CASES / "cells.spice", tmp_path / "core.rnet",
+                                "res_low__cap_low", -40.0)
+    back = model_bench.read_condition(tmp_path / "condition.txt")
+    assert back == ("ff_cold", pytest.approx(0.5e-9), (CASES / "cells.spice").resolve(), tmp_path / "core.rnet",
+                    "res_low__cap_low", -40.0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("temperature = 85\n", "temperature = 85\nlbond = 2n\n", "garbled"),
+    ("lbond = 2e-09", "lbond = one", "not a number"),
+    ("lbond = 2e-09", "lbond = 1", "out of range"),
+    ("lbond = 2e-09\n", "", "no lbond"),
+    ("rescap = res_high__cap_high\n", "", "no rescap"),
+    ("table = core.rnet\n", "", "no table"),
+    ("rescap = res_high__cap_high", "rescap = res_mid__cap_mid", "none of the kit's"),
+    ("temperature = 85\n", "", "no temperature"),
+    ("temperature = 85", "temperature = 850", "out of range"),
+    ("corner = ss_hot", "corner ss_hot", "garbled"),
+    ("temperature = 85", "head_scale = 1.47", "garbled"),
+])
+def test_garbled_condition_fails(tmp_path, old, new, message):
+    path = tmp_path / "condition.txt"
+    path.write_text(CONDITION.replace(old, new))
     with pytest.raises(ValueError, match=message):
         model_bench.read_condition(path)
 
@@ -121,53 +135,68 @@ def header(tmp_path, rescap):
     return path
 
 
-def test_head_scale_follows_the_corner_and_temperature(tmp_path):
-    # 243.28 / 145.28 at 30 C, and 1 - 1.249e-3 * 70 - 6.647e-6 * 70^2 at -40 C
-    assert model_bench.head_scale(header(tmp_path, "res_high__cap_low"), 30.0) == pytest.approx(1.674559, abs=1e-6)
-    assert model_bench.head_scale(header(tmp_path, "res_high__cap_low"), -40.0) == pytest.approx(
-        1.674559 * 0.880000, abs=1e-5)
-    assert model_bench.head_scale(header(tmp_path, "res_typical__cap_typical"), 85.0) == pytest.approx(
-        1.0 + 1.249e-3 * 55 - 6.647e-6 * 55**2, abs=1e-9)
-
-
-def test_head_scale_needs_its_files(tmp_path):
+def test_rescap_file_comes_from_the_header(tmp_path):
+    assert model_bench.header_rescap(header(tmp_path, "res_high__cap_low")) == "res_high__cap_low"
+    assert model_bench.header_rescap(header(tmp_path, "res_typical__cap_typical")) == "res_typical__cap_typical"
+    with pytest.raises(ValueError, match="none of res_typical__cap_typical"):
+        model_bench.header_rescap(header(tmp_path, "res_mid__cap_mid"))
     with pytest.raises(ValueError, match="missing file"):
-        model_bench.head_scale(tmp_path / "absent.spice", 27.0)
+        model_bench.header_rescap(tmp_path / "absent.spice")
     bare = tmp_path / "bare.spice"
     bare.write_text(".include /kit/models_fet.spice\n")
     with pytest.raises(ValueError, match="0 r\\+c files"):
-        model_bench.head_scale(bare, 27.0)
-    garbled = tmp_path / "rescap" / "res_typical__cap_typical.spice"
-    garbled.parent.mkdir()
-    garbled.write_text(".param\n+ rcp1=145.28\n+ rcp1=150\n")
-    path = tmp_path / "twice.spice"
-    path.write_text(f".include {CASES / 'rescap' / 'models_resistors.spice'}\n.include {garbled}\n")
-    with pytest.raises(ValueError, match="rcp1 is set 2 times"):
-        model_bench.head_scale(path, 27.0)
+        model_bench.header_rescap(bare)
 
 
-def test_drawn_wiring_goes_to_its_elements():
-    entries = [("head", "X4.Xr4", "m", 2.0), ("head", "X4.Xr4", "x", 2.5), ("wire", "X4.Xr4", "x", 0.5),
-               ("wire", "X4.Xthru.Xm", "a", 0.7), ("wire", "X4.Xthru.Xk", "b", 0.2), ("wire", "X1.Xshunt.Xm", "vag", 0.3),
-               ("wire", "Xdum2.Xd.Xm", "vag", 0.4), ("wire", "chain", "n3", 0.25), ("wire", "vag", "5", 1.5)]
-    added, wiring = model_bench.drawn_wiring(entries, scale=2.0)
-    # heads scale, wiring stays
-    assert added == {"X4.Xr4": pytest.approx(9.5)}
-    assert wiring.port("t4", "a") == pytest.approx(0.7) and wiring.port("k4", "b") == pytest.approx(0.2)
-    assert wiring.port("s1", "vag") == pytest.approx(0.3) and wiring.port("d2", "vag") == pytest.approx(0.4)
-    assert wiring.trunk("n3") == pytest.approx(0.25) and wiring.segment(5) == pytest.approx(1.5)
-    assert wiring.port("t4", "b") == 0.0
+def netlist_of(table, path):
+    """A netlist that holds the table's heads and wires at typical and 27 C."""
+    lines = [f"{resistor.name} a b {resistor.ohm('res_typical__cap_typical', 27.0):.6g}"
+             for resistor in wiring.read_table(table) if resistor.kind != "same"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
-@pytest.mark.parametrize("entry, message", [
-    (("wire", "X7.Xrc", "a", 1.0), "no place"),
-    (("head", "X4.Xthru.Xm", "a", 1.0), "no generic resistor"),
-    (("lump", "X4.Xra", "a", 1.0), "unknown kind"),
-    (("wire", "vag", "left", 1.0), "not a number"),
-])
-def test_drawn_wiring_refuses_what_it_cannot_place(entry, message):
-    with pytest.raises(ValueError, match=message):
-        model_bench.drawn_wiring([entry])
+def test_heads_and_wiring_come_from_the_table_of_the_netlist(tmp_path):
+    table = tmp_path / "core.rnet"
+    cells = tmp_path / "cells.spice"
+    with pytest.raises(ValueError, match="missing file .*core.rnet"):
+        model_bench.drawn_wiring(table, cells, "res_typical__cap_typical", 27.0)
+    write_chain_table(table, head_ohm=2.0)
+    netlist_of(table, cells)
+    typical = model_bench.drawn_wiring(table, cells, "res_typical__cap_typical", 27.0)
+    hot = model_bench.drawn_wiring(table, cells, "res_high__cap_low", 85.0)
+    # two heads of 2 ohm on each arm, 1.6 times as much at res_high__cap_low, and 85 C
+    assert typical.heads["X3.Xra"] == pytest.approx(4.0, rel=1e-9)
+    assert typical.added["X3.Xra"] == pytest.approx(4.0 + typical.wires["X3.Xra"], rel=1e-9)
+    assert hot.heads["X3.Xra"] == pytest.approx(4.0 * 1.6 * (1.0 + 1.1e-3 * 58 + 2.0e-6 * 58**2), rel=1e-9)
+    assert typical.wiring != hot.wiring
+
+
+def test_table_of_another_extraction_fails(tmp_path):
+    table = tmp_path / "core.rnet"
+    write_chain_table(table, head_ohm=2.0)
+    cells = netlist_of(table, tmp_path / "cells.spice")
+    text = cells.read_text().splitlines()
+    cells.write_text("\n".join(text[1:]) + "\n")
+    with pytest.raises(ValueError, match="in the table alone"):
+        model_bench.drawn_wiring(table, cells, "res_typical__cap_typical", 27.0)
+    name = text[0].split()[0]
+    cells.write_text("\n".join([f"{name} a b 2.5", *text[1:]]) + "\n")
+    with pytest.raises(ValueError, match="reads 2.5 ohm in cells.spice and 2 in the table"):
+        model_bench.drawn_wiring(table, cells, "res_typical__cap_typical", 27.0)
+
+
+def test_bench_reads_the_table_before_it_simulates(tmp_path, monkeypatch, capsys):
+    cells = tmp_path / "spanstep_core.spice"
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header(tmp_path, "res_low__cap_high")),
+                   "SIGNOFF_NETLIST": str(cells), "SIGNOFF_CORNER": "ss_hot", "SIGNOFF_LBOND": "1e-9",
+                   "SIGNOFF_TEMP": "85"}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    assert model_bench.main(["--table", str(tmp_path / "spanstep_core.rnet")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "spanstep_core.rnet" in captured.err
+    assert not list(tmp_path.glob("*.sp"))
 
 
 def test_simulator_error_fails_the_run(tmp_path):
@@ -186,9 +215,9 @@ def test_schematic_core_is_refused():
 
 
 def test_bench_without_its_environment_fails(monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_LBOND"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_LBOND", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
-    assert model_bench.main([]) == 1
+    assert model_bench.main(["--table", "core.rnet"]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "SIGNOFF_DIR" in captured.err
 

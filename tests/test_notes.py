@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from spanstep import notes
+from spanstep import notes, series, wiring
 
 CASES = Path(__file__).resolve().parent / "cases" / "notes"
 FIGURES = (
@@ -170,7 +170,12 @@ def test_mismatch_command_writes_each_corner(tmp_path):
 # ------------------------------------------------------------------------------
 # Series resistance tables
 # ------------------------------------------------------------------------------
-SERIES_CASE = Path(__file__).resolve().parent / "cases" / "series" / "chain.series"
+RNET_CASE = Path(__file__).resolve().parent / "cases" / "notes" / "core.rnet"
+CONDITIONS = ((series.TYPICAL, 27.0), ("res_high__cap_high", 85.0))
+
+
+def table():
+    return {resistor.name: resistor for resistor in wiring.read_table(RNET_CASE)}
 
 
 def table_rows(text):
@@ -184,27 +189,40 @@ def table_rows(text):
     return rows
 
 
-def test_series_tables_take_each_cell_in_chain_order():
-    heads, wiring, trunks = (table_rows(table) for table in notes.series_tables(SERIES_CASE))
-    assert heads[0] == ["Element, node", "X0", "X2", "X4", "X3", "X1"]
-    assert heads[1] == ["Xra, a", "none", "none", "2.50", "none", "7.00"]
-    # R1's far head is on k in a tracked cell and on b in a capped one
-    assert heads[6][1:] == ["none", "none", "3.00", "none", "2.60"]
-    wires = {row[0]: row[1:] for row in wiring}
-    # at or below 0.1 ohm in parentheses, as left out of the netlist
-    assert wires["Xthru.Xk, b"] == ["none", "none", "(0.10)", "none", "none"]
-    assert wires["Xdum.Xd.Xm, vag"][2] == "5.00" and wires["Xdum.Xd.Xm, vag"][4] == "5.80"
-    # through switch of the tracked cell, bridge with its heads in the capped one
-    assert wires["reference path"][2] == "4.90"
-    assert wires["reference path"][4] == f"{0.05 + 2.6 + 3.8 + 2.4:.2f}"
-    assert trunks[3] == ["chain n2", "(0.05)", "vag 2", "1.10"]
-    assert trunks[4] == ["chain n3", "none", "vag 3", "none"]
+def test_head_table_takes_each_cell_in_chain_order():
+    rows = table_rows(notes.head_table(table(), CONDITIONS))
+    assert rows[0] == ["Head", "X0", "X2", "X4", "X3", "X1"]
+    bridge = {row[0]: row[1:] for row in rows}
+    heat = 1.0 + 0.001 * 58.0
+    assert bridge["Xr1, a"] == ["2.00 / " + f"{3.0 * heat:.2f}", "none / none", "none / none", "none / none",
+                                "4.00 / " + f"{6.0 * heat:.2f}"]
+    # a tracked cell's far head is on k
+    assert bridge["Xr1, b or k"][1] == f"1.50 / {2.0 * heat:.2f}"
 
 
-def test_series_tables_need_their_file(tmp_path):
+def test_path_table_sums_the_reference_path():
+    rows = {tuple(row[:2]): row[2:] for row in table_rows(notes.path_table(table(), CONDITIONS))}
+    heat = 1.0 + 0.001 * 58.0
+    # n0: 1 + 2 ohm in series, the feed's branch left aside
+    assert rows["wiring on n0", "Xblk_in:n0 to X0.Xr1:a"] == ["3.00", f"{6.0 * heat:.2f}"]
+    # n1: two 4 ohm paths in parallel
+    assert rows["wiring on n1", "X0.Xr1:b to X2.Xthru.Xm:a"][0] == f"{1.0 / (1 / 4.0 + 1 / 4.01):.2f}"
+    # n5: the block shares the bridge head's node
+    assert rows["wiring on n5", "X1.Xr1:b to Xblk_out:n5"] == ["0.00", "0.00"]
+    assert rows["head of X1.Xr1", "b"] == ["4.00", f"{6.0 * heat:.2f}"]
+    typical = 3.0 + 2.0 * 2.0 + 3.0 * 1.0 + 2.0 * 4.0 + float(rows["wiring on n1", "X0.Xr1:b to X2.Xthru.Xm:a"][0])
+    assert float(rows["heads and wiring", "in all"][0]) == pytest.approx(typical, abs=0.02)
+
+
+def test_series_tables_need_their_table(tmp_path):
     with pytest.raises(ValueError, match="missing file"):
-        notes.series_tables(tmp_path / "absent.series")
-    garbled = tmp_path / "garbled.series"
-    garbled.write_text("head X4.Xra a two\n")
-    with pytest.raises(ValueError, match="not a resistance"):
-        notes.series_tables(garbled)
+        wiring.read_table(tmp_path / "absent.rnet")
+    garbled = tmp_path / "garbled.rnet"
+    garbled.write_text("\n".join(RNET_CASE.read_text().splitlines()[:2])
+                       + "\nRhead_X0_Xr1_a head n0 X0.Xr1:a@body X0.Xr1:a res_typical__cap_typical two 0 0\n")
+    with pytest.raises(ValueError, match="garbled line"):
+        wiring.read_table(garbled)
+    incomplete = tmp_path / "incomplete.rnet"
+    incomplete.write_text("\n".join(RNET_CASE.read_text().splitlines()[:4]) + "\n")
+    with pytest.raises(ValueError, match="has no line at"):
+        wiring.read_table(incomplete)

@@ -1,290 +1,297 @@
 # ==============================================================================
-# test_series.py   drawn series resistance in the extracted core
+# test_series.py   heads and wiring in the extracted core
 # ==============================================================================
 import os
 import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from spanstep import parasitics, series
+from spanstep import parasitics, rnet, series
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "series"
 CHAIN = CASES / "chain.spice"
-BRANCHES = CASES / "chain.series"
 BITS = (4, 1)
-GDS = ROOT / "build" / "layout" / "spanstep_core.gds"
-NETLIST = ROOT / "build" / "layout" / "spanstep_core.spice"
-KIT = "sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice"
+LAYOUT = ROOT / "build" / "layout"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+TEMPERATURE = {"res_typical__cap_typical": (27.0, 0.0), "res_high__cap_high": (1.5, 0.002)}
 
 
-def inserted(tmp_path, branches=BRANCHES, chain=CHAIN):
+# ------------------------------------------------------------------------------
+# A mesh for every terminal of the two-cell chain
+# ------------------------------------------------------------------------------
+def values(ohm, tc1=0.0):
+    return {rescap: (ohm * (1.0 + 0.1 * number), tc1, 0.0) for number, rescap in enumerate(series.RESCAP_FILES)}
+
+
+def chain_terminals():
+    """Terminal keys of the chain case by chain net, in the form the drawing gives them."""
+    extraction = parasitics.read(CHAIN)
+    names = parasitics.chain_nodes(extraction.resistors, extraction.mims, BITS)
+    resistors, switches = series.schematic_devices(names, BITS)
+    symbol = {net: name for name, net in names.items()}
+    nets = {}
+    for path, nodes in list(resistors.values()) + list(switches.values()):
+        for net, node in nodes.items():
+            nets.setdefault(symbol[net], set()).add(f"{path}:{node}")
+    for key, net in (("Xblk_in:rf_in", "rf_in"), ("pin:rf_in", "rf_in"), ("Xblk_in:n0", "n0"),
+                     ("Xblk_out:n2", "n2"), ("Xblk_out:rf_out", "rf_out"), ("pin:rf_out", "rf_out"),
+                     ("Xvag1:vag", "vag"), ("Xvag2:vag", "vag"), ("Xfeed_c:n0", "n0"), ("Xfeed_v:vag", "vag"),
+                     ("X1.Xcs:m", "m1"), ("X1.Xcs:p", "p1"), ("X1.Xrf:m", "m1"), ("X1.Xrf:p", "p1")):
+        nets.setdefault(net, set()).add(key)
+    return names, {net: sorted(keys) for net, keys in nets.items()}
+
+
+def chain_meshes(skip=None):
+    """Each net a line of its terminals at 1 ohm a step, the pins on one site with their blocks."""
+    names, nets = chain_terminals()
+    meshes, heads = [], []
+    for net, keys in sorted(nets.items()):
+        if net in series.PINS:
+            sites = [[f"pin:{net}"] + [key for key in keys if not key.startswith("pin:")]]
+        else:
+            sites = [[key] for key in keys if key != skip]
+        count = len(sites)
+        coupling = np.zeros((count, count))
+        for index in range(count - 1):
+            coupling[index, index + 1] = coupling[index + 1, index] = 1.0
+        couplings = {(rescap, temperature): coupling for rescap in series.RESCAP_FILES
+                     for temperature in series.TEMPERATURES} if count > 1 else {}
+        meshes.append(series.NetMesh(net, sites, couplings, 0))
+        for key in keys:
+            if re.fullmatch(r"X\d\.Xr(a|b|1|4):\w+", key):
+                path, node = key.split(":")
+                heads.append(series.Resistor(f"Rhead_{path.replace('.', '_')}_{node}", "head", net,
+                                             f"{key}@body", key, values(5.0)))
+    wires = [resistor for mesh in meshes for resistor in series.wire_resistors(mesh)]
+    return names, heads, wires, meshes
+
+
+def inserted(tmp_path, skip=None):
+    _, heads, wires, meshes = chain_meshes(skip)
     output = tmp_path / "core.spice"
-    output.write_text(series.insert(chain, branches, BITS))
-    return output
+    output.write_text("\n".join(series.insert(CHAIN, heads, wires, meshes, BITS)) + "\n")
+    return output, heads, wires
 
 
-def resistors(path):
+def resistor_lines(path):
     found = {}
     for line in path.read_text().splitlines():
         fields = line.split()
-        if fields and fields[0].startswith("R"):
+        if fields and fields[0][0] == "R":
             found[fields[0]] = (fields[1], fields[2], float(fields[3]))
     return found
 
 
-def path_to(found, start, end):
-    """Summed resistance along the series resistors from start to end, which form a tree."""
-    reached = {start: 0.0}
-    waiting = [start]
-    while waiting:
-        here = waiting.pop()
-        for first, second, ohm in found.values():
-            for near, far in ((first, second), (second, first)):
-                if near == here and far not in reached:
-                    reached[far] = reached[here] + ohm
-                    waiting.append(far)
-    assert end in reached, f"no way from {start} to {end}"
-    return reached[end]
-
-
-def device_nodes(path, name):
+def device(path, name):
     for line in path.read_text().splitlines():
         fields = line.split()
         if fields and fields[0] == name:
-            return fields[1:5]
+            return fields
     raise AssertionError(f"no {name}")
 
 
-def edited(tmp_path, old, new):
-    text = BRANCHES.read_text()
-    assert old in text
-    path = tmp_path / "edited.series"
-    path.write_text(text.replace(old, new))
-    return path
-
-
 # ------------------------------------------------------------------------------
-# Insertion on a hand-written extraction
+# Netlist
 # ------------------------------------------------------------------------------
-def test_heads_and_wires_go_in_series_with_each_terminal(tmp_path):
-    output = inserted(tmp_path)
-    found = resistors(output)
-
-    # X2 is X4.Xra: head and wire to the split n0, then the trunk to the DC block's net
-    a, m = device_nodes(output, "X2")[:2]
-    assert path_to(found, a, "a_10#") == pytest.approx(2.5 + 0.3 + 0.6)
-    # a wire of 0.05 ohm stays out, its head goes in
-    assert path_to(found, m, "a_20#") == pytest.approx(2.5)
-    # a head of 0.05 ohm goes in
-    assert found["Rhead_X1_Xr1_a"][2] == pytest.approx(0.05)
-    # through switch X4: drain side before the split, source side on n1's own net
-    drain, _, source = device_nodes(output, "Xm1")[:3]
-    assert path_to(found, source, "a_10#") == pytest.approx(3.0 + 0.6)
-    assert path_to(found, drain, "a_50#") == pytest.approx(1.9)
-    # a wire of exactly 0.1 ohm stays out, and the tracking device's b lands
-    # behind the through switch's wire on their shared source bus
-    assert device_nodes(output, "Xm2")[0] == "sr_X4_Xthru_Xm_b_w"
-    assert path_to(found, device_nodes(output, "Xm2")[0], "a_50#") == pytest.approx(1.9)
-    assert "Rwire_X4_Xthru_Xk_b" not in found
-    assert len([name for name in found if name.startswith("Rhead")]) == 16
-    assert len(found) == 16 + 23 + 2 + 2
+def test_every_terminal_sits_behind_its_head_and_wiring(tmp_path):
+    output, heads, wires = inserted(tmp_path)
+    found = resistor_lines(output)
+    assert len([name for name in found if name.startswith("Rhead_")]) == len(heads) == 16
+    # X4.Xra (X2 in the case) from a_10# (n0) to a_20# (m4): both heads, each on its own inner node
+    fields = device(output, "X2")
+    assert fields[1:3] == ["sr_X4_Xra_a_h", "sr_X4_Xra_m_h"]
+    names, _, _, meshes = chain_meshes()
+    nodes = series.site_nodes(meshes, {**names, "rf_in": "rf_in", "rf_out": "rf_out"})
+    assert found["Rhead_X4_Xra_a"] == ("sr_X4_Xra_a_h", nodes["X4.Xra:a"], 5.0)
 
 
-def test_the_cell_after_a_split_moves_and_the_capacitors_stay(tmp_path):
-    output = inserted(tmp_path)
-    found = resistors(output)
-
-    # n1: X4 before it keeps a_50#, X1 after it reaches a_50# through the trunk
-    b = device_nodes(output, "X3")[1]
-    assert path_to(found, b, "a_50#") == pytest.approx(2.5 + 3.4)
-    a = device_nodes(output, "X4")[0]
-    assert path_to(found, a, "a_50#") == pytest.approx(7.0 + 0.2 + 0.75)
-    assert found["Rwire_chain_n1"][:2] == ("a_50#", "sr_n1")
-    assert "C1 a_50# vss 0.04p" in output.read_text()
-    # n2's trunk is too short to split, so the output DC block stays on a_90#
-    assert "Rwire_chain_n2" not in found
-    assert device_nodes(output, "X1")[0] == "a_90#"
-
-
-def test_vag_splits_at_the_shunt_taps(tmp_path):
-    output = inserted(tmp_path)
-    found = resistors(output)
-
-    # segment 1 is 0.1 ohm and stays out, so both cells share one tap
-    assert "Rwire_vag_1" not in found
-    shunt = device_nodes(output, "Xm5")[2]
-    assert path_to(found, shunt, "a_80#") == pytest.approx(5.3 + 0.9)
-    # the second vag capacitor stands at the far end
-    far = device_nodes(output, "X13")[0]
-    assert path_to(found, far, "a_80#") == pytest.approx(1.1 + 0.9)
-    assert device_nodes(output, "X12")[0] == "a_80#"
-    # a dummy's drain and source share one wire
-    drain, _, source = device_nodes(output, "Xm6")[:3]
-    assert drain == source
-    assert path_to(found, drain, "a_80#") == pytest.approx(5.0 + 0.9)
+def test_the_centre_site_keeps_the_extracted_net_and_its_capacitors(tmp_path):
+    output, _, _ = inserted(tmp_path)
+    names, _, _, meshes = chain_meshes()
+    nodes = series.site_nodes(meshes, {**names, "rf_in": "rf_in", "rf_out": "rf_out"})
+    for mesh in meshes:
+        for index, site in enumerate(mesh.sites):
+            expected = names.get(mesh.net, mesh.net) if index == 0 else f"sr_{re.sub(r'[^A-Za-z0-9]', '_', site[0])}"
+            assert nodes[site[0]] == expected
+    before = parasitics.read(CHAIN)
+    after = parasitics.read(output)
+    assert sorted(after.capacitors) == sorted(before.capacitors)
 
 
 def test_the_extraction_reads_as_before(tmp_path):
-    output = inserted(tmp_path)
-    assert parasitics.chain_capacitance(output, BITS) == parasitics.chain_capacitance(CHAIN, BITS)
-    assert parasitics.switch_wiring(output, BITS) == parasitics.switch_wiring(CHAIN, BITS)
+    output, _, wires = inserted(tmp_path)
     before, after = parasitics.read(CHAIN), parasitics.read(output)
-    assert after.transistors == before.transistors and after.resistors == before.resistors
-    assert not before.series and len(after.series) == 43
+    assert sorted(after.resistors) == sorted(before.resistors)
+    assert sorted(after.transistors) == sorted(before.transistors)
+    assert sorted(after.mims) == sorted(before.mims)
+    assert sorted(after.feeds) == sorted(before.feeds)
+    assert len(after.series) == 16 + sum(wire.kind == "wire" for wire in wires)
 
 
-def test_series_resistance_reads_the_inserted_branches(tmp_path):
-    found = parasitics.series_resistance(inserted(tmp_path))
-    assert ("head", "X4.Xr1", "k", 3.0) in found
-    assert ("wire", "X4.Xthru.Xm", "a", 3.0) in found
-    assert ("wire", "Xdum1.Xd.Xm", "vag", 5.8) in found
-    assert ("wire", "chain", "n1", 0.75) in found
-    assert ("wire", "vag", "2", 1.1) in found
-    assert len(found) == 43
+def test_wire_values_are_the_typical_ones_at_27_c(tmp_path):
+    output, _, wires = inserted(tmp_path)
+    found = resistor_lines(output)
+    line = next(wire for wire in wires if wire.kind == "wire")
+    assert found[line.name][2] == pytest.approx(1.0)
 
 
-# ------------------------------------------------------------------------------
-# Failures
-# ------------------------------------------------------------------------------
-def test_missing_series_file_fails(tmp_path):
-    with pytest.raises(ValueError, match="missing file"):
-        series.insert(CHAIN, tmp_path / "absent.series", BITS)
+def test_pins_on_their_block_plate_share_one_node(tmp_path):
+    output, _, wires = inserted(tmp_path)
+    same = [wire for wire in wires if wire.kind == "same"]
+    assert {(wire.first, wire.second) for wire in same} == {("pin:rf_in", "Xblk_in:rf_in"),
+                                                          ("pin:rf_out", "Xblk_out:rf_out")}
+    assert not any(name.startswith("Rsame") for name in resistor_lines(output))
+    assert device(output, "X0")[2] == "rf_in"
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("wire    chain               n1     0.75", "wire    chain               n1     short", "not a resistance"),
-    ("head    X4.Xr4              m      15.0", "head    X4.Xr4              m", "garbled"),
-    ("wire    vag                 2      1.1", "wire    vag                 2      -1.1", "resistance"),
-    ("head    X1.Xr4              x      15.5", "", "no head for X1.Xr4 at x"),
-    ("wire    X4.Xra              a      0.3", "wire    X4.Xra              a      0.3\nwire    X4.Xra  a  0.4",
-     "twice"),
-])
-def test_garbled_series_file_fails(tmp_path, old, new, message):
-    with pytest.raises(ValueError, match=message):
-        series.insert(CHAIN, edited(tmp_path, old, new), BITS)
-
-
-def test_device_missing_from_the_netlist_fails(tmp_path):
-    extra = edited(tmp_path, "wire    vag                 2      1.1",
-                   "wire    vag                 2      1.1\nwire    X3.Xra              a      0.3")
-    with pytest.raises(ValueError, match="no such device terminal.*X3.Xra"):
-        series.insert(CHAIN, extra, BITS)
-    wrong_node = edited(tmp_path, "wire    X4.Xr1              k      1.4",
-                        "wire    X4.Xr1              k      1.4\nwire    X4.Xr1              b      1.4")
-    with pytest.raises(ValueError, match="X4.Xr1 b"):
-        series.insert(CHAIN, wrong_node, BITS)
-
-
-def test_netlist_without_a_named_device_fails(tmp_path):
-    chain = tmp_path / "chain.spice"
-    chain.write_text(CHAIN.read_text().replace("X7 a_20# a_30#", "X7 a_20# a_31#"))
-    with pytest.raises(ValueError):
-        series.insert(chain, BRANCHES, BITS)
+def test_a_device_terminal_the_drawing_lacks_fails(tmp_path):
+    with pytest.raises(ValueError, match="no terminal X1.Xshunt.Xm:x"):
+        inserted(tmp_path, skip="X1.Xshunt.Xm:x")
 
 
 def test_inserting_twice_fails(tmp_path):
-    with pytest.raises(ValueError, match="already holds"):
-        series.insert(inserted(tmp_path), BRANCHES, BITS)
+    output, heads, wires = inserted(tmp_path)
+    _, _, _, meshes = chain_meshes()
+    with pytest.raises(ValueError, match="already holds series resistors"):
+        series.insert(output, heads, wires, meshes, BITS)
 
 
 # ------------------------------------------------------------------------------
-# Names of the inserted resistors
+# Reduced nets
 # ------------------------------------------------------------------------------
-def deck(tmp_path, lines):
-    path = tmp_path / "named.spice"
-    path.write_text(CHAIN.read_text().replace(".ends", "\n".join(lines) + "\n.ends"))
-    return path
+def mesh_of(coupling):
+    coupling = np.array(coupling, dtype=float)
+    conditions = {(rescap, temperature): coupling * (1.0 + 0.01 * temperature)
+                  for rescap in series.RESCAP_FILES for temperature in series.TEMPERATURES}
+    return series.NetMesh("n1", [["a:a"], ["b:b"], ["c:c"]], conditions, 0)
 
 
-def test_names_parse_to_device_and_node(tmp_path):
-    path = deck(tmp_path, ["Rhead_X4_Xr1_a a_10# sr_1 2.68", "Rwire_X4_Xthru_Xk_b sr_2 a_50# 1.9",
-                           "Rwire_Xdum4_Xd_Xm_vag sr_3 a_80# 5k", "Rwire_chain_n2 a_90# sr_4 1.1",
-                           "Rwire_vag_3 a_80# sr_5 1.7"])
-    assert parasitics.series_resistance(path) == [
-        ("head", "X4.Xr1", "a", 2.68), ("wire", "X4.Xthru.Xk", "b", 1.9), ("wire", "Xdum4.Xd.Xm", "vag", 5e3),
-        ("wire", "chain", "n2", 1.1), ("wire", "vag", "3", 1.7)]
+def test_wires_follow_each_coupling_at_every_condition():
+    wires = series.wire_resistors(mesh_of([[0, 2.0, 0.5], [2.0, 0, 0.0], [0.5, 0.0, 0]]))
+    assert [(wire.first, wire.second) for wire in wires] == [("a:a", "b:b"), ("a:a", "c:c")]
+    ohm, tc1, _ = wires[0].values[series.TYPICAL]
+    assert ohm == pytest.approx(1.0 / (2.0 * 1.27))
+    assert tc1 < 0.0
 
 
-@pytest.mark.parametrize("line", ["Rfeed a_10# sr_1 2", "Rhead_X4_Xrq_a a_10# sr_1 2",
-                                  "Rwire_X4_Xra_q a_10# sr_1 2", "Rwire_chain_m2 a_10# sr_1 2",
-                                  "Rwire_vag_n a_80# sr_1 2"])
-def test_unknown_names_fail(tmp_path, line):
-    with pytest.raises(ValueError, match="no series resistor|names no device"):
-        parasitics.series_resistance(deck(tmp_path, [line]))
+def test_negative_coupling_fails():
+    with pytest.raises(ValueError, match="negative coupling"):
+        series.wire_resistors(mesh_of([[0, 2.0, -0.5], [2.0, 0, 1.0], [-0.5, 1.0, 0]]))
 
 
-def test_a_resistor_between_two_extracted_nets_fails(tmp_path):
-    with pytest.raises(ValueError, match="join 2 extracted nets"):
-        parasitics.read(deck(tmp_path, ["Rwire_chain_n1 a_50# a_90# 1.0"]))
+def test_terminal_that_reaches_no_other_fails():
+    with pytest.raises(ValueError, match="c:c reaches no other"):
+        series.wire_resistors(mesh_of([[0, 2.0, 0.0], [2.0, 0, 0.0], [0.0, 0.0, 0]]))
+
+
+def test_temperature_fit_is_exact_through_its_points():
+    delta = np.array(series.TEMPERATURES) - 27.0
+    ohm, tc1, tc2 = series.temperature_fit(10.0 * (1.0 + 2e-3 * delta - 4e-6 * delta**2))
+    assert (ohm, tc1, tc2) == pytest.approx((10.0, 2e-3, -4e-6))
 
 
 # ------------------------------------------------------------------------------
-# Drawn heads against the netlist
+# Heads and wiring at the run's corner
 # ------------------------------------------------------------------------------
-# Each generic head of the GDS as "w l licons": body on 66/13 outside
-# rpm and urpm, heads where its poly runs beyond the body.
-HEADS = r"""
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-def region(layer, datatype):
-    return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype))).merged()
-poly, body, licon = region(66, 20), region(66, 13), region(66, 44)
-precision = region(86, 20) + region(79, 20)
-for piece in body.each():
-    if not db.Region(piece).interacting(precision).is_empty():
-        continue
-    box = piece.bbox()
-    strip = poly.interacting(db.Region(piece))
-    heads = (strip - body).interacting(db.Region(piece))
-    along_x = strip.bbox().width() > box.width()
-    width, length = (box.height(), box.width()) if along_x else (box.width(), box.height())
-    for head in heads.each():
-        one = db.Region(head)
-        print(width * layout.dbu, length * layout.dbu, licon.inside(one).count())
+DECK = """corner include
+.param rcp1 = {rcp1} rp1 = {rp1}
+.temp {temp}
+.subckt core a b
+Rhead_X0_Xra_a a mid 1
+Rwire_n0_0 mid b 1
+.ends
+Xcore a 0 core
+V1 a 0 1
+.control
+set spanstep_core = xcore
+.endc
+.include corners.sp
+.control
+op
+print @r.xcore.rhead_x0_xra_a[resistance] @r.xcore.rwire_n0_0[resistance]
+.endc
+.end
 """
 
 
-def kit_values():
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
-    text = (Path(os.environ["PDK_ROOT"]) / KIT).read_text()
-    return {name: float(value) for name, value in re.findall(r"(rcp1)\s*=\s*([-+0-9.eE]+)", text)}
+def corners_run(tmp_path, rcp1, rp1, temp):
+    head = series.Resistor("Rhead_X0_Xra_a", "head", "n0", "X0.Xra:a@body", "X0.Xra:a",
+                           {"res_typical__cap_typical": (10.0, 0.0, 0.0), "res_high__cap_high": (20.0, 1e-3, 0.0),
+                            "res_high__cap_low": (30.0, 0.0, 0.0), "res_low__cap_high": (40.0, 0.0, 0.0),
+                            "res_low__cap_low": (50.0, 0.0, 0.0)})
+    wire = series.Resistor("Rwire_n0_0", "wire", "n0", "X0.Xra:a", "X0.Xthru.Xm:a", values(2.0))
+    keys = {"res_typical__cap_typical": (145.28, 48.2), "res_high__cap_high": (213.88, 53.52),
+            "res_high__cap_low": (243.28, 55.8), "res_low__cap_high": (25.28, 42.2),
+            "res_low__cap_low": (61.28, 44.0)}
+    series.write_corners(tmp_path / "corners.sp", [head], [wire], "a test", keys)
+    (tmp_path / "deck.sp").write_text(DECK.format(rcp1=rcp1, rp1=rp1, temp=temp))
+    return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
 
 
-def test_every_drawn_head_matches_its_head_resistors():
-    for path in (GDS, NETLIST):
-        if not path.is_file():
-            pytest.fail(f"missing {path.relative_to(ROOT)}: run `make all`")
-    # the Python with klayout.db, as the Makefile takes it
-    python = os.environ.get("PYTHON_EXE") or "python3"
-    run = subprocess.run([python, "-c", HEADS, str(GDS)], capture_output=True, text=True,
-                         check=False)
-    assert run.returncode == 0, run.stderr
-    kit = kit_values()
-    drawn = {}
-    for line in run.stdout.splitlines():
-        width, length, licons = line.split()
-        ohm = kit["rcp1"] / int(licons)
-        drawn.setdefault((round(float(width), 3), round(float(length), 3)), []).append(ohm)
+def printed(text, name):
+    match = re.search(rf"@r\.xcore\.{name}\[resistance\] = (\S+)", text)
+    assert match, text
+    return float(match.group(1))
 
-    found = resistors(NETLIST)
-    listed = {}
-    for line in NETLIST.read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].startswith("X") and "sky130_fd_pr__res_generic_po" in fields:
-            size = {key: float(value) for key, value in (field.split("=") for field in fields[4:])}
-            for node in fields[1:3]:
-                heads = [ohm for name, (a, b, ohm) in found.items() if name.startswith("Rhead") and node in (a, b)]
-                assert len(heads) == 1, f"{fields[0]} at {node}: {len(heads)} heads"
-                listed.setdefault((round(size["w"], 3), round(size["l"], 3)), []).extend(heads)
 
-    assert sum(len(ohms) for ohms in drawn.values()) == 40
-    assert sorted(drawn) == sorted(listed)
-    for size, ohms in drawn.items():
-        assert sorted(listed[size]) == pytest.approx(sorted(ohms), rel=1e-3), size
+def test_heads_take_the_res_high_file_at_its_temperature(tmp_path):
+    result = corners_run(tmp_path, 213.88, 53.52, 85)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "heads and wiring at res_high__cap_high" in result.stdout
+    assert printed(result.stdout, "rhead_x0_xra_a") == pytest.approx(20.0 * (1.0 + 1e-3 * 58.0))
+    assert printed(result.stdout, "rwire_n0_0") == pytest.approx(2.2)
+
+
+def test_heads_take_the_typical_file(tmp_path):
+    result = corners_run(tmp_path, 145.28, 48.2, 27)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert printed(result.stdout, "rhead_x0_xra_a") == pytest.approx(10.0)
+
+
+def test_an_unknown_rescap_file_stops_the_run(tmp_path):
+    result = corners_run(tmp_path, 100.0, 48.2, 27)
+    assert result.returncode != 0
+    assert "match none of the kit's r+c files" in result.stdout + result.stderr
+
+
+def test_rescap_keys_of_the_kit_are_distinct():
+    keys = series.rescap_keys(PDK_ROOT)
+    assert keys["res_typical__cap_typical"] == (145.28, 48.2)
+    assert keys["res_high__cap_high"][0] == pytest.approx(213.88)
+    assert len(set(keys.values())) == 5
+
+
+# ------------------------------------------------------------------------------
+# The drawn core
+# ------------------------------------------------------------------------------
+def read_table(path):
+    if not path.is_file():
+        raise AssertionError(f"missing {path}; make extracted writes it")
+    table = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("*"):
+            continue
+        name, kind, net, first, second, rescap, ohm, tc1, tc2 = line.split()
+        table[name, rescap] = (kind, net, first, second, float(ohm), float(tc1), float(tc2))
+    return table
+
+
+def test_every_drawn_generic_head_is_in_the_table_and_the_netlist():
+    table = read_table(LAYOUT / "spanstep_core.rnet")
+    heads = {name: entry for (name, rescap), entry in table.items()
+             if entry[0] == "head" and rescap == series.TYPICAL}
+    assert len(heads) == 40
+    netlist = (LAYOUT / "spanstep_core.spice").read_text()
+    for name, entry in heads.items():
+        assert re.search(rf"^{name} \S+ \S+ {entry[4]:.6g}$", netlist, re.MULTILINE), name
+
+
+def test_heads_grow_with_the_res_high_file():
+    table = read_table(LAYOUT / "spanstep_core.rnet")
+    for (name, rescap), entry in table.items():
+        if entry[0] == "head" and rescap == "res_high__cap_low":
+            assert entry[4] > table[name, series.TYPICAL][4] * 1.3

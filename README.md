@@ -53,11 +53,10 @@ The macro's ports are listed below.
 ## 3. Results
 
 The table below gives the worst figure of each row of the specification from
-the whole run of `.ci/run` in a fresh clone on commit "Core redrawn with
-lower-resistance wiring and wider resistors, refitted over the crossings with
-corner and netlist heads: error rows met, loss and match at 0.5 nH pending"
-(`signoff run` of signoff/spanstep.toml, signoff/core.toml and
-signoff/crossings.toml). Three sets of conditions were run. The five locked corners (tt; ss
+the whole run of `.ci/run` in a fresh clone on commit "Series resistance of
+the RF path from KLayout's extractor, with the heads and wiring at each
+corner's r+c file" (`signoff run` of signoff/spanstep.toml, signoff/core.toml
+and signoff/crossings.toml). Three sets of conditions were run. The five locked corners (tt; ss
 at -40 and 85 C with 1.62 V, 3.0 V and passives high; ff at -40 and 85 C with
 1.98 V, 3.6 V and passives low) run every row, at both bond wires (0.5 and
 2 nH) where the row says so. Eight crossings of process and passives (slow
@@ -69,48 +68,50 @@ and at ss_cold and ff_cold with both bond wires (a project row). The
 transient benches run at the locked corners only.
 
 The RF core is simulated from its extracted layout in every bench: Magic's
-capacitance, each switch's fingers merged, and every res_generic_po head and
-every RF wire above 0.1 ohm as a plain resistor at its typical value (design
-notes section 8). The model carries the heads at each corner's contact
-resistance instead. The driver, clamp and bias blocks are simulated from
-their schematics with junction areas and estimated wire loads. The
-reference-state loss and the return loss at 0.5 nH miss their limits and
-stand in signoff/pending, so the macro is not signed off.
+capacitance, each switch's fingers merged, and the series resistance of the
+RF path from KLayout's resistance extractor on the drawn GDS, every
+res_generic_po head and every net's wiring as plain resistors (design notes
+section 8). Each RF bench sets them to its corner's own r+c file and
+temperature before it runs, and the model takes the same values. The
+driver, clamp and bias blocks are simulated from their schematics with
+junction areas and estimated wire loads. The reference-state loss and the
+return loss at 0.5 nH miss their limits, and the model's agreement with the
+transistors misses its project limit, so all stand in signoff/pending and the
+macro is not signed off.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Reference-state insertion loss, 2.5 GHz | at most 3.5 dB | 3.79 dB | ss_hot, 0.5 nH | missed, pending |
-| Core alone, reference-state loss (core.toml) | at most 3.5 dB | 3.80 dB | ss_hot, 0.5 nH | missed, pending |
-| Attenuation error margin, 2.4 to 2.5 GHz | at least 0 dB | 0.081 dB | ff_cold, 2 nH | met |
-| Error margin, 20 mismatch samples at tt | at least 0 dB | 0.188 dB | tt, sample 19 | met |
-| Error margin, 20 mismatch samples at ss_cold and ff_cold (project row) | at least 0 dB | 0.013 dB | ff_cold, 2 nH, sample 12 | met |
-| Input return loss | at least 10 dB | 8.66 dB | ss_hot, 0.5 nH | missed, pending |
-| Output return loss | at least 10 dB | 8.72 dB | ss_hot, 0.5 nH | missed, pending |
-| Crossings: error margin | at least 0 dB | 0.033 dB | ff_cold_r_high_c_low, 0.5 nH | met |
-| Crossings: insertion loss, return loss in and out | as above | 3.75 dB, 9.10 dB, 8.89 dB | ss_hot_rc_low, 0.5 nH | missed, pending |
+| Reference-state insertion loss, 2.5 GHz | at most 3.5 dB | 5.05 dB | ss_hot, 0.5 nH | missed, pending |
+| Core alone, reference-state loss (core.toml) | at most 3.5 dB | 5.06 dB | ss_hot, 0.5 nH | missed, pending |
+| Attenuation error margin, 2.4 to 2.5 GHz | at least 0 dB | 0.042 dB | ff_cold, 0.5 nH | met |
+| Error margin, 20 mismatch samples at tt | at least 0 dB | 0.202 dB | tt, sample 15 | met |
+| Error margin, 20 mismatch samples at ss_cold and ff_cold (project row) | at least 0 dB | 0.012 dB | ff_cold, 0.5 nH, sample 15 | met |
+| Input return loss | at least 10 dB | 7.75 dB | ss_hot, 0.5 nH | missed, pending |
+| Output return loss | at least 10 dB | 7.63 dB | ss_hot, 0.5 nH | missed, pending |
+| Crossings: error margin | at least 0 dB | 0.009 dB | ff_cold_rc_high, 2 nH | met |
+| Crossings: insertion loss, return loss in and out | as above | 4.91 dB, 7.94 dB, 7.87 dB | ff_hot_r_high_c_low, 0.5 nH | missed, pending |
 | Input P1dB, reference and maximum state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every locked corner | met, lower bound (sweep top) |
-| Static current, both rails, tt 27 C | at most 400 nA | 158.2 nA | tt | met |
-| Attenuation with PD high or vdd18 absent, transient at 1 nH | at least 7.0 dB | 7.50 dB | ss_hot | met |
-| Attenuation with PD high or vdd18 at 0 V, static, 0.5 and 2 nH (project row) | at least 7.0 dB | 7.41 dB | ff_hot, 0.5 nH | met |
-| The same at the crossings, 0.5, 1 and 2 nH | at least 7.0 dB | 7.30 dB | ff_cold_r_high_c_low, 0.5 nH | met |
-| Settled function, whole circuit, tt | at least 0 dB margin | 0.202 dB | tt | met |
-| Settled function, whole circuit, corners | at least 0 dB margin | 0.166 dB | ff_hot | met |
-| Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.0029 dB | ff_cold | met |
-| Model worst-state error against the transistors, 2.45 GHz | at most 0.1 dB | 0.010 dB | ff_cold | met |
-| RMS attenuation error over the 31 states, worst over the band | none | 0.255 dB | ff_cold_r_high_c_low, 0.5 nH | figure only |
-| RMS insertion-phase error over the 31 states, worst over the band | none | 3.73 deg | ss_hot, 2 nH | figure only |
-| Worst error (stretch), 1 nH | within 0.25 dB | 0.256 dB | ss_hot | stretch, missed |
-| Insertion-phase spread (stretch), 1 nH | under 5 deg | 8.00 deg | ff_cold | stretch, missed |
+| Static current, both rails, tt 27 C | at most 400 nA | 158.1 nA | tt | met |
+| Attenuation with PD high or vdd18 absent, transient at 1 nH | at least 7.0 dB | 7.45 dB | ff_hot | met |
+| Attenuation with PD high or vdd18 at 0 V, static, 0.5 and 2 nH (project row) | at least 7.0 dB | 7.33 dB | ff_hot, 0.5 nH | met |
+| The same at the crossings, 0.5, 1 and 2 nH | at least 7.0 dB | 7.27 dB | ss_hot_rc_low, 0.5 nH | met |
+| Settled function, whole circuit, tt | at least 0 dB margin | 0.210 dB | tt | met |
+| Settled function, whole circuit, corners | at least 0 dB margin | 0.146 dB | ff_cold | met |
+| Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.0024 dB | tt | met |
+| Model worst-state error against the transistors, 2.45 GHz (project row) | at most 0.1 dB | 0.263 dB | ss_cold | missed, pending |
+| RMS attenuation error over the 31 states, worst over the band | none | 0.283 dB | ss_hot_rc_low, 0.5 nH | figure only |
+| RMS insertion-phase error over the 31 states, worst over the band | none | 4.30 deg | ss_hot, 2 nH | figure only |
+| Worst error (stretch), 1 nH | within 0.25 dB | 0.309 dB | ff_hot | stretch, missed |
+| Insertion-phase spread (stretch), 1 nH | under 5 deg | 7.79 deg | ff_cold | stretch, missed |
 | Sequencer testbench and reset test | 0 | 0 and 0 | one run | met, RTL in Icarus |
 | Sequencer setup and hold slack, 20 MHz, 5% derate | at least 0 ns | 36.757 and 0.281 ns | slow and fast corners | met, routed |
 | Sequencer detailed-route violations | 0 | 0 | routed | met |
 
 signoff's row lines read "on the schematic" for a configuration of kind
 models even where the core is simulated from its extraction, as here. The
-RMS errors come from the sparam runs of the locked corners and crossings at
-0.5 and 2 nH (`signoff sim`, design notes section 1.25, attempt 4) with
-spanstep.measure's rms_error_db and rms_phase_deg, which the sparam bench now
-prints.
+RMS errors are the worst rms_error_db and rms_phase_deg that the sparam
+bench printed in the same run, over the locked corners and crossings at 0.5
+and 2 nH.
 
 The drawn core is clean in KLayout's and Magic's DRC and matches its
 schematic in LVS (core.toml). Of the four planted faults, the clamp preset
@@ -146,9 +147,11 @@ another run's spec folder). The project needs these tools on the machine:
 ngspice 45 with its XSPICE d_cosim bridge, Icarus Verilog, Magic, OpenROAD
 and Yosys with the OpenROAD flow scripts in $FLOW_HOME, GNU make and Python
 3.11 with venv. The Python packages are numpy, scipy, scikit-rf, pytest,
-matplotlib (with Pillow) and cocotb, installed into build/venv from PyPI. The core is drawn
-by layout/core.py with the klayout.db module of the machine's $PYTHON_EXE, and
-checked with Magic and netgen through `signoff`.
+matplotlib (with Pillow), cocotb and klayout, installed into build/venv from
+PyPI. The core is drawn by layout/core.py with the klayout.db module of the
+machine's $PYTHON_EXE, checked with Magic and netgen through `signoff`, and
+its series resistance is extracted with the klayout package's R network
+extractor (klayout.pex) in build/venv.
 
 The sequencer has two targets of its own. `make logic` runs its cocotb bench
 against the reference model in tb/reference.py and its reset test in Icarus,
