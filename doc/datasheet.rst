@@ -559,8 +559,8 @@ crossings of process and passives. The core was redrawn with
 lower-resistance wiring and wider resistors and refitted before that
 extraction (design notes section 1.25). The whole sign-off ends SIGNOFF OPEN:
 the reference-state loss and return loss rows at 0.5 nH, the core's own loss
-row, the model's agreement with the transistors and the planted fault on the
-insertion-loss row stand in signoff/pending with their figures. README section 3 gives the figures of that run. The rest of
+row and the planted fault on the insertion-loss row stand in signoff/pending
+with their figures. README section 3 gives the figures of that run. The rest of
 this section describes the last run that was signed off, on the extraction
 with capacitance alone.
 

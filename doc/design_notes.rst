@@ -723,32 +723,44 @@ the vag net with its ten thousand via3.
 1.28 Model wiring from the drawn mesh
 -------------------------------------
 
-The cascade model places wiring in a fixed topology: a leg at each device
+The cascade model placed wiring in a fixed topology: a leg at each device
 terminal, a trunk across each chain node between the cell before and the
-cell after, and segments along the vag line. The extraction now gives each
-net as a mesh among its terminals, and spanstep/wiring.py fits the model's
-legs and trunks to the mesh's two-point resistances by non-negative least
-squares. The chain nodes fit worst (55% on n1), because the next cell's arm
-lands on the chain row next to the cell before while its bridge and switch
-sit further on, which no single trunk can give. The model bench's agreement
-with the transistors, which read 0.010 to 0.012 dB on the earlier
-extraction, read as below (``signoff run signoff/spanstep.toml``, model row,
-and the model recomputed on the tt run's folder).
+cell after, and segments along the vag line. The extraction gives each net
+as a mesh among its terminals, and the first model of it fitted the legs and
+trunks to the mesh's two-point resistances by non-negative least squares.
+The chain nodes fitted worst (55% on n1), because the next cell's arm lands
+on the chain row next to the cell before while its bridge and switch sit
+further on, which no single trunk can give. The model now takes the mesh
+itself: every element and switch is stamped between the nodes of its own
+terminals, the mesh's resistors join them, each net's capacitance sits on
+its centre node as in the netlist, and the whole core is reduced by nodal
+analysis to the DC blocks' chain-side terminals (spanstep/model.py,
+mesh_core_s). A tracking device's b shares its through switch's node,
+because the switch bench joins them. The model bench's agreement with the
+transistors, which read 0.010 to 0.012 dB on the earlier extraction, read as
+below.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
-     - Fit
+     - Model of the wiring
      - Agreement
    * - 1
-     - relative error of every two-point resistance
-     - 0.105 dB at tt, 0.263 dB at ss_cold (kept)
+     - legs and trunks fitted on the relative error of every two-point
+       resistance (``signoff run signoff/spanstep.toml``, model row)
+     - 0.105 dB at tt, 0.263 dB at ss_cold
    * - 2
-     - absolute error in ohm of every two-point resistance (tt only)
+     - legs and trunks fitted on the error in ohm, recomputed on the tt run's
+       folder
      - 0.086 dB at tt
+   * - 3
+     - the mesh, recomputed on the five run folders of attempt 1 (kept)
+     - 0.013 to 0.033 dB (ss_cold worst)
 
-The row stands in signoff/pending.
+What no code changes is reduced once to the switches' nodes and the two
+terminals, and each code's switches join that, so the 32 codes at 11
+frequencies take 0.037 s against 0.010 s for the cascade of legs and trunks.
 
 2. Switch figures
 =================
@@ -1464,7 +1476,10 @@ a net's largest are left out. Terminals whose ports overlap (a pin on its DC
 block's plate) share one node. The terminal nearest to all others keeps the
 extracted net's name and Magic's capacitors, and every other terminal gets
 an inner node ``sr_<device>_<node>``. signoff's comparison merges series
-resistors, so the extraction still matches the schematic.
+resistors, so the extraction still matches the schematic. The model and the
+correction read the same table (spanstep/wiring.py) at each condition's r+c
+file and temperature: each head in series with its resistor, and the mesh
+itself among the device terminals (section 1.28).
 
 Each contact is a cut's drawn outline, equipotential on the conductor above
 it. On poly and diffusion it is the cut's centre point in the mesh, as the

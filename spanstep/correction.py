@@ -159,11 +159,10 @@ class Chain:
     # extracted (node, node or None for ground, farad) among the named nodes
     # of spanstep/parasitics.py
     extra_f: tuple = ()
-    # drawn heads and wiring at the chain's corner, each as (instance path,
-    # ohm) in series with a passive, and the wiring that the model places
+    # drawn heads at the chain's corner, each as (instance path, ohm) in
+    # series with a passive, and the drawn wiring among the device terminals
     heads_ohm: tuple = ()
-    wires_ohm: tuple = ()
-    wiring: model.Wiring = model.Wiring()
+    mesh: model.Mesh | None = None
     # drawn widths by bit
     widths: tuple = DEFAULT_WIDTHS
 
@@ -185,7 +184,7 @@ def core(chain, r1, r4):
         return np.full(omega.shape, value, dtype=complex)
 
     added = {}
-    for path, value in chain.heads_ohm + chain.wires_ohm:
+    for path, value in chain.heads_ohm:
         added[path] = added.get(path, 0.0) + value
 
     def drawn(value, width, path):
@@ -214,7 +213,7 @@ def core(chain, r1, r4):
     estimates += [(f"m{bit}", None, chain.middle_f) for bit in range(BITS)]
     capacitance = model.place_capacitance(estimates + list(chain.extra_f))
     return model.Core(chain.switches, tuple(cells), (block, block), feed, vag, chain.dummies, capacitance,
-                      chain.wiring, vag_input)
+                      vag_input=vag_input, mesh=chain.mesh)
 
 
 def chain_s(chain, r1, r4, codes=range(CODES), points=None):
@@ -285,7 +284,7 @@ def condition_chains(folder=DATA, conditions=None, shunt_cap_um=(None,) * BITS, 
     Each chain takes the heads and wiring at its own corner's r+c file and temperature.
     """
     conditions = MINIMAX_CONDITIONS if conditions is None else conditions
-    switches, fits = {}, {}
+    switches, meshes = {}, {}
     chains = []
     for condition in conditions:
         if condition.switches not in switches:
@@ -294,11 +293,10 @@ def condition_chains(folder=DATA, conditions=None, shunt_cap_um=(None,) * BITS, 
         drawn = {}
         if table is not None:
             key = corner.rescap, corner.temperature
-            if key not in fits:
-                fits[key] = wiring.fit_wiring(table, *key)
-            fit = fits[key]
-            drawn = {"heads_ohm": tuple(fit.heads.items()), "wires_ohm": tuple(fit.wires.items()),
-                     "wiring": fit.wiring}
+            if key not in meshes:
+                meshes[key] = wiring.mesh_at(table, *key)
+            heads, mesh = meshes[key]
+            drawn = {"heads_ohm": tuple(heads.items()), "mesh": mesh}
         chains.append(Chain(
             switches[condition.switches], corner, lbond=condition.lbond,
             shunt_cap_um=tuple(shunt_cap_um), extra_f=tuple(extra_f), widths=tuple(widths), **drawn,

@@ -325,6 +325,32 @@ class Wiring:
 
 
 @dataclass(frozen=True)
+class Mesh:
+    """Drawn wiring of the core as plain resistors among its device terminals.
+
+    sites: the terminal keys of each node ("X4.Xthru.Xm:a"), one tuple a
+    node; wires: (site, site, ohm); centres: (net, site) of the node that
+    holds each named net's capacitance.
+    """
+
+    sites: tuple
+    wires: tuple
+    centres: tuple
+
+    def site(self, key):
+        for index, keys in enumerate(self.sites):
+            if key in keys:
+                return index
+        raise ValueError(f"the mesh has no terminal {key}")
+
+    def centre(self, net):
+        for name, index in self.centres:
+            if name == net:
+                return index
+        raise ValueError(f"the mesh has no node for {net}")
+
+
+@dataclass(frozen=True)
 class Core:
     """Switch data and element impedances of the core at one corner.
 
@@ -344,6 +370,7 @@ class Core:
     capacitance: Capacitance = field(default_factory=Capacitance)
     wiring: Wiring = field(default_factory=Wiring)
     vag_input: object = None
+    mesh: Mesh = None
 
     def __post_init__(self):
         size = self.switches.frequency.shape
@@ -359,11 +386,12 @@ class Core:
             raise ValueError(f"{len(self.cells)} cells, {BITS} expected")
 
 
-def core_from_passives(switches, passives, capacitance=Capacitance(), wiring=Wiring(), added_ohm=None):
+def core_from_passives(switches, passives, capacitance=Capacitance(), wiring=Wiring(), added_ohm=None, mesh=None):
     """Core with the resistor and MIM values of a passives bench, at the switch data's frequencies.
 
     added_ohm gives, by instance path, resistance in series with a resistor
-    of the passives (its heads and wiring).
+    of the passives (its heads and wiring). A mesh, where given, holds the
+    drawn wiring in place of the wiring's legs and trunks.
     """
     omega = 2.0 * np.pi * switches.frequency
     used = set()
@@ -401,7 +429,7 @@ def core_from_passives(switches, passives, capacitance=Capacitance(), wiring=Wir
     core = Core(
         switches, tuple(cells), tuple(mim(path) for path in BLOCK_PATHS), resistor(CHAIN_FEED_PATH),
         mim(VAG_BANK_PATHS[1]), capacitance=capacitance, wiring=wiring,
-        vag_input=parallel(mim(VAG_BANK_PATHS[0]), resistor(VAG_FEED_PATH)),
+        vag_input=parallel(mim(VAG_BANK_PATHS[0]), resistor(VAG_FEED_PATH)), mesh=mesh,
     )
     unused = sorted(set(passives) - used)
     if unused:
@@ -650,6 +678,8 @@ def core_s(core, codes, points):
     series stage of the cascade.
     """
     codes = np.asarray(codes)
+    if core.mesh is not None:
+        return mesh_core_s(core, codes, points)
     shape = (len(codes), len(points))
     wiring = core.wiring
     chain = None
@@ -668,6 +698,85 @@ def core_s(core, codes, points):
     if core.vag_input is not None:
         y_input = np.broadcast_to(1.0 / _at(core.vag_input, core.switches.frequency, points), shape)
     return _end_vag(chain, vag_admittance(core, codes, points), y_input)
+
+
+def mesh_core_s(core, codes, points):
+    """S of the core from n0 to n5 with its drawn wiring as a mesh, shape (codes, points, 2, 2).
+
+    Every element is stamped between the mesh's nodes of its terminals. A
+    tracking device's b shares its through switch's node, because the switch
+    bench joins them, and the MIM of a capped cell sits with its feed across
+    it between the MIM's own terminals. What no code changes is first
+    reduced to the switches' and dummies' nodes and the DC blocks'
+    chain-side terminals, once for all codes; each code's switches then join
+    it, and the rest is eliminated down to the two terminals.
+    """
+    mesh = core.mesh
+    switches = core.switches
+    frequency = switches.frequency
+    omega = 2.0 * np.pi * frequency[points]
+    codes = np.asarray(codes)
+    count = len(mesh.sites)
+    fixed = np.zeros((len(points), count, count), dtype=complex)
+    for first, second, ohm in mesh.wires:
+        _stamp(fixed, first, second, 1.0 / ohm)
+
+    def element(first, second, impedance):
+        _stamp(fixed, mesh.site(first), None if second is None else mesh.site(second),
+               1.0 / _at(impedance, frequency, points))
+
+    # arms, bridges, shunt legs and the capacitance among each cell's nets
+    switched = []
+    for position, bit in enumerate(CHAIN_BITS):
+        cell = core.cells[bit]
+        name = f"X{bit}"
+        tracked = switches.tracked(bit)
+        capped = cell.shunt_series is not None
+        element(f"{name}.Xra:a", f"{name}.Xra:m", cell.arm_in)
+        element(f"{name}.Xrb:m", f"{name}.Xrb:b", cell.arm_out)
+        element(f"{name}.Xr1:a", f"{name}.Xr1:{'k' if tracked else 'b'}", cell.bridge)
+        if capped:
+            element(f"{name}.Xcs:m", f"{name}.Xcs:p", cell.shunt_series)
+        element(f"{name}.Xr4:{'p' if capped else 'm'}", f"{name}.Xr4:x", cell.shunt)
+        local = {value: key for key, value in cell_names(position, bit).items()}
+        for first, second, farad in core.capacitance.cells[position]:
+            second = None if second is None else mesh.centre(local[second])
+            _stamp(fixed, mesh.centre(local[first]), second, 1j * omega * farad)
+        through = [f"{name}.Xthru.Xm:a", f"{name}.Xthru.Xm:b"] + ([f"{name}.Xthru.Xk:k"] if tracked else [])
+        switched.append((bit, [mesh.site(key) for key in through],
+                         [mesh.site(f"{name}.Xshunt.Xm:x"), mesh.site(f"{name}.Xshunt.Xm:vag")],
+                         mesh.site(f"Xdum{bit}.Xd.Xm:vag")))
+
+    # vag banks, the feed at the input end
+    if core.vag is not None:
+        element(f"{VAG_BANK_PATHS[1]}:vag", None, core.vag)
+    if core.vag_input is not None:
+        element(f"{VAG_BANK_PATHS[0]}:vag", None, core.vag_input)
+    vag = mesh.centre("vag")
+    fixed[..., vag, vag] += 1j * omega * core.capacitance.vag
+
+    # reduced once to the ports and the switched nodes
+    ports = [mesh.site(f"{BLOCK_PATHS[0]}:n0"), mesh.site(f"{BLOCK_PATHS[1]}:n{BITS}")]
+    kept = list(dict.fromkeys(ports + [node for _, through, shunt, dummy in switched
+                                       for node in through + shunt + [dummy]]))
+    place = {node: index for index, node in enumerate(kept)}
+    reduced = _eliminate(fixed, kept)
+
+    y = np.broadcast_to(reduced, (len(codes),) + reduced.shape).copy()
+    for bit, through_nodes, shunt_nodes, dummy_node in switched:
+        inserted = _inserted(codes, bit)
+        through = _by_state(inserted, switches.two_ports[f"t{bit}", "off"][points],
+                            switches.two_ports[f"t{bit}", "on"][points])
+        _stamp_n_port(y, [place[node] for node in through_nodes], through)
+        shunt_switch = _by_state(inserted, switches.two_ports[f"s{bit}", "on"][points],
+                                 switches.two_ports[f"s{bit}", "off"][points])
+        _stamp_n_port(y, [place[node] for node in shunt_nodes], shunt_switch)
+        if core.dummies:
+            on = inserted == (DUMMY_LINES[bit] == "gs")
+            dummy = _by_state(on, switches.dummies[f"d{bit}", "on"][points],
+                              switches.dummies[f"d{bit}", "off"][points])
+            y[..., place[dummy_node], place[dummy_node]] += dummy
+    return from_y(_eliminate(y, [0, 1]))
 
 
 def cell_alone_s(core, bit, points):

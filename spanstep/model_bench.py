@@ -181,7 +181,7 @@ def drawn_wiring(table, cells, rescap, temperature):
     """Heads and wiring of an extracted core at an r+c file and temperature, from its resistance table."""
     resistors = wiring.read_table(table)
     wiring.check_netlist(resistors, cells)
-    return wiring.fit_wiring(resistors, rescap, temperature)
+    return wiring.mesh_at(resistors, rescap, temperature)
 
 
 # ------------------------------------------------------------------------------
@@ -223,7 +223,6 @@ class ModelRun(NamedTuple):
     corner: str
     lbond: float
     core: model.Core
-    wiring_fit_error: float
 
 
 def write_condition(folder, corner, lbond, cells, table, rescap, temperature):
@@ -273,11 +272,11 @@ def run_model(folder):
     """Model core and bond wire of a model run, from the files it left, with the heads and wiring of its corner."""
     folder = Path(folder)
     condition = read_condition(folder / "condition.txt")
-    drawn = drawn_wiring(condition.table, condition.netlist, condition.rescap, condition.temperature)
+    heads, mesh = drawn_wiring(condition.table, condition.netlist, condition.rescap, condition.temperature)
     switches = model.load_switches(folder)
     passives = model.read_passives(folder / "passives.txt")
-    core = model.core_from_passives(switches, passives, capacitance_of(condition.netlist), drawn.wiring, drawn.added)
-    return ModelRun(condition.corner, condition.lbond, core, drawn.error)
+    core = model.core_from_passives(switches, passives, capacitance_of(condition.netlist), added_ohm=heads, mesh=mesh)
+    return ModelRun(condition.corner, condition.lbond, core)
 
 
 # ------------------------------------------------------------------------------
@@ -312,7 +311,6 @@ def bench(folder, header, cells, table, corner, lbond, temperature):
 
     run = run_model(folder)
     figures = measure.agreement_figures(model_error(run.core, lbond), transistor_error(folder))
-    figures["wiring_fit_error"] = run.wiring_fit_error
     return figures
 
 

@@ -2,7 +2,7 @@
 # rnet.py   resistance of the RF path from the drawn core
 # ==============================================================================
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db

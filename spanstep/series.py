@@ -5,31 +5,27 @@ import argparse
 import os
 import re
 import sys
-from dataclasses import dataclass
-from pathlib import Path
-
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from multiprocessing import get_context
+from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 
-from spanstep import merge, parasitics, rnet
+from spanstep import merge, parasitics, rnet, wiring
 from spanstep.drawing import Drawing
 from spanstep.model import CHAIN_BITS
 from spanstep.rnet import TNOM_C
 
 RESCAP_FOLDER = "sky130A/libs.tech/combined/rescap"
 RESISTOR_MODELS = "sky130A/libs.tech/combined/continuous/models_resistors.spice"
-RESCAP_FILES = ("res_typical__cap_typical", "res_high__cap_high", "res_high__cap_low",
-                "res_low__cap_high", "res_low__cap_low")
+RESCAP_FILES = wiring.RESCAP_NAMES
 TYPICAL = RESCAP_FILES[0]
 # the temperature coefficients are fitted exactly through these, in C
 TEMPERATURES = (-40.0, 27.0, 85.0)
 INNER = parasitics.INNER
-PINS = ("rf_in", "rf_out")
-# the li over a head's cuts is its terminal, so it carries no resistance there
-TERMINAL_SHEET = 1e-6
+PINS = wiring.PINS
 # couplings of a reduced net below this share of its largest are left out
 SMALLEST_COUPLING = 1e-6
 # plate ports stay this far inside the MIM, where met4 or met3 surely covers them
@@ -305,8 +301,8 @@ def net_mesh(drawing, names, net, members, values):
     elif len(sites) == 1:
         centre = 0
     else:
-        distance = rnet.effective_resistance(-couplings[TYPICAL, TNOM_C])
-        centre = int(np.argmin(distance.sum(axis=1)))
+        # the same rule as the model's, so that both put the capacitance on one node
+        centre = wiring.nearest(rnet.effective_resistance(-couplings[TYPICAL, TNOM_C]))
     return NetMesh(net, sites, couplings, centre)
 
 

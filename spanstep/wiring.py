@@ -1,5 +1,5 @@
 # ==============================================================================
-# wiring.py   drawn heads and wiring fitted to the cascade model
+# wiring.py   drawn heads and wiring of the cascade model
 # ==============================================================================
 import math
 import re
@@ -7,7 +7,6 @@ from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
-from scipy.optimize import nnls
 
 from spanstep import model
 
@@ -23,22 +22,15 @@ COLUMNS = "* name kind net first second rescap ohm tc1 tc2"
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIELDS = 9
 
-# terminals of a cell's devices, and where a terminal's wiring goes in the model
+# terminals of a cell's devices
 CELL_TERMINALS = {"Xra": ("a", "m"), "Xrb": ("m", "b"), "Xr1": ("a", "b", "k"), "Xr4": ("m", "p", "x"),
                   "Xthru.Xm": ("a", "b"), "Xthru.Xk": ("k", "b"), "Xshunt.Xm": ("x", "vag"),
                   "Xcs": ("m", "p"), "Xrf": ("m", "p")}
 GENERIC = ("Xra", "Xrb", "Xr1", "Xr4")
-SWITCHES = {"Xthru.Xm": "t", "Xthru.Xk": "k", "Xshunt.Xm": "s"}
 CELL_KEY = re.compile(r"X(\d)\.(.+):(\w+)")
 DUMMY_KEY = re.compile(r"Xdum(\d)\.Xd\.Xm:vag")
+# the feeds' terminals, which the model's feeds leave out
 IGNORED = ("Xfeed_c:n0", "Xfeed_v:vag")
-
-# A fitted leg under a micro-ohm is left out, because each port of the model
-# adds a node to its cell's nodal matrix and a near-short spoils its conditioning.
-SMALLEST_OHM = 1e-6
-# Where a net's two-point resistances leave a split open (two terminals in
-# series), this weak pull towards zero makes the fit split it evenly.
-RIDGE = 1e-4
 
 
 class Resistor(NamedTuple):
@@ -53,19 +45,6 @@ class Resistor(NamedTuple):
         ohm, tc1, tc2 = self.values[rescap]
         delta = temperature - TNOM_C
         return ohm * (1.0 + tc1 * delta + tc2 * delta**2)
-
-
-class Fit(NamedTuple):
-    heads: dict             # device path: ohm of its heads
-    wires: dict             # device path: ohm of the wiring in series with it
-    wiring: model.Wiring
-    error: float            # worst relative error of any two-point resistance
-
-    @property
-    def added(self):
-        """Ohm in series with each passive, as model.core_from_passives takes it."""
-        return {path: self.heads.get(path, 0.0) + self.wires.get(path, 0.0)
-                for path in sorted(set(self.heads) | set(self.wires))}
 
 
 # ------------------------------------------------------------------------------
@@ -220,28 +199,44 @@ def values_at(resistors, rescap, temperature):
 # ------------------------------------------------------------------------------
 # Two-point resistance of one net
 # ------------------------------------------------------------------------------
+class Nodes:
+    """Terminal keys joined into nodes."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def root(self, key):
+        self.parent.setdefault(key, key)
+        while self.parent[key] != key:
+            key = self.parent[key]
+        return key
+
+    def join(self, first, second):
+        first, second = self.root(first), self.root(second)
+        if first != second:
+            self.parent[max(first, second)] = min(first, second)
+
+    def sites(self):
+        """The keys of each node, each node and the nodes sorted."""
+        groups = {}
+        for key in sorted(self.parent):
+            groups.setdefault(self.root(key), []).append(key)
+        sites = sorted(groups.values())
+        return sites, {key: number for number, site in enumerate(sites) for key in site}
+
+
 def two_point_ohm(net, resistors, values):
     """Sites of one net and the two-point resistance between each pair, by nodal analysis of its wires.
 
     A site is the terminals that same lines put on one node, as a sorted list of keys.
     """
-    parent = {}
-
-    def root(key):
-        parent.setdefault(key, key)
-        while parent[key] != key:
-            key = parent[key]
-        return key
-
+    nodes = Nodes()
     for resistor in resistors:
-        first, second = root(resistor.first), root(resistor.second)
+        nodes.root(resistor.first)
+        nodes.root(resistor.second)
         if resistor.kind == "same":
-            parent[max(first, second)] = min(first, second)
-    groups = {}
-    for key in sorted(parent):
-        groups.setdefault(root(key), []).append(key)
-    sites = sorted(groups.values())
-    index = {key: number for number, site in enumerate(sites) for key in site}
+            nodes.join(resistor.first, resistor.second)
+    sites, index = nodes.sites()
 
     count = len(sites)
     laplacian = np.zeros((count, count))
@@ -278,87 +273,8 @@ def two_point_ohm(net, resistors, values):
 
 
 # ------------------------------------------------------------------------------
-# Model topology
+# Terminals of the model
 # ------------------------------------------------------------------------------
-def _route(key, net, chain_bits):
-    """Parameters from a terminal to its net's first hub, and whether it has a leg of its own.
-
-    A chain node has one hub for the cell before it and one for the cell after,
-    with the trunk between; the DC blocks reach the cell's hub through the trunk
-    alone. The vag line has a hub per cell in chain order, segment 0 from the
-    input-side bank to the first, and the banks have no leg.
-    """
-    count = len(chain_bits)
-    if key == "Xblk_in:n0" or key == f"Xblk_out:n{count}":
-        return (("chain", net),), False
-    if key == "Xvag1:vag":
-        return (("vag", 0),), False
-    if key == "Xvag2:vag":
-        return tuple(("vag", segment) for segment in range(1, count + 1)), False
-    match = CELL_KEY.fullmatch(key) or DUMMY_KEY.fullmatch(key)
-    if not match:
-        raise ValueError(f"net {net}: the model has no place for {key}")
-    position = chain_bits.index(int(match.group(1)))
-    if net == "vag":
-        return tuple(("vag", segment) for segment in range(1, position + 1)), True
-    if re.fullmatch(r"n\d", net) and int(net[1:]) == position and net != "n0":
-        return (("chain", net),), True
-    return (), True
-
-
-def _destination(key):
-    """Where a terminal's leg goes: ("added", device path) or ("port", (switch, node))."""
-    match = DUMMY_KEY.fullmatch(key)
-    if match:
-        return "port", (f"d{match.group(1)}", "vag")
-    bit, device, node = CELL_KEY.fullmatch(key).groups()
-    if device in SWITCHES:
-        return "port", (f"{SWITCHES[device]}{bit}", node)
-    # The series MIM's wiring goes to R4, which it is in series with at RF; the
-    # feed's stays on the feed, which carries next to none of the current.
-    if device == "Xcs":
-        return "added", f"X{bit}.Xr4"
-    return "added", f"X{bit}.{device}"
-
-
-def fit_net(net, sites, resistance, chain_bits=model.CHAIN_BITS):
-    """Legs and structural parameters of one net that fit its two-point resistances.
-
-    Returns {parameter: ohm}, with ("leg", site) for a site's own leg, and the
-    worst relative error. A site of several terminals counts as one, and its
-    leg goes to each of them.
-    """
-    routes, kept = [], []
-    for number, site in enumerate(sites):
-        keys = [key for key in site if key not in IGNORED]
-        if not keys:
-            continue
-        found = {_route(key, net, chain_bits) for key in keys}
-        if len(found) != 1:
-            raise ValueError(f"net {net}: {', '.join(keys)} share a node but not a place in the model")
-        hub, leg = found.pop()
-        routes.append(set(hub) | ({("leg", number)} if leg else set()))
-        kept.append(number)
-    parameters = sorted(set().union(*routes), key=str)
-    column = {parameter: index for index, parameter in enumerate(parameters)}
-
-    pairs = [(first, second) for first in range(len(kept)) for second in range(first + 1, len(kept))]
-    if not pairs:
-        return {}, 0.0
-    paths = np.zeros((len(pairs), len(parameters)))
-    target = np.array([resistance[kept[first], kept[second]] for first, second in pairs])
-    for row, (first, second) in enumerate(pairs):
-        for parameter in routes[first] ^ routes[second]:
-            paths[row, column[parameter]] = 1.0
-
-    ridge = RIDGE / np.median(target)
-    system = np.vstack((paths / target[:, None], ridge * np.eye(len(parameters))))
-    goal = np.concatenate((np.ones(len(pairs)), np.zeros(len(parameters))))
-    ohms, _ = nnls(system, goal)
-    error = float(np.max(np.abs(paths @ ohms / target - 1.0)))
-    return {parameter: float(ohm) for parameter, ohm in zip(parameters, ohms)}, error
-
-
 def required_terminals(chain_bits, tracked, capped):
     """Terminals that the model needs in the table, and the generic ends that need a head."""
     needed = {"Xblk_in:n0", f"Xblk_out:n{len(chain_bits)}", "Xvag1:vag", "Xvag2:vag"}
@@ -397,46 +313,48 @@ def _check_complete(resistors, chain_bits):
 # ------------------------------------------------------------------------------
 # Heads and wiring for the model
 # ------------------------------------------------------------------------------
-def fit_wiring(resistors, rescap, temperature, chain_bits=model.CHAIN_BITS):
-    """Heads and wiring by device, the model's Wiring and the worst fit error, at an r+c file and temperature.
+def nearest(resistance):
+    """Place of the node whose two-point resistances to all others sum least, the first of a tie."""
+    total = resistance.sum(axis=1)
+    return int(np.flatnonzero(total <= total.min() * (1.0 + 1e-9))[0])
 
-    Heads go to their device. The wiring of each net is fitted by non-negative
-    least squares on relative error to the model's fixed topology. rf_in and
-    rf_out have no wiring in the model, and the feeds' terminals are left out.
+
+def mesh_at(resistors, rescap, temperature, chain_bits=model.CHAIN_BITS):
+    """Heads by device and the drawn wiring as a model.Mesh, at an r+c file and temperature.
+
+    A tracking device's b joins its through switch's b, as in the switch
+    bench. Each net's capacitance sits on its terminal nearest to all the
+    others at typical and 27 C, where the extracted netlist keeps it.
     """
     _check_complete(resistors, chain_bits)
     values = values_at(resistors, rescap, temperature)
-
+    typical = values_at(resistors, RESCAP_NAMES[0], TNOM_C)
     heads = {}
     for resistor in resistors:
         if resistor.kind == "head":
             device = resistor.second.split(":")[0]
             heads[device] = heads.get(device, 0.0) + values[resistor.name]
-    wires, ports, chain, vag = {}, {}, {}, {}
 
-    error = 0.0
-    nets = sorted({resistor.net for resistor in resistors if resistor.kind != "head"} - set(PINS))
-    for net in nets:
-        members = [resistor for resistor in resistors if resistor.kind != "head" and resistor.net == net]
-        sites, resistance = two_point_ohm(net, members, values)
-        parameters, net_error = fit_net(net, sites, resistance, chain_bits)
-        error = max(error, net_error)
-        for (kind, where), ohm in parameters.items():
-            if kind == "chain":
-                chain[where] = ohm
-            elif kind == "vag":
-                vag[where] = ohm
-            else:
-                for key in sites[where]:
-                    if key in IGNORED:
-                        continue
-                    place, name = _destination(key)
-                    target = wires if place == "added" else ports
-                    target[name] = target.get(name, 0.0) + ohm
+    # one node for the terminals of each same line and each tracked switch's b;
+    # the pins' nets lie outside the core that the mesh stands for
+    nodes = Nodes()
+    wires = [resistor for resistor in resistors if resistor.kind != "head" and resistor.net not in PINS]
+    for resistor in wires:
+        nodes.root(resistor.first)
+        nodes.root(resistor.second)
+        if resistor.kind == "same":
+            nodes.join(resistor.first, resistor.second)
+    for key in list(nodes.parent):
+        if re.fullmatch(r"X\d\.Xthru\.Xk:b", key):
+            nodes.join(key, key.replace(".Xk:b", ".Xm:b"))
+    sites, index = nodes.sites()
+    sites = [tuple(site) for site in sites]
+    elements = tuple((index[resistor.first], index[resistor.second], values[resistor.name]) for resistor in wires
+                     if resistor.kind == "wire" and index[resistor.first] != index[resistor.second])
 
-    def kept(entries):
-        return tuple((*key, ohm) if isinstance(key, tuple) else (key, ohm)
-                     for key, ohm in sorted(entries.items()) if ohm >= SMALLEST_OHM)
-
-    wiring = model.Wiring(kept(ports), kept(chain), kept(vag))
-    return Fit(dict(sorted(heads.items())), dict(sorted(wires.items())), wiring, error)
+    centres = []
+    for net in sorted({resistor.net for resistor in wires}):
+        members = [resistor for resistor in wires if resistor.net == net]
+        own, resistance = two_point_ohm(net, members, typical)
+        centres.append((net, index[own[nearest(resistance)][0]]))
+    return dict(sorted(heads.items())), model.Mesh(tuple(sites), elements, tuple(centres))

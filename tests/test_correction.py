@@ -119,11 +119,9 @@ def test_each_condition_takes_its_own_heads_and_wiring(tmp_path):
         # two 1 ohm heads on each arm; 0.3 of that at res_low__cap_high, and 85 C
         assert tt["X1.Xrb"] == pytest.approx(2.0, rel=1e-9)
         assert hot["X1.Xrb"] == pytest.approx(2.0 * 0.3 * (1.0 + 1.1e-3 * 58 + 2.0e-6 * 58**2), rel=1e-9)
-        assert chains[1].wiring != chains[0].wiring
-        wires = dict(chains[1].wires_ohm)
-        assert wires["X0.Xrf"] > 0.0 and "X0.Xcs" not in wires
+        assert chains[1].mesh.sites == chains[0].mesh.sites and chains[1].mesh.wires != chains[0].mesh.wires
     without = correction.condition_chains(conditions=[typical])
-    assert without[0].heads_ohm == () and without[0].wiring == model.Wiring()
+    assert without[0].heads_ohm == () and without[0].mesh is None
 
 
 def test_window_of_each_code():
@@ -384,9 +382,9 @@ def test_head_sensitivity_follows_the_heads():
     assert np.max(np.abs(correction.step_change_heads_db(chain, r1, r4))) < 1e-9
     # 2 ohm of heads on the 4 dB cell's R1 alone: 50% more adds 1 ohm to the
     # bridge, and R1 alone off its matched value moves the step by about
-    # 4.343 / (50 + R1) dB an ohm; wiring beside the heads stays
-    headed = correction.replace(chain, heads_ohm=(("X4.Xr1", 2.0),), wires_ohm=(("X4.Xr1", 0.5),))
-    change = correction.step_change_heads_db(headed, r1 - np.array([0, 0, 0, 0, 2.5]), r4)
+    # 4.343 / (50 + R1) dB an ohm
+    headed = correction.replace(chain, heads_ohm=(("X4.Xr1", 2.0),))
+    change = correction.step_change_heads_db(headed, r1 - np.array([0, 0, 0, 0, 2.0]), r4)
     assert change[4] == pytest.approx(4.343 / (50.0 + r1[4]), rel=0.05)
     assert np.max(np.abs(change[:4])) < 1e-6
     # on R4 the step falls instead, by about 4.343 Z0 / (R4 (R4 + Z0)) dB an ohm

@@ -180,6 +180,61 @@ def test_chain_trunk_is_a_series_stage_at_its_node():
     np.testing.assert_allclose(model.core_s(at_end, [0, 21], points), expected, atol=1e-9)
 
 
+def plain_mesh(alone=(), wires=()):
+    """Mesh of an untracked, uncapped core: each net one node, but the keys alone on nodes of their own.
+
+    wires are (key, key, ohm) between terminal keys.
+    """
+    nets = {"n0": ["Xblk_in:n0"], f"n{model.BITS}": [f"Xblk_out:n{model.BITS}"], "vag": ["Xvag1:vag", "Xvag2:vag"]}
+    for position, bit in enumerate(model.CHAIN_BITS):
+        cell = f"X{bit}."
+        nets[f"n{position}"] += [cell + key for key in ("Xra:a", "Xr1:a", "Xthru.Xm:a")]
+        nets.setdefault(f"n{position + 1}", []).extend(cell + key for key in ("Xrb:b", "Xr1:b", "Xthru.Xm:b"))
+        nets[f"m{bit}"] = [cell + key for key in ("Xra:m", "Xrb:m", "Xr4:m")]
+        nets[f"x{bit}"] = [cell + key for key in ("Xr4:x", "Xshunt.Xm:x")]
+        nets["vag"] += [f"{cell}Xshunt.Xm:vag", f"Xdum{bit}.Xd.Xm:vag"]
+    sites, centres = [], []
+    for net, keys in nets.items():
+        centres.append((net, len(sites)))
+        sites.append(tuple(key for key in keys if key not in alone))
+        sites += [(key,) for key in keys if key in alone]
+    index = {key: number for number, site in enumerate(sites) for key in site}
+    elements = tuple((index[first], index[second], ohm) for first, second, ohm in wires)
+    return model.Mesh(tuple(sites), elements, tuple(centres))
+
+
+def test_mesh_of_one_node_a_net_is_the_cascade():
+    left, right = np.full(3, 4.0 + 0j), np.full(3, 9.0 + 0j)
+    capacitance = model.place_capacitance([("m4", None, 50e-15), ("n1", "n2", 30e-15), ("vag", None, 100e-15)])
+    cascade = ideal_core(vag=right, vag_input=left, capacitance=capacitance)
+    mesh = ideal_core(vag=right, vag_input=left, capacitance=capacitance, mesh=plain_mesh())
+    codes, points = [0, 5, 21, 31], [0, 1, 2]
+    np.testing.assert_allclose(model.core_s(mesh, codes, points), model.core_s(cascade, codes, points), atol=1e-6)
+
+
+def test_mesh_legs_and_trunks_match_the_cascade_wiring():
+    left, right = np.full(3, 4.0 + 0j), np.full(3, 9.0 + 0j)
+    legs = plain_mesh(alone=("X4.Xthru.Xm:a", "X4.Xthru.Xm:b", "Xblk_in:n0"),
+                      wires=(("X4.Xthru.Xm:a", "X4.Xra:a", 3.0), ("X4.Xthru.Xm:b", "X4.Xrb:b", 4.0),
+                             ("Xblk_in:n0", "X0.Xra:a", 7.0)))
+    wiring = model.Wiring(ports=(("t4", "a", 3.0), ("t4", "b", 4.0)), chain=(("n0", 7.0),))
+    codes, points = [0, 16, 31], [0, 2]
+    found = model.core_s(ideal_core(vag=right, vag_input=left, mesh=legs), codes, points)
+    expected = model.core_s(ideal_core(vag=right, vag_input=left, wiring=wiring), codes, points)
+    np.testing.assert_allclose(found, expected, atol=1e-6)
+    plain = model.core_s(ideal_core(vag=right, vag_input=left, mesh=plain_mesh()), codes, points)
+    assert np.max(np.abs(found - plain)) > 1e-3
+
+
+def test_mesh_without_a_terminal_fails():
+    left, right = np.full(3, 4.0 + 0j), np.full(3, 9.0 + 0j)
+    mesh = plain_mesh()
+    short = model.Mesh(tuple(tuple(key for key in site if key != "X2.Xr4:x") for site in mesh.sites),
+                       mesh.wires, mesh.centres)
+    with pytest.raises(ValueError, match="no terminal X2.Xr4:x"):
+        model.core_s(ideal_core(vag=right, vag_input=left, mesh=short), [0], [0])
+
+
 @pytest.mark.parametrize("code", [16, 31])
 def test_vag_line_segments_lie_between_the_banks(code):
     left, right = np.full(3, 4.0 + 0j), np.full(3, 9.0 + 0j)

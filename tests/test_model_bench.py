@@ -166,10 +166,9 @@ def test_heads_and_wiring_come_from_the_table_of_the_netlist(tmp_path):
     typical = model_bench.drawn_wiring(table, cells, "res_typical__cap_typical", 27.0)
     hot = model_bench.drawn_wiring(table, cells, "res_high__cap_low", 85.0)
     # two heads of 2 ohm on each arm, 1.6 times as much at res_high__cap_low, and 85 C
-    assert typical.heads["X3.Xra"] == pytest.approx(4.0, rel=1e-9)
-    assert typical.added["X3.Xra"] == pytest.approx(4.0 + typical.wires["X3.Xra"], rel=1e-9)
-    assert hot.heads["X3.Xra"] == pytest.approx(4.0 * 1.6 * (1.0 + 1.1e-3 * 58 + 2.0e-6 * 58**2), rel=1e-9)
-    assert typical.wiring != hot.wiring
+    assert typical[0]["X3.Xra"] == pytest.approx(4.0, rel=1e-9)
+    assert hot[0]["X3.Xra"] == pytest.approx(4.0 * 1.6 * (1.0 + 1.1e-3 * 58 + 2.0e-6 * 58**2), rel=1e-9)
+    assert typical[1].sites == hot[1].sites and typical[1].wires != hot[1].wires
 
 
 def test_table_of_another_extraction_fails(tmp_path):

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_wiring.py   .rnet table and its fit to the cascade model
+# test_wiring.py   .rnet table and the model's drawn wiring
 # ==============================================================================
 from pathlib import Path
 
@@ -32,8 +32,16 @@ def two_cells(tmp_path, edit=None):
     return path
 
 
-def fitted(path=TWO_CELLS, rescap=TYPICAL, temperature=27.0):
-    return wiring.fit_wiring(wiring.read_table(path, TWO_BITS), rescap, temperature, TWO_BITS)
+def meshed(path=TWO_CELLS, rescap=TYPICAL, temperature=27.0):
+    return wiring.mesh_at(wiring.read_table(path, TWO_BITS), rescap, temperature, TWO_BITS)
+
+
+def wire_ohm(mesh, first, second):
+    """Ohm of the mesh's wire between the nodes of two terminal keys."""
+    ends = {mesh.site(first), mesh.site(second)}
+    found = [ohm for one, other, ohm in mesh.wires if {one, other} == ends]
+    assert len(found) == 1, (first, second)
+    return found[0]
 
 
 # ------------------------------------------------------------------------------
@@ -86,28 +94,21 @@ def write_chain_table(path, head_ohm=1.0, wire_ohm=0.2):
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
-def test_two_cells_fit_known_legs_trunks_and_segments():
-    fit = fitted()
-    # heads of each generic resistor
-    assert fit.heads == pytest.approx({"X0.Xra": 2.51, "X0.Xrb": 2.55, "X0.Xr1": 1.91, "X0.Xr4": 9.1,
-                                       "X1.Xra": 3.01, "X1.Xrb": 3.05, "X1.Xr1": 1.21, "X1.Xr4": 6.5}, rel=1e-9)
-    # m0 is a ring of four 1 ohm links, which a star fits with 33/82 ohm legs;
-    # its series MIM's legs go to R4 and its feed's to the feed
-    ring = 33.0 / 82.0
-    assert fit.wires == pytest.approx({"X0.Xra": ring, "X0.Xrb": ring, "X0.Xr1": 0.25, "X0.Xr4": ring + 0.2 + 0.3,
-                                       "X0.Xrf": ring + 0.1, "X1.Xra": 0.5, "X1.Xrb": 0.5, "X1.Xr1": 0.25,
-                                       "X1.Xr4": 0.9}, rel=1e-6)
-    assert fit.added["X0.Xr4"] == pytest.approx(9.1 + ring + 0.5, rel=1e-6)
-    assert fit.added["X1.Xra"] == pytest.approx(3.51, rel=1e-6)
-
-    ports = {(switch, node): ohm for switch, node, ohm in fit.wiring.ports}
-    assert ports == pytest.approx({("t0", "a"): 0.3, ("t0", "b"): 0.2, ("t1", "a"): 0.3, ("k1", "b"): 0.35,
-                                   ("k1", "k"): 0.2, ("s0", "x"): 0.3, ("s1", "x"): 0.4, ("d0", "vag"): 0.4,
-                                   ("d1", "vag"): 0.6}, rel=1e-6)
-    assert dict(fit.wiring.chain) == pytest.approx({"n0": 0.8, "n1": 1.0, "n2": 0.6}, rel=1e-6)
-    assert dict(fit.wiring.vag) == pytest.approx({0: 1.5, 1: 2.0, 2: 1.2}, rel=1e-6)
-    # the ring's opposite corners read 1 ohm against the star's 66/82
-    assert fit.error == pytest.approx(8.0 / 41.0, rel=1e-6)
+def test_two_cells_give_known_heads_nodes_and_wires():
+    heads, mesh = meshed()
+    assert heads == pytest.approx({"X0.Xra": 2.51, "X0.Xrb": 2.55, "X0.Xr1": 1.91, "X0.Xr4": 9.1,
+                                   "X1.Xra": 3.01, "X1.Xrb": 3.05, "X1.Xr1": 1.21, "X1.Xr4": 6.5}, rel=1e-9)
+    # the tracking device's b shares its through switch's node; the pins' nets stay out
+    assert mesh.site("X1.Xthru.Xk:b") == mesh.site("X1.Xthru.Xm:b")
+    assert not any(key.startswith("pin:") for site in mesh.sites for key in site)
+    assert len(mesh.sites) == 37 and len(mesh.wires) == 29
+    assert wire_ohm(mesh, "X0.Xrb:b", "X1.Xra:a") == pytest.approx(1.0)
+    assert wire_ohm(mesh, "Xvag1:vag", "X0.Xshunt.Xm:vag") == pytest.approx(1.5)
+    # each net's capacitance on its terminal nearest to all the others
+    centres = dict(mesh.centres)
+    assert centres["n0"] == mesh.site("X0.Xra:a")
+    assert centres["vag"] == mesh.site("X0.Xshunt.Xm:vag")
+    assert centres["n2"] == mesh.site("X1.Xthru.Xm:b")
 
 
 def test_values_follow_the_temperature_formula():
@@ -119,11 +120,10 @@ def test_values_follow_the_temperature_formula():
     assert values["Rwire_n1_2"] == pytest.approx(0.95 * (1.0 - 3.0e-3 * 67 - 1.0e-6 * 67**2), rel=1e-12)
     assert values["Rsame_rf_in_0"] == 0.0
 
-    fit = fitted(rescap="res_high__cap_low", temperature=85.0)
-    assert dict(fit.wiring.chain)["n1"] == pytest.approx(1.25 * WIRE_HEAT_85, rel=1e-6)
-    assert dict(fit.wiring.chain)["n1"] == pytest.approx(1.463295, rel=1e-6)
-    assert fit.heads["X0.Xr1"] == pytest.approx(1.91 * 1.6 * HEAD_HEAT_85, rel=1e-9)
-    assert fit.error == pytest.approx(8.0 / 41.0, rel=1e-6)
+    heads, mesh = meshed(rescap="res_high__cap_low", temperature=85.0)
+    assert wire_ohm(mesh, "X0.Xrb:b", "X1.Xra:a") == pytest.approx(1.25 * WIRE_HEAT_85, rel=1e-9)
+    assert wire_ohm(mesh, "X0.Xrb:b", "X1.Xra:a") == pytest.approx(1.463295, rel=1e-6)
+    assert heads["X0.Xr1"] == pytest.approx(1.91 * 1.6 * HEAD_HEAT_85, rel=1e-9)
 
 
 def test_two_point_resistance_is_nodal():
@@ -141,18 +141,14 @@ def test_two_point_resistance_is_nodal():
                              {"Rwire_m1_0": 1.0, "Rsame_m1_1": 0.0})
 
 
-def test_the_whole_core_reads_and_fits(tmp_path):
+def test_the_whole_core_reads_into_a_mesh(tmp_path):
     path = write_chain_table(tmp_path / "core.rnet")
-    resistors = wiring.read_table(path)
-    fit = wiring.fit_wiring(resistors, "res_low__cap_high", 85.0)
-    assert len(fit.heads) == 4 * model.BITS
-    assert fit.heads["X2.Xr1"] == pytest.approx(2 * 0.3 * HEAD_HEAT_85, rel=1e-9)
-    # n0 is a star of equal links from the input block, so the hub sits at the
-    # block and each of the first cell's terminals takes one link
-    ports = {(switch, node): ohm for switch, node, ohm in fit.wiring.ports}
-    assert ports[f"t{model.CHAIN_BITS[0]}", "a"] == pytest.approx(0.2 * 0.9 * WIRE_HEAT_85, rel=1e-6)
-    assert "n0" not in dict(fit.wiring.chain)
-    assert ("k2", "k") in ports and ("d4", "vag") in ports
+    heads, mesh = wiring.mesh_at(wiring.read_table(path), "res_low__cap_high", 85.0)
+    assert len(heads) == 4 * model.BITS
+    assert heads["X2.Xr1"] == pytest.approx(2 * 0.3 * HEAD_HEAT_85, rel=1e-9)
+    first = model.CHAIN_BITS[0]
+    assert wire_ohm(mesh, "Xblk_in:n0", f"X{first}.Xthru.Xm:a") == pytest.approx(0.2 * 0.9 * WIRE_HEAT_85, rel=1e-6)
+    assert dict(mesh.centres)["n0"] == mesh.site("Xblk_in:n0")
 
 
 # ------------------------------------------------------------------------------
@@ -161,31 +157,24 @@ def test_the_whole_core_reads_and_fits(tmp_path):
 def test_each_rescap_file_gives_its_own_values_in_either_order():
     resistors = wiring.read_table(TWO_CELLS, TWO_BITS)
     first, second = ("res_high__cap_low", 85.0), ("res_low__cap_high", -40.0)
-    forward = [wiring.fit_wiring(resistors, *condition, TWO_BITS) for condition in (first, second)]
-    backward = [wiring.fit_wiring(resistors, *condition, TWO_BITS) for condition in (second, first)]
+    forward = [wiring.mesh_at(resistors, *condition, TWO_BITS) for condition in (first, second)]
+    backward = [wiring.mesh_at(resistors, *condition, TWO_BITS) for condition in (second, first)]
     assert forward == backward[::-1]
-    assert forward[0].heads["X1.Xr4"] == pytest.approx(6.5 * 1.6 * HEAD_HEAT_85, rel=1e-9)
+    assert forward[0][0]["X1.Xr4"] == pytest.approx(6.5 * 1.6 * HEAD_HEAT_85, rel=1e-9)
     cold = 1.0 - 1.1e-3 * 67 + 2.0e-6 * 67**2
-    assert forward[1].heads["X1.Xr4"] == pytest.approx(6.5 * 0.3 * cold, rel=1e-9)
+    assert forward[1][0]["X1.Xr4"] == pytest.approx(6.5 * 0.3 * cold, rel=1e-9)
 
 
-def test_worst_fit_error_holds_in_either_line_order(tmp_path):
+def test_mesh_holds_in_either_line_order(tmp_path):
     def reversed_lines(text):
         lines = text.splitlines()
         return "\n".join(lines[:2] + lines[:1:-1]) + "\n"
 
-    def ring_as_tree(text):
-        # m0 as a star from X0.Xra:m instead of a ring, which the model fits exactly
-        lines = [line for line in text.splitlines() if not line.startswith(("Rwire_m0_1 ", "Rwire_m0_2 "))]
-        return "\n".join(lines).replace("X0.Xrf:m X0.Xra:m", "X0.Xra:m X0.Xrf:m") + "\n" + "".join(
-            f"Rwire_m0_1 wire m0 X0.Xra:m X0.Xcs:m {rescap} 1 0 0\n" for rescap in wiring.RESCAP_NAMES)
-
-    for edit in (None, reversed_lines):
-        assert fitted(two_cells(tmp_path, edit)).error == pytest.approx(8.0 / 41.0, rel=1e-6)
-    for edit in (ring_as_tree, lambda text: reversed_lines(ring_as_tree(text))):
-        fit = fitted(two_cells(tmp_path, edit))
-        assert fit.error < 1e-6
-        assert fit.wires["X0.Xrf"] == pytest.approx(1.0 + 0.1, rel=1e-6)
+    heads, mesh = meshed()
+    backward_heads, backward = meshed(two_cells(tmp_path, reversed_lines))
+    assert backward_heads == heads
+    assert backward.sites == mesh.sites and sorted(backward.wires) == sorted(mesh.wires)
+    assert backward.centres == mesh.centres
 
 
 # ------------------------------------------------------------------------------
@@ -246,10 +235,9 @@ def test_garbled_table_fails(tmp_path, edit, message):
     (replace("Xshunt.Xm:x res_low__cap_low 0.76 3.0e-03", "Xshunt.Xm:x res_low__cap_low 0.76 -3.0e-01"),
      "Rwire_x1_0 reads -.* ohm at res_low__cap_low"),
 ])
-def test_incomplete_table_fails_its_fit(tmp_path, edit, message):
+def test_incomplete_table_fails_its_mesh(tmp_path, edit, message):
     with pytest.raises(ValueError, match=message):
-        wiring.fit_wiring(wiring.read_table(two_cells(tmp_path, edit), TWO_BITS), "res_low__cap_low", 85.0,
-                          TWO_BITS)
+        wiring.mesh_at(wiring.read_table(two_cells(tmp_path, edit), TWO_BITS), "res_low__cap_low", 85.0, TWO_BITS)
 
 
 def test_table_sits_beside_its_netlist(tmp_path):

@@ -75,8 +75,7 @@ section 8). Each RF bench sets them to its corner's own r+c file and
 temperature before it runs, and the model takes the same values. The
 driver, clamp and bias blocks are simulated from their schematics with
 junction areas and estimated wire loads. The reference-state loss and the
-return loss at 0.5 nH miss their limits, and the model's agreement with the
-transistors misses its project limit, so all stand in signoff/pending and the
+return loss at 0.5 nH miss their limits and stand in signoff/pending, so the
 macro is not signed off.
 
 | Row | Limit | Worst figure | Where | Status |
