@@ -1042,6 +1042,19 @@ signoff/crossings.toml and 32 s in signoff/core.toml (report.json). A
 single-threaded cascade fit ran on the same machine during part of it. The
 redrawn core covers 168 729 um2 (core.toml), against 158 226 um2 before.
 
+The whole .ci/run on commit "Series resistance of the RF path from KLayout's
+extractor, with the heads and wiring at each corner's r+c file" took 18.6
+minutes of wall time and 107.7 CPU minutes (104.9 user, 2.8 system), and on
+commit "Cascade model and correction take the drawn wiring as a mesh among
+the device terminals; model agreement back under its limit" 17.0 minutes and
+109.2 CPU minutes (106.4 user, 2.8 system), each in a fresh clone with an
+empty HOME on 8 cores. report.json of the second gives 730 s for the
+specification check of signoff/spanstep.toml, 118 s for its faults, 38 s for
+signoff/crossings.toml and 38 s for signoff/core.toml. ``make extracted``
+now runs KLayout's extraction (about 60 s of wall time and 3 CPU minutes on
+8 cores, section 1.27). Other work ran on the same machine during the first
+run.
+
 5. Crossing corners
 ===================
 

@@ -53,10 +53,13 @@ The macro's ports are listed below.
 ## 3. Results
 
 The table below gives the worst figure of each row of the specification from
-the whole run of `.ci/run` in a fresh clone on commit "Series resistance of
-the RF path from KLayout's extractor, with the heads and wiring at each
-corner's r+c file" (`signoff run` of signoff/spanstep.toml, signoff/core.toml
-and signoff/crossings.toml). Three sets of conditions were run. The five locked corners (tt; ss
+the whole run of `.ci/run` in a fresh clone on commit "Cascade model and
+correction take the drawn wiring as a mesh among the device terminals; model
+agreement back under its limit" (`signoff run` of signoff/spanstep.toml,
+signoff/core.toml and signoff/crossings.toml). The commit before it, which
+extracted the series resistance, gave the same figures for every row but the
+model's agreement (0.263 dB at ss_cold with the model's legs and trunks
+fitted to the drawn wiring, design notes section 1.28). Three sets of conditions were run. The five locked corners (tt; ss
 at -40 and 85 C with 1.62 V, 3.0 V and passives high; ff at -40 and 85 C with
 1.98 V, 3.6 V and passives low) run every row, at both bond wires (0.5 and
 2 nH) where the row says so. Eight crossings of process and passives (slow
@@ -97,7 +100,7 @@ macro is not signed off.
 | Settled function, whole circuit, tt | at least 0 dB margin | 0.210 dB | tt | met |
 | Settled function, whole circuit, corners | at least 0 dB margin | 0.146 dB | ff_cold | met |
 | Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.0024 dB | tt | met |
-| Model worst-state error against the transistors, 2.45 GHz (project row) | at most 0.1 dB | 0.263 dB | ss_cold | missed, pending |
+| Model worst-state error against the transistors, 2.45 GHz | at most 0.1 dB | 0.033 dB | ss_cold | met |
 | RMS attenuation error over the 31 states, worst over the band | none | 0.283 dB | ss_hot_rc_low, 0.5 nH | figure only |
 | RMS insertion-phase error over the 31 states, worst over the band | none | 4.30 deg | ss_hot, 2 nH | figure only |
 | Worst error (stretch), 1 nH | within 0.25 dB | 0.309 dB | ff_hot | stretch, missed |
