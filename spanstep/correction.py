@@ -167,11 +167,11 @@ class Chain:
     widths: tuple = DEFAULT_WIDTHS
 
 
-def shunt_series(side, omega, corner, feed_added_ohm=0.0):
-    """MIM of a capped cell with its feed and the feed's wiring across it, per frequency; None for no MIM."""
+def shunt_series(side, omega, corner):
+    """MIM of a capped cell with its feed across it, per frequency; None for no MIM."""
     if side is None:
         return None
-    feed = 1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio + feed_added_ohm)
+    feed = 1.0 / (SHUNT_FEED_OHM * corner.xhigh_ratio)
     return 1.0 / (1j * omega * mim_farad(side, side, corner) + feed)
 
 
@@ -195,7 +195,7 @@ def core(chain, r1, r4):
         cells.append(model.Cell(
             drawn(chain.arm, chain.widths[bit].arm, f"X{bit}.Xra"), drawn(chain.arm, chain.widths[bit].arm, f"X{bit}.Xrb"),
             drawn(r1[bit], chain.widths[bit].bridge, f"X{bit}.Xr1"), drawn(r4[bit], chain.widths[bit].shunt, f"X{bit}.Xr4"),
-            shunt_series(chain.shunt_cap_um[bit], omega, corner, added.get(f"X{bit}.Xrf", 0.0)),
+            shunt_series(chain.shunt_cap_um[bit], omega, corner),
         ))
 
     block = None

@@ -201,8 +201,9 @@ def tech(conductors):
 
     The cuts are not given to the extractor: it would tie each via to its
     centre point, whose spreading resistance grows as the mesh is refined.
-    Each contact is a polygon port on both conductors instead, and its cut
-    resistance an element between the two port nodes.
+    Each contact is a polygon port on its conductors instead (a point on
+    poly and diffusion, SPREAD), and its cut resistance an element between
+    the two port nodes.
     """
     result = pex.RExtractorTech()
     result.skip_simplify = True
@@ -345,7 +346,7 @@ def extract(geometry, ports, dbu, cell_um=CELL_UM):
     merged = {name: geometry[name].merged() for name in conductors}
 
     # every port piece on each conductor: a terminal's port or a contact's side
-    pieces = {name: [] for name in conductors}      # (box or Polygon, owner)
+    pieces = {name: [] for name in conductors}      # (Polygon, owner)
     for terminal, places in ports.items():
         if not places:
             raise ValueError(f"terminal {terminal} has no port")

@@ -375,8 +375,8 @@ def extract_core(gds, pdk_root, jobs=None):
     nets.sort(key=lambda net: -size[net])
     jobs = jobs or os.cpu_count() or 1
     if jobs > 1:
-        with ProcessPoolExecutor(jobs, mp_context=get_context("fork"), initializer=_load,
-                                 initargs=(gds, pdk_root)) as pool:
+        # forked workers inherit the loaded drawing, so none reads it again
+        with ProcessPoolExecutor(jobs, mp_context=get_context("fork")) as pool:
             meshes = list(pool.map(_net_job, nets))
             heads = list(pool.map(_head_job, range(len(_STATE["heads"]))))
     else:
