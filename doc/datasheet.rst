@@ -133,7 +133,7 @@ switches, the level shifters' output stages and the clamp are 5 V devices
      - Basis
    * - RF input power, any state, 2.45 GHz
      - +22 dBm
-     - top of the compression sweep, simulated at every corner with vddh
+     - top of the compression sweep, simulated at every locked corner with vddh
        at 3.0 V (extracted core, CI)
 
 4. Recommended operating conditions
@@ -233,7 +233,7 @@ whole run of ``.ci/run`` named in section 11.
    * - Input P1dB, code 0 and code 31, 2.45 GHz, vddh 3.0 V
      - at least +10 dBm
      - above +22 dBm
-     - every corner
+     - every locked corner
      - extracted core, CI (lower bound)
    * - Static current, both rails, any code and power-down
      - at most 400 nA at tt
@@ -583,7 +583,7 @@ rows). The four planted faults were caught in that run, as listed below.
    * - clamp_preset_polarity
      - preset device of the PD shifter gated from ok instead of nok, so hold
        stays asserted once vdd18 is valid
-     - clamp release row, -1 against at least 0.9 at every corner
+     - clamp release row, -1 against at least 0.9 at every locked corner
    * - bridge_decade_slip
      - bridge of the 0.25 dB cell typed 20.00 for 2.000 ohm
      - insertion loss, 3.75 dB at ss_hot with 0.5 nH; the model's

@@ -762,6 +762,12 @@ What no code changes is reduced once to the switches' nodes and the two
 terminals, and each code's switches join that, so the 32 codes at 11
 frequencies take 0.037 s against 0.010 s for the cascade of legs and trunks.
 
+The model bench first looked for the table beside its netlist, and failed,
+because signoff copies the extracted netlist into each run folder without
+it. The bench now takes the table's path (``--table``) and checks that the
+netlist's heads and wires are the table's typical values before it
+simulates.
+
 2. Switch figures
 =================
 

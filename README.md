@@ -139,7 +139,7 @@ runs on every landing (`.ci/run`). Two longer records stay outside CI and rewrit
 doc/design_notes.rst: `make crossings` runs the block benches at the crossing
 corners of benches/crossings.toml, and `make mismatch-corners` runs the 20
 mismatch samples of the sparam bench at ss_hot and ff_cold. `make
-model-tables`, also outside CI, runs the model bench at every corner and writes
+model-tables`, also outside CI, runs the model bench at the five locked corners and writes
 the model's noise figure and insertion phase of every state into
 doc/model_tables.rst, with Touchstone files under build/model/touchstone.
 `make datasheet-plots` draws the curves of doc/datasheet.rst from the run
