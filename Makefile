@@ -203,7 +203,8 @@ MISMATCH_RUNS    := $(foreach corner,$(MISMATCH_CORNERS),$(BUILD)/mismatch/$(cor
 
 # signoff sim exits with 1 when a row misses, which the tables record, and with
 # 2 when it can't run. One corner a run, because signoff refuses a vdd sweep on
-# a bench without a 1.8 V rail.
+# a bench without a 1.8 V rail. The crossing table is of nominal runs, so no
+# mismatch sample is drawn even for a bench whose rows carry samples.
 crossings: all
 	rm -rf $(CROSSING_RUNS)
 	$(MAKE) -j 2 $(CROSSING_RUNS)
@@ -211,7 +212,7 @@ crossings: all
 
 $(CROSSING_RUNS):
 	$(SIGNOFF) sim benches/crossings.toml $(firstword $(subst ., ,$(notdir $@))) \
-	  --corner $(lastword $(subst ., ,$(notdir $@))) -j 1 --out $@ || [ $$? -eq 1 ]
+	  --corner $(lastword $(subst ., ,$(notdir $@))) --samples 0 -j 1 --out $@ || [ $$? -eq 1 ]
 
 # Both targets empty their run folders first, so that each table comes from
 # its own run alone.

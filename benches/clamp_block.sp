@@ -89,7 +89,28 @@ if trip_fall_v > 0 and trip_rise_v > 0
   print hysteresis_mv
 end
 
-* hold must not chatter once it has switched on a slow ramp
+* hold must switch once on each ramp. A pulse near the trip shows as a second
+* crossing: a rise before PD goes high at 25 us after the 10 us ramp, a fall
+* before the slow rise, or a second rise after the slow fall.
+let t_ramp_rise1 = -1
+let t_slow_fall1 = -1
+let t_slow_rise2 = -1
+meas tran t_ramp_rise1 when v(hold)=$&half rise=1 td=5u
+meas tran t_slow_fall1 when v(hold)=$&half fall=1 td=52u
+meas tran t_slow_rise2 when v(hold)=$&half rise=2 td=52u
+let hold_pulses = 0
+if t_ramp_rise1 > 0 and t_ramp_rise1 < 25u
+  let hold_pulses = hold_pulses + 1
+end
+if t_slow_fall1 > 0 and t_slow_fall1 < 1052u
+  let hold_pulses = hold_pulses + 1
+end
+if t_slow_rise2 > 0
+  let hold_pulses = hold_pulses + 1
+end
+print hold_pulses
+
+* hold must stay where it switched on a slow ramp
 let t_assert_slow = -1
 let t_release_slow = -1
 meas tran t_assert_slow  when v(hold)=$&half rise=1 td=52u

@@ -53,7 +53,7 @@ Xdut    rf_in rf_out d0 d1 d2 d3 d4 pd vdd18 vddh 0  spanstep
 * Every window is the second half of a burst, 0.44 us after the last change
 * of the cycle. The PD release at 12.5 us and the vdd18 drop at 12.8 us get no
 * window, and the first window after the drop is 1.5 us later, because the
-* detector takes up to 0.9 us to assert hold once vdd18 is gone. The step is
+* detector takes up to 0.6 us to assert hold once vdd18 is gone. The step is
 * held to 0.5 ns between bursts: with 2 ns steps the trapezoidal rule rang on
 * the gate lines as hold asserted, and the wells and vbias ran away to -19 V.
 * ------------------------------------------------------------------------------

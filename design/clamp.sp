@@ -15,31 +15,55 @@ Xbuf_n   pd_buf pd_b   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 
 * ------------------------------------------------------------------------------
 * vdd18 detector, vddh
 * ------------------------------------------------------------------------------
-* The load is a mirrored current, not a resistor, because a 100 Mohm poly
-* pull-up carries about 0.25 pF and would delay detection by tens of us.
-* 133 Mohm, about 17 nA at tt
-Xref_r   pbias  vss    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=18020
-Xref_p   pbias  pbias  vddh  vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xload_p  sense  pbias  vddh  vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xdet_n   sense  vdd18  src   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 18 Mohm of degeneration lifts the trip to about 1.16 V. The mirrored
-* current rises with temperature and offsets the falling Vgs.
-Xsrc_r   src    hys    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=2400
-Xhys_r   hys    vss    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=100
-* shorts 0.75 Mohm once vdd18 is valid, 60 to 70 mV of hysteresis together
-* with the Schmitt trigger
-Xhys_n   hys    ok     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vdd18 is valid once the detector stack sinks more than the mirrored load
+* current. The trip is the stack's Vgs at that current plus its source drop,
+* about 1.19 V rising at tt. The 0.42/40 stack at 31 nA is in moderate
+* inversion, where its falling Vth is partly offset by its falling mobility,
+* so the trip drops about 0.7 mV/K and spans 1.05 to 1.29 V over the corners
+* and vddh 3.0 to 3.6 V. Every mirror device is long and in strong inversion,
+* where a Vth mismatch moves the current ratio by a few percent, not
+* exponentially.
 
-* Schmitt trigger from sense to ok. A plain inverter sits near its threshold
-* while vdd18 creeps through the trip, and hold then chatters.
-Xok_p1   ok_p   sense  vddh  vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xok_p2   ok     sense  ok_p  vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xok_pf   vss    ok     ok_p  vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xok_n1   ok_n   sense  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xok_n2   ok     sense  ok_n  vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xok_nf   vddh   ok     ok_n  vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xnok_p   nok    ok     vddh  vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xnok_n   nok    ok     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reference branch, 133 Mohm from the PMOS diode, about 15.5 nA at tt
+Xref_r   pbias  vss    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=18020
+* 0.42/20 twice in series, 0.42/40 in all: Vsg 1.22 V at tt, about 0.25 V
+* above Vth
+Xref_p1  pbias  pbias  ref_m  vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xref_p2  ref_m  pbias  vddh   vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* two copies of the reference stack, 31 nA: with twice the reference current
+* sense swings about twice as fast after a loss of vdd18
+Xload_a1 sense  pbias  load_a vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xload_a2 load_a pbias  vddh   vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xload_b1 sense  pbias  load_b vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xload_b2 load_b pbias  vddh   vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.42/20 twice in series: long enough for the trip to hold over temperature,
+* short enough that its gate charge does not slow the 10 us ramp; the ss
+* corners' lower mirror current offsets their higher Vth
+Xdet_n1  sense  vdd18  det_m  vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdet_n2  det_m  vdd18  src    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1.85 Mohm of degeneration lifts the trip by about 50 mV
+Xsrc_r   src    hys    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=250
+* 0.89 Mohm, shorted once vdd18 is valid: about 50 mV of hysteresis
+Xhys_r   hys    vss    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=120
+Xhys_n   hys    ok     vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Minimum inverter on sense: its threshold sits about half way down, and its
+* small gates keep sense light, so the swing on either edge is short.
+Xraw_p   okr    sense  vddh   vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xraw_n   okr    sense  vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Schmitt trigger from okr to nok. The hysteresis through Xhys_n acts through
+* the slow sense node, so without a Schmitt trigger here okr sits near the
+* next threshold for tens of ns and hold pulses as the PD latch is released.
+Xst_p1   st_p   okr    vddh   vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xst_p2   nok    okr    st_p   vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xst_pf   vss    nok    st_p   vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xst_n1   st_n   okr    vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xst_n2   nok    okr    st_n   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xst_nf   vddh   nok    st_n   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ok drives the hysteresis switch, both cut devices and the hold gate
+Xok_p    ok     nok    vddh   vddh  sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xok_n    ok     nok    vss    vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * PD level shifter with preset

@@ -295,47 +295,115 @@ in the maximum state whatever d0 to d4 read. The PD shifter is preset to the
 hold state while vdd18 is absent, so on a rising vdd18 the macro leaves the
 maximum state only after vdd18 has passed the rising trip and PD reads low.
 vddh must be present before vdd18 and must stay present in power-down. The
-clamp's levels at each corner are given in the table below, from the
-clamp_block runs of the CI run of section 11 (schematic of the clamp).
+detector compares vdd18 with a current taken from vddh, so its trip moves
+with vddh as well as with process and temperature. The clamp's levels at each
+corner with vddh at both ends of its range are given in the table below, from
+the nominal runs of ``signoff sim signoff/spanstep.toml clamp_block --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at vddh=3.0,3.6`` (schematic of the clamp).
+The release is read on a ramp of vdd18 from 0 to 1.62 V in 10 us with PD low,
+and the assertion time from vdd18 falling past 0.9 V in a 1 us drop.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 14 14 14 14 14
+   :widths: 28 10 12 12 12 12 12
 
    * - Parameter
+     - vddh (V)
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
    * - Trip, vdd18 falling (V)
-     - 1.098
-     - 1.140
-     - 0.974
-     - 1.229
-     - 1.072
+     - 3.0
+     - 1.102
+     - 1.173
+     - 1.085
+     - 1.124
+     - 1.046
+   * - 
+     - 3.6
+     - 1.164
+     - 1.231
+     - 1.153
+     - 1.183
+     - 1.115
    * - Trip, vdd18 rising (V)
-     - 1.165
-     - 1.201
-     - 1.038
-     - 1.297
-     - 1.142
+     - 3.0
+     - 1.150
+     - 1.218
+     - 1.135
+     - 1.169
+     - 1.096
+   * - 
+     - 3.6
+     - 1.223
+     - 1.286
+     - 1.212
+     - 1.237
+     - 1.173
    * - Release on a 10 us ramp to 1.62 V (V)
+     - 3.0
+     - 1.280
+     - 1.345
+     - 1.285
+     - 1.280
+     - 1.224
+   * - 
+     - 3.6
      - 1.356
-     - 1.367
-     - 1.210
-     - 1.486
-     - 1.340
+     - 1.421
+     - 1.361
+     - 1.354
+     - 1.309
    * - hold asserted after vdd18 is lost (ns)
-     - 663
-     - 825
-     - 825
-     - 531
-     - 617
+     - 3.0
+     - 470
+     - 426
+     - 572
+     - 325
+     - 420
+   * - 
+     - 3.6
+     - 345
+     - 326
+     - 426
+     - 225
+     - 325
 
-While PD is high the attenuation at 2.45 GHz stays at least 7.36 dB (ss_hot),
+The same command drew 40 fixed-seed mismatch samples at each of these ten
+conditions, and every sample asserted hold while vdd18 was under 0.9 V,
+ramping or lost, or PD was high, and released it once vdd18 was valid and PD
+low. The spread of the release on the 10 us ramp over the samples is given
+below at the two conditions that bound it. The sigma of both trips lies
+between 5 and 7 mV at every condition, and the hysteresis between 45 and
+60 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Condition, 40 samples
+     - Release, mean (V)
+     - Release, sigma (mV)
+     - Release, highest (V)
+   * - ss_cold, vddh 3.6 V (latest release)
+     - 1.415
+     - 6.5
+     - 1.426
+   * - ff_hot, vddh 3.0 V (earliest release)
+     - 1.225
+     - 5.4
+     - 1.235
+
+The lowest falling trip over all 400 samples is 1.034 V (ff_hot, vddh
+3.0 V). The clamp draws 48.8 nA at tt with vddh 3.3 V and vdd18 on, and
+about 16 nA with vdd18 absent.
+
+While PD is high the attenuation at 2.45 GHz stays at least 7.45 dB (ff_hot),
 with vdd18 nominal, at 0 V, ramping to 1.62 V in 10 us and dropping from code
-0 (powerdown bench, extracted core, CI). The port bias stays up in
+0 (``signoff sim signoff/spanstep.toml powerdown`` at the five locked corners
+with 1 nH, extracted core with its heads and wiring). The port bias stays up in
 power-down, so the ports keep their DC level. vbias reads 1.09 to 1.31 V and
 vwell 0.55 to 0.66 V over the five corners, and the ladder draws 95 to 154 nA
 (``signoff sim signoff/spanstep.toml bias_block`` at each corner, schematic).

@@ -325,6 +325,13 @@ corners do not reach. The findings are listed in the table below.
        been tried yet
      - the stretch rows at 1 nH; the reflection change printed by
        ``python -m spanstep.correction --extracted``
+   * - CL1
+     - with mismatch at ss_cold and vddh 3.6 V, one sample in 40 never left
+       power-down with vdd18 at 1.62 V
+     - high
+     - long mirrors in strong inversion and a 0.42/40 um detector stack
+       (design notes 1.29)
+     - clamp_release_mismatch, clamp_assert_mismatch, clamp_hold_pulses
 
 7. Review of the core with its heads and drawn wiring
 =====================================================

@@ -92,21 +92,51 @@ def list_table(header, rows):
     return "\n".join(lines) + "\n"
 
 
+def run_logs(runs, bench, corner):
+    """Run log of each condition of one bench at one corner, {condition: path}.
+
+    A bench run at the corner alone leaves CORNER/run.log, condition "". A bench
+    whose rows set a parameter with 'at' leaves CORNER_NAME_VALUE/run.log for
+    each value, condition "NAME=VALUE". Any other folder is refused.
+    """
+    spec = Path(runs) / f"{bench}.{corner}" / "spec" / bench
+    plain = spec / corner / "run.log"
+    if plain.is_file():
+        return {"": plain}
+    pattern = re.compile(re.escape(corner) + r"_([A-Za-z][A-Za-z0-9]*)_([-+0-9.eE]+)")
+    logs = {}
+    for folder in sorted(spec.iterdir()) if spec.is_dir() else ():
+        match = pattern.fullmatch(folder.name)
+        if not match:
+            raise ValueError(f"{folder}: not a run of {corner} at one parameter value")
+        logs[f"{match.group(1)}={match.group(2)}"] = folder / "run.log"
+    if not logs:
+        raise ValueError(f"missing run log {plain}")
+    return logs
+
+
 def crossing_table(runs, corners, figures=CROSSING_FIGURES):
-    """runs: folder holding BENCH.CORNER/spec/BENCH/CORNER/run.log of each run."""
-    values = {}
+    """runs: folder holding BENCH.CORNER/spec/BENCH/CORNER/run.log of each run,
+    or CORNER_NAME_VALUE/run.log for each value of a parameter that the bench's
+    rows sweep; each such value gets its own rows."""
+    values, conditions = {}, {}
     for bench in dict.fromkeys(bench for bench, *_ in figures):
         for corner in corners:
-            log = Path(runs) / f"{bench}.{corner}" / "spec" / bench / corner / "run.log"
-            values[bench, corner] = read_figures(log)
+            logs = run_logs(runs, bench, corner)
+            if conditions.setdefault(bench, list(logs)) != list(logs):
+                raise ValueError(f"{bench} at {corner} ran at {', '.join(logs)}, "
+                                 f"not at {', '.join(conditions[bench])} as at {corners[0]}")
+            for condition, log in logs.items():
+                values[bench, corner, condition] = read_figures(log)
 
     rows = []
     for bench, name, label, target in figures:
-        cells = []
-        for corner in corners:
-            value = values[bench, corner].get(name)
-            cells.append("not found" if value is None else f"{value:.4g}")
-        rows.append([bench, label, target or "none", *cells])
+        for condition in conditions[bench]:
+            cells = []
+            for corner in corners:
+                value = values[bench, corner, condition].get(name)
+                cells.append("not found" if value is None else f"{value:.4g}")
+            rows.append([bench, f"{label}, {condition}" if condition else label, target or "none", *cells])
     return list_table(["Bench", "Figure", "Target", *corners], rows)
 
 

@@ -111,6 +111,40 @@ def test_crossing_table_has_a_column_per_corner(tmp_path):
     assert table.count("not found") == 2
 
 
+def write_condition_runs(tmp_path, corners, trips):
+    """clamp_block runs at vddh 3.0 and 3.6 V, each with its own falling trip."""
+    runs = tmp_path / "crossings"
+    for corner in corners:
+        for vddh, trip in trips.items():
+            folder = runs / f"clamp_block.{corner}" / "spec" / "clamp_block" / f"{corner}_vddh_{vddh}"
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(f"trip_fall_v         =  {trip}\nhysteresis_mv = 50.0\n")
+    return runs
+
+
+def test_crossing_table_has_rows_per_parameter_value(tmp_path):
+    runs = write_condition_runs(tmp_path, ["tt", "ss_cold_rc_low"], {"3.0": 1.102, "3.6": 1.164})
+    table = notes.crossing_table(runs, ["tt", "ss_cold_rc_low"], FIGURES[:2])
+    assert "     - trip, vdd18 falling (V), vddh=3.0\n     - 0.9 to 1.4\n     - 1.102\n     - 1.102\n" in table
+    assert "     - trip, vdd18 falling (V), vddh=3.6\n     - 0.9 to 1.4\n     - 1.164\n     - 1.164\n" in table
+    assert table.index("vddh=3.0") < table.index("vddh=3.6") < table.index("hysteresis (mV), vddh=3.0")
+
+
+def test_crossing_table_with_other_values_at_one_corner_fails(tmp_path):
+    runs = write_condition_runs(tmp_path, ["tt"], {"3.0": 1.1, "3.6": 1.2})
+    write_condition_runs(tmp_path / "more", ["ff_hot"], {"3.0": 1.0})
+    shutil.move(str(tmp_path / "more" / "crossings" / "clamp_block.ff_hot"), str(runs))
+    with pytest.raises(ValueError, match="not at vddh=3.0, vddh=3.6"):
+        notes.crossing_table(runs, ["tt", "ff_hot"], FIGURES[:1])
+
+
+def test_crossing_table_refuses_a_sample_folder(tmp_path):
+    runs = write_condition_runs(tmp_path, ["tt"], {"3.0": 1.1})
+    (runs / "clamp_block.tt" / "spec" / "clamp_block" / "tt_vddh_3.0_sample_1").mkdir()
+    with pytest.raises(ValueError, match="not a run of tt at one parameter value"):
+        notes.crossing_table(runs, ["tt"], FIGURES[:1])
+
+
 def test_crossing_table_without_a_run_fails(tmp_path):
     runs = write_runs(tmp_path, ["tt"])
     with pytest.raises(ValueError, match="missing run log"):

@@ -53,13 +53,10 @@ The macro's ports are listed below.
 ## 3. Results
 
 The table below gives the worst figure of each row of the specification from
-the whole run of `.ci/run` in a fresh clone on commit "Cascade model and
-correction take the drawn wiring as a mesh among the device terminals; model
-agreement back under its limit" (`signoff run` of signoff/spanstep.toml,
-signoff/core.toml and signoff/crossings.toml). The commit before it, which
-extracted the series resistance, gave the same figures for every row but the
-model's agreement (0.263 dB at ss_cold with the model's legs and trunks
-fitted to the drawn wiring, design notes section 1.28). Three sets of conditions were run. The five locked corners (tt; ss
+the whole run of `.ci/run` in a fresh clone on commit "vdd18 detector with
+long mirrors in strong inversion and a 0.42/40 um stack; clamp rows met with
+mismatch" (`signoff run` of signoff/spanstep.toml, signoff/core.toml and
+signoff/crossings.toml). Three sets of conditions were run. The five locked corners (tt; ss
 at -40 and 85 C with 1.62 V, 3.0 V and passives high; ff at -40 and 85 C with
 1.98 V, 3.6 V and passives low) run every row, at both bond wires (0.5 and
 2 nH) where the row says so. Eight crossings of process and passives (slow
@@ -67,8 +64,11 @@ transistors with low passives, fast with high, and the kit's mixed files, res
 high with cap low at ff and res low with cap high at ss, each at both
 temperatures) run the RF rows at both bond wires in signoff/crossings.toml.
 The mismatch rows run 20 fixed-seed samples at tt (the specification's row)
-and at ss_cold and ff_cold with both bond wires (a project row). The
-transient benches run at the locked corners only.
+and at ss_cold and ff_cold with both bond wires (a project row). The clamp's
+rows run at vddh 3.0 and 3.6 V at every locked corner, and with 40
+fixed-seed mismatch samples at ss_cold with vddh 3.6 V and 20 at ff_hot with
+vddh 3.0 V, where the vdd18 detector's trip is highest and lowest (project
+rows). The transient benches run at the locked corners only.
 
 The RF core is simulated from its extracted layout in every bench: Magic's
 capacitance, each switch's fingers merged, and the series resistance of the
@@ -93,10 +93,11 @@ macro is not signed off.
 | Crossings: error margin | at least 0 dB | 0.009 dB | ff_cold_rc_high, 2 nH | met |
 | Crossings: insertion loss, return loss in and out | as above | 4.91 dB, 7.94 dB, 7.87 dB | ff_hot_r_high_c_low, 0.5 nH | missed, pending |
 | Input P1dB, reference and maximum state, vddh 3.0 V | at least +10 dBm | above +22 dBm | every locked corner | met, lower bound (sweep top) |
-| Static current, both rails, tt 27 C | at most 400 nA | 158.1 nA | tt | met |
+| Static current, both rails, tt 27 C | at most 400 nA | 170.3 nA | tt | met |
 | Attenuation with PD high or vdd18 absent, transient at 1 nH | at least 7.0 dB | 7.45 dB | ff_hot | met |
 | Attenuation with PD high or vdd18 at 0 V, static, 0.5 and 2 nH (project row) | at least 7.0 dB | 7.33 dB | ff_hot, 0.5 nH | met |
 | The same at the crossings, 0.5, 1 and 2 nH | at least 7.0 dB | 7.27 dB | ss_hot_rc_low, 0.5 nH | met |
+| Hold level of the clamp, released and asserted, 40 and 20 mismatch samples (project rows) | at least 0.9 | 1.000 | ss_cold with vddh 3.6 V, ff_hot with 3.0 V | met |
 | Settled function, whole circuit, tt | at least 0 dB margin | 0.210 dB | tt | met |
 | Settled function, whole circuit, corners | at least 0 dB margin | 0.146 dB | ff_cold | met |
 | Dip across 3.75 to 4.00 dB, 1 us | at most 0.1 dB | 0.0024 dB | tt | met |
