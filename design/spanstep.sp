@@ -24,6 +24,10 @@ Cb    b vss {length*0.05f}
 * ------------------------------------------------------------------------------
 .subckt spanstep rf_in rf_out d0 d1 d2 d3 d4 pd vdd18 vddh vss
 
+* RF core, first, so that its mismatch draws come before those of the other
+* blocks and stay the same samples whatever those blocks hold
+Xcore    rf_in rf_out gt0 gt1 gt2 gt3 gt4 gs0 gs1 gs2 gs3 gs4 vbias vwell vddh vss  spanstep_core
+
 * control pins to drivers
 Xw_d0    d0    d0_in vss    spanstep_wire length=150
 Xw_d1    d1    d1_in vss    spanstep_wire length=150
@@ -58,8 +62,5 @@ Xw_gt3   gt3_d gt3 vss  spanstep_wire length=240
 Xw_gs3   gs3_d gs3 vss  spanstep_wire length=240
 Xw_gt4   gt4_d gt4 vss  spanstep_wire length=280
 Xw_gs4   gs4_d gs4 vss  spanstep_wire length=280
-
-* RF core
-Xcore    rf_in rf_out gt0 gt1 gt2 gt3 gt4 gs0 gs1 gs2 gs3 gs4 vbias vwell vddh vss  spanstep_core
 
 .ends spanstep

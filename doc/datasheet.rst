@@ -321,7 +321,7 @@ and the assertion time from vdd18 falling past 0.9 V in a 1 us drop.
      - 1.085
      - 1.124
      - 1.046
-   * - 
+   * -
      - 3.6
      - 1.164
      - 1.231
@@ -335,7 +335,7 @@ and the assertion time from vdd18 falling past 0.9 V in a 1 us drop.
      - 1.135
      - 1.169
      - 1.096
-   * - 
+   * -
      - 3.6
      - 1.223
      - 1.286
@@ -349,7 +349,7 @@ and the assertion time from vdd18 falling past 0.9 V in a 1 us drop.
      - 1.285
      - 1.280
      - 1.224
-   * - 
+   * -
      - 3.6
      - 1.356
      - 1.421
@@ -363,7 +363,7 @@ and the assertion time from vdd18 falling past 0.9 V in a 1 us drop.
      - 572
      - 325
      - 420
-   * - 
+   * -
      - 3.6
      - 345
      - 326

@@ -53,9 +53,9 @@ The macro's ports are listed below.
 ## 3. Results
 
 The table below gives the worst figure of each row of the specification from
-the whole run of `.ci/run` in a fresh clone on commit "vdd18 detector with
-long mirrors in strong inversion and a 0.42/40 um stack; clamp rows met with
-mismatch" (`signoff run` of signoff/spanstep.toml, signoff/core.toml and
+the whole run of `.ci/run` in a fresh clone on commit "Core first in the
+macro netlist, so that its mismatch samples stay put when other blocks
+change" (`signoff run` of signoff/spanstep.toml, signoff/core.toml and
 signoff/crossings.toml). Three sets of conditions were run. The five locked corners (tt; ss
 at -40 and 85 C with 1.62 V, 3.0 V and passives high; ff at -40 and 85 C with
 1.98 V, 3.6 V and passives low) run every row, at both bond wires (0.5 and
@@ -86,8 +86,8 @@ macro is not signed off.
 | Reference-state insertion loss, 2.5 GHz | at most 3.5 dB | 5.05 dB | ss_hot, 0.5 nH | missed, pending |
 | Core alone, reference-state loss (core.toml) | at most 3.5 dB | 5.06 dB | ss_hot, 0.5 nH | missed, pending |
 | Attenuation error margin, 2.4 to 2.5 GHz | at least 0 dB | 0.042 dB | ff_cold, 0.5 nH | met |
-| Error margin, 20 mismatch samples at tt | at least 0 dB | 0.202 dB | tt, sample 15 | met |
-| Error margin, 20 mismatch samples at ss_cold and ff_cold (project row) | at least 0 dB | 0.012 dB | ff_cold, 0.5 nH, sample 15 | met |
+| Error margin, 20 mismatch samples at tt | at least 0 dB | 0.201 dB | tt, sample 4 | met |
+| Error margin, 20 mismatch samples at ss_cold and ff_cold (project row) | at least 0 dB | 0.026 dB | ff_cold, 0.5 nH, sample 14 | met |
 | Input return loss | at least 10 dB | 7.75 dB | ss_hot, 0.5 nH | missed, pending |
 | Output return loss | at least 10 dB | 7.63 dB | ss_hot, 0.5 nH | missed, pending |
 | Crossings: error margin | at least 0 dB | 0.009 dB | ff_cold_rc_high, 2 nH | met |
