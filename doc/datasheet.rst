@@ -398,7 +398,8 @@ between 5 and 7 mV at every condition, and the hysteresis between 45 and
 
 The lowest falling trip over all 400 samples is 1.034 V (ff_hot, vddh
 3.0 V). The clamp draws 48.8 nA at tt with vddh 3.3 V and vdd18 on, and
-about 16 nA with vdd18 absent.
+16.0 nA with vdd18 absent (``signoff sim signoff/spanstep.toml clamp_block
+--corner tt --at vddh=3.3 --samples 0``, schematic).
 
 While PD is high the attenuation at 2.45 GHz stays at least 7.45 dB (ff_hot),
 with vdd18 nominal, at 0 V, ramping to 1.62 V in 10 us and dropping from code

@@ -798,8 +798,9 @@ about 0.125 V from vddh 3.0 to 3.6 V, and on the 10 us ramp the release came
 threshold of the Schmitt trigger, on a few nA.
 
 Four detectors were tried on the clamp bench (``signoff sim
-signoff/spanstep.toml clamp_block`` at the five locked corners with vddh 3.0
-and 3.6 V, on edited copies of the clamp):
+signoff/spanstep.toml clamp_block`` with vddh 3.0 and 3.6 V, on edited copies
+of the clamp), attempt 1 at tt, ss_cold and ff_hot and the others at the five
+locked corners:
 
 .. list-table::
    :header-rows: 1

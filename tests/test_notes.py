@@ -132,8 +132,7 @@ def test_crossing_table_has_rows_per_parameter_value(tmp_path):
 
 def test_crossing_table_with_other_values_at_one_corner_fails(tmp_path):
     runs = write_condition_runs(tmp_path, ["tt"], {"3.0": 1.1, "3.6": 1.2})
-    write_condition_runs(tmp_path / "more", ["ff_hot"], {"3.0": 1.0})
-    shutil.move(str(tmp_path / "more" / "crossings" / "clamp_block.ff_hot"), str(runs))
+    write_condition_runs(tmp_path, ["ff_hot"], {"3.0": 1.0})
     with pytest.raises(ValueError, match="not at vddh=3.0, vddh=3.6"):
         notes.crossing_table(runs, ["tt", "ff_hot"], FIGURES[:1])
 
