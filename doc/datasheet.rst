@@ -21,7 +21,7 @@ control pins to the 3.3 V rail. A power-down clamp on the 3.3 V rail forces
 the maximum attenuation while PD is high or while the 1.8 V rail is absent,
 and its PD level shifter is preset to that state while vdd18 is missing, so
 the macro wakes in a defined state. The drivers draw only leakage in either
-state, and the whole macro draws 158 nA from both rails at tt. A synthesisable
+state, and the whole macro draws 170 nA from both rails at tt. A synthesisable
 sequencer applies the bits that raise attenuation before those that lower
 it, so that no code change passes through less attenuation than either end.
 
@@ -190,101 +190,119 @@ The table below gives each figure at its worst corner. The corners are tt
 passives, and ff at -40 and 85 C with 1.98 V, 3.6 V and low passives, each
 with 1 nH bond wires unless a bond wire is named. RF figures are taken with
 a 50 ohm source and load outside the bond wire and pad. The source column
-says whether a figure comes from the extracted core (Magic extraction of the
-drawn core, fingers merged, with the drivers, clamp and bias as transistor
-schematics), the schematic or the model. Figures marked CI come from the
-whole run of ``.ci/run`` named in section 11.
+says whether a figure comes from the extracted core, the schematic or the
+model. The extracted core is the drawn core with Magic's capacitance, each
+switch's fingers merged, and every res_generic_po head and the wiring of
+every RF net as plain resistors from KLayout's resistance extractor, set to
+each corner's own r+c file and temperature; the drivers, clamp and bias are
+simulated from their transistor schematics with it. Figures marked CI come
+from the whole run of ``.ci/run`` named in section 11.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 14 20 20
+   :widths: 28 14 13 17 16 12
 
    * - Parameter
      - Limit
      - Worst figure
      - Where
      - Source
+     - Status
    * - Reference-state insertion loss, 2.5 GHz
      - at most 3.5 dB
-     - 2.57 dB
+     - 5.05 dB
      - ss_hot, 0.5 nH
      - extracted core, CI
+     - missed
    * - Attenuation error margin to +/-(0.2 dB + 5% of setting), every state,
        2.4 to 2.5 GHz
      - at least 0 dB
-     - 0.023 dB
-     - ss_cold, 0.5 nH
+     - 0.042 dB
+     - ff_cold, 0.5 nH
      - extracted core, CI
+     - met
    * - Error margin, 20 mismatch samples at tt
      - at least 0 dB
-     - 0.130 dB
-     - tt, sample 17
+     - 0.201 dB
+     - tt, sample 4
      - extracted core, CI
+     - met
    * - Input return loss, every state, 2.4 to 2.5 GHz
      - at least 10 dB
-     - 10.31 dB
+     - 7.75 dB
      - ss_hot, 0.5 nH
      - extracted core, CI
+     - missed
    * - Output return loss, every state, 2.4 to 2.5 GHz
      - at least 10 dB
-     - 10.15 dB
+     - 7.63 dB
      - ss_hot, 0.5 nH
      - extracted core, CI
+     - missed
    * - Input P1dB, code 0 and code 31, 2.45 GHz, vddh 3.0 V
      - at least +10 dBm
      - above +22 dBm
      - every locked corner
-     - extracted core, CI (lower bound)
+     - extracted core, CI
+     - met, lower bound
    * - Static current, both rails, any code and power-down
      - at most 400 nA at tt
-     - 158.1 nA
+     - 170.3 nA
      - tt
      - extracted core, CI
+     - met
    * - Attenuation with PD high or vdd18 absent, 2.45 GHz
      - at least 7.0 dB
-     - 7.36 dB
-     - ss_hot
+     - 7.45 dB
+     - ff_hot
      - extracted core, CI
+     - met
    * - Settled attenuation of the applied codes, whole circuit with the
        sequencer, margin to the error limit
      - at least 0 dB
-     - 0.166 dB
-     - ss_cold
+     - 0.146 dB
+     - ff_cold
      - extracted core, CI
+     - met
    * - Fall below the lesser state across 3.75 to 4.00 dB, 1 us window
      - at most 0.1 dB
-     - 0.0009 dB
-     - ff_cold
+     - 0.0024 dB
+     - tt
      - extracted core, CI
+     - met
    * - Model worst-state error against the transistors, 2.45 GHz
      - within 0.1 dB
-     - 0.009 dB
-     - tt
+     - 0.033 dB
+     - ss_cold
      - model and extracted core, CI
+     - met
    * - Noise figure, state 0 (state 31), 2.4 to 2.5 GHz
      - none
-     - 2.04 dB (9.55 dB)
+     - 4.09 dB (11.76 dB)
      - ss_hot, 2.5 GHz
      - model, make model-tables
+     - figure only
    * - Worst attenuation error (stretch goal)
      - within 0.25 dB
-     - 0.408 dB
-     - ss_cold
-     - extracted core, CI (missed)
+     - 0.309 dB
+     - ff_hot
+     - extracted core, CI
+     - stretch, missed
    * - Insertion-phase spread over all states, 2.5 GHz (stretch goal)
      - under 5 deg
-     - 6.39 deg
+     - 7.79 deg
      - ff_cold
-     - extracted core, CI (missed)
+     - extracted core, CI
+     - stretch, missed
 
-These figures come from the extraction with capacitance alone, at the five
-locked corners. On it every limit was met at those corners and both bond
-wires. The extraction now also carries the poly heads and the drawn wiring of
-the RF path, from KLayout's resistance extractor at each corner's own r+c
-file (section 11). On that netlist the error rows hold at the locked corners
-and at the crossings of process and passives, while the reference-state loss
-(5.05 dB) and the return loss (7.63 dB) at ss_hot with 0.5 nH miss their
-limits and stand in signoff/pending.
+Besides its through switches, the reference path carries 40.3 ohm of poly
+heads and wiring at ss_hot (design notes section 8.3, from ``make
+series-notes`` on the extraction), so the reference-state loss and both
+return losses miss their limits at ss_hot with 0.5 nH. These three rows stand in
+signoff/pending with their figures, and the macro is not signed off. The
+error, mismatch, compression, current, power-down and transient rows are met
+at every locked corner and bond wire that they run; the two stretch goals are
+not reached.
 
 6. Power-up and power-down
 ==========================
@@ -482,8 +500,13 @@ sets d to 11111 and busy low at once, without a clock.
 =============================
 
 Each curve below is drawn by ``make datasheet-plots`` from the run folders of
-a whole ``signoff run signoff/spanstep.toml`` (the CI run of section 11), on
-the extracted core. Each plot names its run and corner in its footnote.
+a whole ``signoff run signoff/spanstep.toml``, the run of ``.ci/run`` on
+commit c41e1cc ("Second circuit fault: the 0.25 dB bridge typed a decade
+high, caught by the insertion-loss row and moving the model; RF rows off the
+pending list"). That run's extraction carried the core's capacitance alone,
+without its poly heads and wiring, and the curves have not been drawn again
+since, so they do not show the current extraction; section 5 gives its
+figures. Each plot names its run and corner in its footnote.
 
 8.1 Attenuation of every state
 ------------------------------
@@ -583,13 +606,15 @@ derate. The results are listed below.
 
 The cascade model (spanstep/model.py) gives each state's two-port from the
 switch n-ports and the resistor and MIM values that block benches simulate at
-the corner, with the capacitance of the extracted core, the DC blocks, the
-vag bank and the port networks, all cascaded in scikit-rf. Its worst-state
-error agrees with the transistors within 0.004 to 0.009 dB at 2.45 GHz at the
-five corners (model bench, CI). The noise figure of this passive network at
-290 K is the inverse of its available gain, so it follows the loss of each
-state. The figures below are model figures from ``make model-tables`` with
-1 nH bond wires, and doc/model_tables.rst lists every state.
+the corner, with the capacitance of the extracted core, its poly heads and
+drawn wiring at the corner's r+c file and temperature, the DC blocks, the
+vag bank and the port networks, all cascaded in scikit-rf. The noise figure
+of this passive network at 290 K is the inverse of its available gain, so it
+follows the loss of each state. The figures below come from ``make
+model-tables`` on commit 029fc81, on the extraction with heads and wiring,
+with 1 nH bond wires at the five locked corners, and doc/model_tables.rst
+lists every state. In the same run the model's worst-state error agreed with
+the transistors within 0.013 to 0.033 dB at 2.45 GHz over the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -600,47 +625,47 @@ state. The figures below are model figures from ``make model-tables`` with
      - Worst
      - Where
    * - Noise figure, state 0
-     - 1.63 dB
-     - 2.04 dB
+     - 3.20 dB
+     - 4.09 dB
      - ss_hot, 2.5 GHz
    * - Noise figure, state 31
-     - 9.21 dB
-     - 9.55 dB
+     - 10.93 dB
+     - 11.76 dB
      - ss_hot, 2.5 GHz
    * - Insertion phase of state 0
-     - -40.3 deg
+     - -45.7 deg
      -
      -
    * - Phase relative to state 0, largest state
-     - +4.39 deg (state 28)
-     - +5.17 deg (state 28)
+     - +5.46 deg (state 28)
+     - +6.53 deg (state 28)
      - ss_hot, 2.5 GHz
 
 11. Verification status
 =======================
 
-The macro is not signed off. Since the run below, the extracted core carries
-every res_generic_po head and the wiring of every RF net as plain resistors,
-extracted from the drawn GDS with KLayout's R network extractor and set to
-each corner's own r+c file and temperature in every RF bench (design notes
-section 8), and a configuration of its own runs the RF rows at eight
-crossings of process and passives. The core was redrawn with
-lower-resistance wiring and wider resistors and refitted before that
-extraction (design notes section 1.25). The whole sign-off ends SIGNOFF OPEN:
-the reference-state loss and return loss rows at 0.5 nH, the core's own loss
-row and the planted fault on the insertion-loss row stand in signoff/pending
-with their figures. README section 3 gives the figures of that run. The rest of
-this section describes the last run that was signed off, on the extraction
-with capacitance alone.
+The macro is not signed off. Every figure of sections 3, 5 and 9 marked CI
+comes from one whole run of ``.ci/run`` in a fresh clone with an empty HOME,
+on commit "Core first in the macro netlist, so that its mismatch samples stay
+put when other blocks change". Its three configurations ended SIGNOFF OPEN:
 
-Every figure of sections 5, 6 and 9 marked CI comes from one whole run of
-``.ci/run`` in a fresh clone with an empty HOME, on commit "Second circuit
-fault: the 0.25 dB bridge typed a decade high, caught by the insertion-loss
-row and moving the model; RF rows off the pending list". Both configurations
-of that run ended SIGNOFF PASS: signoff/core.toml (the drawn core's DRC in
-KLayout and Magic, LVS, and its own loss row, 2.58 dB worst at ss_hot with
-0.5 nH) and signoff/spanstep.toml (every row of section 5 and the sequencer's
-rows). The four planted faults were caught in that run, as listed below.
+- signoff/core.toml: the drawn core is clean in KLayout's and Magic's DRC and
+  matches its schematic in LVS; its own loss row reads 5.06 dB at ss_hot with
+  0.5 nH against at most 3.5 dB, missed.
+- signoff/spanstep.toml: the rows of section 5, the clamp's hold rows and
+  the sequencer's rows of section 9. The reference-state loss and both
+  return losses are missed and the two stretch goals are not reached
+  (section 5); every other row is met.
+- signoff/crossings.toml: the RF rows at eight crossings of process and
+  passives (slow transistors with low passives, fast with high, and the
+  kit's mixed r+c files) with 0.5 and 2 nH, and the static power-down row with
+  0.5, 1 and 2 nH. The error margin (0.009 dB, ff_cold_rc_high, 2 nH) and the
+  power-down attenuation (7.27 dB, ss_hot_rc_low, 0.5 nH) are met; the loss
+  (4.91 dB) and the return loss (7.94 dB in, 7.87 dB out) at
+  ff_hot_r_high_c_low with 0.5 nH are missed.
+
+Every missed row stands in signoff/pending with its figure. The planted
+faults of that run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -652,19 +677,19 @@ rows). The four planted faults were caught in that run, as listed below.
    * - clamp_preset_polarity
      - preset device of the PD shifter gated from ok instead of nok, so hold
        stays asserted once vdd18 is valid
-     - clamp release row, -1 against at least 0.9 at every locked corner
-   * - bridge_decade_slip
-     - bridge of the 0.25 dB cell typed 20.00 for 2.000 ohm
-     - insertion loss, 3.75 dB at ss_hot with 0.5 nH; the model's
-       reference loss rises by 1.0 dB (tests/test_faults.py)
+     - clamp_hold_released row
    * - sequencer_fall_first
      - falling bits applied before the rising ones
-     - sequencer testbench, 22 604 failed checks
+     - sequencer_bench row
    * - bridge_via_missing
      - via stack missing on the near head of each bridge
      - LVS of the core
+   * - bridge_decade_slip
+     - bridge of the 0.25 dB cell typed 15.39 ohm for 1.539 ohm
+     - not caught: its row, the reference-state loss, misses without the
+       fault, so the fault stands in signoff/pending. The model's reference
+       loss at tt rises by more than 0.8 dB with it (tests/test_faults.py).
 
-The curves of section 8 were drawn from the run folders of the same run.
-The clamp levels of section 6 come from its clamp_block runs. The block
-figures not held by a row (the bias levels, the gate-line settling) come from
-``signoff sim`` runs of the block benches named beside them.
+The clamp levels of section 6 and the block figures not held by a row (the
+bias levels, the gate-line settling) come from the ``signoff sim`` runs named
+beside them, and the model figures of section 10 from ``make model-tables``.

@@ -545,10 +545,10 @@ shunt switch and 7 to 14 fF across each series MIM. At the switches it missed
 read-back now names k, p, x and vag in every cell, the model places their
 capacitance in its cell, and the model bench adds the extracted wiring at
 each switch's gate, tracking gate, p-well and deep n-well to its copy of the
-switch bench. The agreement is now 0.004 to 0.009 dB at the five corners
-(``make model-tables``, section 2 of doc/model_tables.rst). About 0.013 dB of
-the first figure at tt came from the switch bench's area-rule wells, which
-are 4 to 6% under Magic's.
+switch bench. The agreement was then 0.004 to 0.009 dB at the five corners
+(``make model-tables`` on the extraction with capacitance alone, on commit
+c41e1cc). About 0.013 dB of the first figure at tt came from the switch
+bench's area-rule wells, which are 4 to 6% under Magic's.
 
 Taking vag as each cell's own return through the bank moved code 31 by
 0.022 dB at tt with 1 nH, so every cell is a three-port (a, b, vag) and the
