@@ -13,8 +13,9 @@ between two 20 pF MIM DC blocks. Every switch is an nfet_g5v0d10v5 in deep
 n-well with its gate, p-well and deep n-well fed through high-value poly, so
 it floats at RF and holds +22 dBm without compressing by 1 dB. The 1, 2 and 4
 dB cells carry an always-on tracking device in their bridge, so that their
-steps hold over the corners. The 0.25 and 0.5 dB cells are switched shunts
-with a MIM in series with the shunt resistor.
+steps hold at the five locked corners and the eight crossings of process and
+passives that were run (section 11). The 0.25 and 0.5 dB cells are switched
+shunts with a MIM in series with the shunt resistor.
 
 Each bit has a cross-coupled level shifter and gate driver from the 1.8 V
 control pins to the 3.3 V rail. A power-down clamp on the 3.3 V rail forces
@@ -664,7 +665,9 @@ put when other blocks change". Its three configurations ended SIGNOFF OPEN:
   (4.91 dB) and the return loss (7.94 dB in, 7.87 dB out) at
   ff_hot_r_high_c_low with 0.5 nH are missed.
 
-Every missed row stands in signoff/pending with its figure. The planted
+Every missed row stands in signoff/pending with its figure. So do the
+blocks not drawn yet (the driver, clamp and bias, and the macro as a whole,
+whose locked rows are therefore not run) and the 6-bit version. The planted
 faults of that run are listed below.
 
 .. list-table::

@@ -6,7 +6,8 @@ to 2.5 GHz. Five bridged-T cells of res_generic_po are switched by
 nfet_g5v0d10v5 devices in deep n-well, each with its gate, p-well and deep
 n-well fed through high-value poly so that the switch floats at RF. The 1, 2
 and 4 dB cells carry an always-on tracking device in their bridge, inside the
-through switch's p-well, so their steps hold over the Ron corners. The 0.25
+through switch's p-well, so their steps hold at the locked corners and the
+crossings that were run (section 3). The 0.25
 and 0.5 dB cells act as switched shunts with a MIM in series with the shunt
 resistor, whose reactance keeps their steps flat in resistance. A
 cross-coupled level shifter per bit drives the gates from the 1.8 V control
@@ -121,7 +122,9 @@ schematic in LVS (core.toml). Of the four planted faults, the clamp preset
 polarity, the sequencer's falling bits first and a missing via on each bridge
 in the layout are caught. The fourth, the 0.25 dB bridge typed a decade high,
 aims at the insertion-loss row, which misses without it, so it stands in
-signoff/pending until that row is met again.
+signoff/pending until that row is met again. signoff/pending also lists the
+blocks not drawn yet (the driver, clamp and bias, and the macro as a whole,
+whose locked rows are therefore not run) and the 6-bit version.
 
 ## 4. Set-up
 
